@@ -1,0 +1,54 @@
+PYTHON ?= python3.11
+VENV := .venv
+VENV_HDL21 := .venv-hdl21
+PY := $(VENV)/bin/python
+PY_HDL21 := $(VENV_HDL21)/bin/python
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+SIZING := design/sar10.sizing.json
+CELLS := comparator
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all setup size netlists layouts signoff test clean
+
+all: setup netlists layouts signoff
+
+setup: $(VENV)/.done $(VENV_HDL21)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+$(VENV_HDL21)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV_HDL21)
+	$(VENV_HDL21)/bin/pip install -q --upgrade pip
+	$(VENV_HDL21)/bin/pip install -q hdl21==7.0.0 ihp-hdl21==7.0.0
+	touch $@
+
+size: $(VENV)/.done
+	$(PY) -m gigcap.firstcut --out $(SIZING)
+
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: gigcap/generators/%.py $(SIZING) $(VENV_HDL21)/.done
+	@mkdir -p $(@D)
+	$(PY_HDL21) -m gigcap.generators.$* --sizing $(SIZING) --out $@
+
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: gigcap/layout/%.py gigcap/layout/devices.py $(SIZING)
+	@mkdir -p $(@D)
+	$(KLAYOUT) -zz -r gigcap/layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+
+signoff: netlists layouts
+	signoff run signoff/sar10.toml
+
+test: setup
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+Comparator auto-zero from VDDA with the array on its input
+* Cycle 0 starts at t = 0 with the comparator enabled. The MSB node is held at VDDA until the falling
+* edge of cycle 1, when the shorts close. In use they open naz cycles later (t_open). Here they stay
+* closed, so the residue at t_open is taken against the value that the loop settles to, and small
+* charge kicks into both loops then show whether they ring.
+
+.param tclk=2u naz=2
+.param t_release={1.5*tclk} t_open={(1.5+naz)*tclk}
+.param t_kick={t_open+6*tclk} t_kick2={t_kick+4*tclk} t_end={t_kick2+4*tclk}
+.csparam t_release={t_release} t_open={t_open} t_kick={t_kick} t_kick2={t_kick2} t_end={t_end}
+.csparam t_settled={t_kick-10n} t_ring={t_kick+0.2*tclk} t_ring2={t_kick2+0.2*tclk} t_before2={t_kick2-10n} t_last={t_end-10n}
+.options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear
+
+xdut in out azn en enn vdda vddd vss comparator
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vss vss 0 0
+ven en 0 {vdd}
+venn enn 0 0
+vazn azn 0 pwl(0 {vdd} {t_release} {vdd} {t_release+5n} 0)
+
+* array on the input, with its bottom plates at a steady VIN
+carray in plate 19p
+vplate plate 0 1
+
+* msb hold switch, 5 kohm, released at the falling edge of cycle 1
+shold in vdda hold 0 holdswitch
+vhold hold 0 pwl(0 1 {t_release} 1 {t_release+5n} 0)
+.model holdswitch sw vt=0.5 vh=0 ron=5k roff=1e15
+
+* small charge kicks into the two loops once they have settled
+ckick1 in kick1 100f
+vkick1 kick1 0 pwl(0 0 {t_kick} 0 {t_kick+5n} 1)
+ckick2 xdut.in2 kick2 0.2f
+vkick2 kick2 0 pwl(0 0 {t_kick2} 0 {t_kick2+5n} 1)
+
+.control
+tran 5n $&t_end 0 10n
+meas tran az_final_v find v(in) at=$&t_settled
+meas tran az2_final_v find v(xdut.in2) at=$&t_settled
+meas tran az_at_open_v find v(in) at=$&t_open
+meas tran az2_at_open_v find v(xdut.in2) at=$&t_open
+meas tran az_low_v min v(in) from=$&t_release to=$&t_settled
+meas tran kick_top_v max v(in) from=$&t_kick to=$&t_ring
+meas tran kick_low_v min v(in) from=$&t_kick to=$&t_before2
+meas tran kick_final_v find v(in) at=$&t_before2
+meas tran kick2_top_v max v(xdut.in2) from=$&t_kick2 to=$&t_ring2
+meas tran kick2_low_v min v(xdut.in2) from=$&t_kick2 to=$&t_last
+meas tran kick2_final_v find v(xdut.in2) at=$&t_last
+let az_residue_mv = (az_at_open_v - az_final_v)*1e3
+let az2_residue_mv = (az2_at_open_v - az2_final_v)*1e3
+let az_undershoot_mv = (az_final_v - az_low_v)*1e3
+let az_overshoot_pct = 100*(kick_final_v - kick_low_v)/(kick_top_v - kick_final_v)
+let az2_overshoot_pct = 100*(kick2_final_v - kick2_low_v)/(kick2_top_v - kick2_final_v)
+print az_residue_mv az2_residue_mv az_undershoot_mv az_overshoot_pct az2_overshoot_pct
+.endc
+.end

@@ -1,0 +1,88 @@
+import json
+import math
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+HV_MIN_L = 0.45
+
+# cap_cmim limits from the kit's DRC deck (MIM.a width, MIM.f area)
+CMIM_MIN_SIDE = 1.14
+CMIM_MIN_AREA = 1.30
+
+COMPARATOR_DEVICES = {
+    "mp1": "pmos", "mn1": "nmos", "mph1": "pmos", "mnf1": "nmos", "mpz1": "pmos", "mnc1": "nmos",
+    "mp2": "pmos", "mn2": "nmos", "mph2": "pmos", "mnf2": "nmos", "mpz2": "pmos", "mnc2": "nmos",
+    "mni2": "nmos", "mp3": "pmos", "mn3": "nmos",
+}
+COMPARATOR_CAPACITORS = ("cc",)
+
+
+class SizingError(Exception):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    try:
+        sizing = json.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the sizing file ({error.strerror})") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizingError(f"{path}: not valid JSON ({error})") from None
+
+    def fail(message):
+        raise SizingError(f"{path}: {message}")
+
+    def section(parent, key, where):
+        value = parent.get(key) if isinstance(parent, dict) else None
+        if not isinstance(value, dict):
+            fail(f"{where}{key} is missing or not an object")
+        return value
+
+    def number(record, key, where, whole=False):
+        value = record.get(key)
+        if value is None:
+            fail(f"{where} has no {key}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            fail(f"{where} {key} = {value!r} is not a number")
+        if value <= 0:
+            fail(f"{where} {key} = {value} is not positive")
+        if whole and value != int(value):
+            fail(f"{where} {key} = {value} is not a whole number")
+        return value
+
+    if not isinstance(sizing, dict):
+        fail("the top level is not an object")
+    if sizing.get("kit") != KIT:
+        fail(f"kit is {sizing.get('kit')!r}, only {KIT!r} is supported")
+
+    comparator = section(sizing, "comparator", "")
+    devices = section(comparator, "devices", "comparator.")
+    capacitors = section(comparator, "capacitors", "comparator.")
+
+    # devices
+    for name in devices.keys() - COMPARATOR_DEVICES.keys():
+        fail(f"comparator.devices.{name} is not a device of the comparator")
+    for name, kind in COMPARATOR_DEVICES.items():
+        where = f"comparator.devices.{name}"
+        record = section(devices, name, "comparator.devices.")
+        if record.get("kind") != kind:
+            fail(f"{where} kind is {record.get('kind')!r}, expected {kind!r}")
+        number(record, "w", where)
+        number(record, "ng", where, whole=True)
+        if number(record, "l", where) < HV_MIN_L:
+            fail(f"{where} l = {record['l']} um is below the sg13_hv minimum of {HV_MIN_L} um")
+
+    # capacitors
+    for name in capacitors.keys() - set(COMPARATOR_CAPACITORS):
+        fail(f"comparator.capacitors.{name} is not a capacitor of the comparator")
+    for name in COMPARATOR_CAPACITORS:
+        where = f"comparator.capacitors.{name}"
+        record = section(capacitors, name, "comparator.capacitors.")
+        width, length = number(record, "w", where), number(record, "l", where)
+        if min(width, length) < CMIM_MIN_SIDE:
+            fail(f"{where} w and l must each be at least {CMIM_MIN_SIDE} um for cap_cmim")
+        if width * length < CMIM_MIN_AREA:
+            fail(f"{where} area {width * length:.3g} um2 is below the cap_cmim minimum of {CMIM_MIN_AREA} um2")
+
+    return sizing

@@ -1,0 +1,39 @@
+# Gigcap
+
+Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator is built so far; the other blocks follow.
+
+## Commands
+
+On a fresh machine two commands do all the set-up:
+
+    make          # venvs, netlists, layouts and the whole sign-off of sar10
+    make test     # venvs and the unit tests
+
+| target | what it does |
+|---|---|
+| `make setup` | builds .venv (the package and its libraries) and .venv-hdl21 (Hdl21 and ihp-hdl21) |
+| `make size` | first-cut comparator sizes from operating-point sweeps and transients of the sg13_hv devices, written to design/sar10.sizing.json |
+| `make netlists` | Hdl21 netlists under build/netlists |
+| `make layouts` | KLayout layouts under build/gds |
+| `make signoff` | `signoff run signoff/sar10.toml` |
+| `make test` | pytest |
+
+## Required tools
+
+The machine must provide Python 3.11 (`python3.11`), ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+Every Python package that the project names is served by PyPI and used as named: numpy, scipy, sympy, spicelib, optuna, gdstk, klayout and matplotlib in .venv, and hdl21 7.0.0 with ihp-hdl21 7.0.0 in .venv-hdl21.
+
+## Repository
+
+| path | contents |
+|---|---|
+| gigcap/ | the Python package |
+| gigcap/generators/ | Hdl21 generators, run in .venv-hdl21 |
+| gigcap/layout/ | KLayout layout scripts, run with `klayout -zz` |
+| design/ | committed sizing files, each naming the command that wrote it |
+| benches/ | ngspice decks |
+| signoff/ | sar10.toml, the copy of the locked limits, and the pending list |
+| doc/ | design.rst and design_review.rst |
+| tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (inputs from elsewhere), tests/faults (planted bugs) |
+| .ci/run | CI |
