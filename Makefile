@@ -34,15 +34,15 @@ size: $(VENV)/.done
 
 netlists: $(NETLISTS)
 
-build/netlists/%.spice: gigcap/generators/%.py $(SIZING) $(VENV_HDL21)/.done
+build/netlists/%.spice: gigcap/generators/%.py gigcap/sizing_file.py $(SIZING) $(VENV_HDL21)/.done
 	@mkdir -p $(@D)
 	$(PY_HDL21) -m gigcap.generators.$* --sizing $(SIZING) --out $@
 
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: gigcap/layout/%.py gigcap/layout/devices.py $(SIZING)
+build/gds/%.gds: gigcap/layout/%.py gigcap/layout/devices.py build/netlists/%.spice
 	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r gigcap/layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+	$(KLAYOUT) -zz -r gigcap/layout/$*.py -rd netlist=build/netlists/$*.spice -rd out=$@
 
 signoff: netlists layouts
 	signoff run signoff/sar10.toml

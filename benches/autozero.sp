@@ -15,8 +15,9 @@ xdut in out azn en enn vdda vddd vss comparator
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vss vss 0 0
-ven en 0 {vdd}
-venn enn 0 0
+* the comparator leaves power-down 100 ns into cycle 0, so in2 starts from its clamp
+ven en 0 pwl(0 0 100n 0 105n {vdd})
+venn enn 0 pwl(0 {vdd} 100n {vdd} 105n 0)
 vazn azn 0 pwl(0 {vdd} {t_release} {vdd} {t_release+5n} 0)
 
 * array on the input, with its bottom plates at a steady VIN

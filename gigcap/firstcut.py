@@ -14,10 +14,12 @@ BENCHES = ROOT / "benches"
 C_ARRAY = 19e-12
 C_SECOND = 0.25e-12
 LSB_FRACTION = 0.5
-LENGTHS = (1.0, 2.0, 4.0, 8.0, 16.0)
+LENGTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 16.0)
 WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 TIE = 0.1
 MAX_TRIALS = 40
+# a narrower inv2 switch lets the inv2 loop ring at the cold corners (22 % overshoot at 0.5 um with inv2 0.5/4)
+SWITCH2_W = 3.0
 P_TO_N = 2.0
 SWEEP_DECK = """* diode-connected sg13_hv inverters
 {instances}
@@ -90,16 +92,6 @@ def pick(tables, need_us, larger_first, typical="tt"):
     return banded(good, lambda index: row[index]["itrip_ua"], lambda index: (sign * row[index]["wn"] * row[index]["l"], index))
 
 
-def pairs(tables, need1, need2, typical="tt"):
-    """(inv1, inv2) points by their summed typical trip current, each list's own order kept within a band."""
-    first, second = pick(tables, need1, True), pick(tables, need2, False)
-    row = tables[typical]
-    rank = {("1", index): position for position, index in enumerate(first)} | {("2", index): position for position, index in enumerate(second)}
-    every = [(one, two) for one in first for two in second]
-    return banded(every, lambda pair: row[pair[0]]["itrip_ua"] + row[pair[1]]["itrip_ua"],
-                  lambda pair: (rank["1", pair[0]], rank["2", pair[1]]))
-
-
 def devices(inv1, inv2):
     def mos(kind, w, l):
         return {"kind": kind, "w": round(w, 2), "l": round(l, 2), "ng": 1}
@@ -115,7 +107,7 @@ def devices(inv1, inv2):
         "mpz1": mos("pmos", 1.0, 0.45), "mnc1": mos("nmos", 0.3, 0.45),
         "mp2": mos("pmos", P_TO_N * wn2, l2), "mn2": mos("nmos", wn2, l2),
         "mph2": mos("pmos", side(P_TO_N * wn2, l2), 0.45), "mnf2": mos("nmos", side(wn2, l2), 0.45),
-        "mpz2": mos("pmos", 0.5, 0.45), "mnc2": mos("nmos", 0.3, 0.45), "mni2": mos("nmos", 0.3, 0.45),
+        "mpz2": mos("pmos", SWITCH2_W, 0.45), "mnc2": mos("nmos", 0.3, 0.45), "mni2": mos("nmos", 0.3, 0.45),
         "mp3": mos("pmos", 2.0, 0.45), "mn3": mos("nmos", 0.5, 0.45),
     }
 
@@ -161,9 +153,9 @@ def check(results, targets):
     return misses
 
 
-def evaluate(sizing, every, folder, workers):
+def evaluate(sizing, every, folder, workers, benches=("noise", "autozero", "decision")):
     netlist = generate(sizing, folder)
-    jobs = [(name, corner) for corner in every for name in ("noise", "autozero", "decision")]
+    jobs = [(name, corner) for corner in every for name in benches]
     with ThreadPoolExecutor(workers) as pool:
         done = list(pool.map(lambda job: bench(job[0], job[1], netlist, folder), jobs))
     results = {corner.name: {} for corner in every}
@@ -186,8 +178,10 @@ def main(argv=None):
     clock_hz, n_az = 500e3, 2
     t_az = n_az / clock_hz
     lsb_mv = every[0].vdda / 1024 * 1e3
-    # a decision within a quarter period leaves the rest of the half period to extraction and the latch
-    targets = {"residue_mv": LSB_FRACTION * lsb_mv, "overshoot_pct": 1.0, "decide_ns": 0.25e9 / clock_hz, "noise_uv": 150.0}
+    # the extracted comparator must decide within a quarter period, and the schematic gets 75 % of that
+    # because extraction slowed the decisions of the first layout by 29 %
+    targets = {"residue_mv": LSB_FRACTION * lsb_mv, "overshoot_pct": 1.0, "decide_ns": 0.75 * 0.25e9 / clock_hz,
+               "noise_uv": 150.0}
 
     # operating-point sweep
     with ThreadPoolExecutor(args.workers) as pool:
@@ -196,24 +190,47 @@ def main(argv=None):
     # six time constants only screen the sweep, the transients decide; inv2 follows out1 ten times faster
     need1 = g_needed(t_az, C_ARRAY, 6) * 1e6
     need2 = g_needed(t_az, C_SECOND, 120) * 1e6
-    tried = []
-    for first, second in pairs(tables, need1, need2)[:MAX_TRIALS]:
-        inv1 = (tables["tt"][first]["wn"], tables["tt"][first]["l"])
-        inv2 = (tables["tt"][second]["wn"], tables["tt"][second]["l"])
-        sizing = {"generator": "written by gigcap/firstcut.py (make size), do not edit", "kit": corners.KIT,
-                  "design": "sar10", "clock_hz": int(clock_hz), "n_az": n_az,
-                  "comparator": {"devices": devices(inv1, inv2), "capacitors": {"cc": {"w": 10.0, "l": 10.0}}}}
+    firsts, seconds = pick(tables, need1, True), pick(tables, need2, False)
+    point = lambda index: (tables["tt"][index]["wn"], tables["tt"][index]["l"])
+
+    def sizing_of(inv1, inv2):
+        return {"generator": "written by gigcap/firstcut.py (make size), do not edit", "kit": corners.KIT,
+                "design": "sar10", "clock_hz": int(clock_hz), "n_az": n_az,
+                "comparator": {"devices": devices(inv1, inv2), "capacitors": {"cc": {"w": 10.0, "l": 10.0}}}}
+
+    def trial(inv1, inv2, benches):
         place = folder / f"inv1_{inv1[0]:g}_{inv1[1]:g}_inv2_{inv2[0]:g}_{inv2[1]:g}"
         try:
-            results = evaluate(sizing, every, place, args.workers)
-            misses = check(results, targets)
+            return evaluate(sizing_of(inv1, inv2), every, place, args.workers, benches), []
         except ngspice.SimulationError as error:
-            misses = [f"simulation failed: {str(error).replace(str(folder) + '/', '')}"]
-        tried.append({"inv1": inv1, "inv2": inv2, "misses": misses})
-        if not misses:
+            return None, [f"simulation failed: {str(error).replace(str(folder) + '/', '')}"]
+
+    # inv1 first, on its auto-zero residue alone, then inv2 on every target
+    tried, chosen = [], None
+    for first in firsts[:MAX_TRIALS]:
+        inv1 = point(first)
+        results, misses = trial(inv1, point(seconds[0]), ("autozero",))
+        if results is not None:
+            misses = [f"{name}: az_residue_mv {figures['az_residue_mv']:.3g} mV" for name, figures in results.items()
+                      if not abs(figures["az_residue_mv"]) <= targets["residue_mv"]]
+        if misses:
+            tried.append({"inv1": inv1, "misses": misses})
+            continue
+        for second in seconds[:MAX_TRIALS]:
+            inv2 = point(second)
+            results, misses = trial(inv1, inv2, ("noise", "autozero", "decision"))
+            misses = misses or check(results, targets)
+            tried.append({"inv1": inv1, "inv2": inv2, "misses": misses})
+            if not misses:
+                chosen = first, second
+                break
+        if chosen:
             break
-    else:
-        raise SizingFailed("no candidate meets the first-cut targets: " + json.dumps(tried))
+    if not chosen:
+        first_misses = "; ".join(f"{entry['inv1']}/{entry.get('inv2')}: {entry['misses'][0]}" for entry in tried[:5])
+        raise SizingFailed(f"none of {len(tried)} candidates meets the first-cut targets ({first_misses} ...)")
+    first, second = chosen
+    sizing = sizing_of(inv1, inv2)
 
     sizing["predictions"] = {
         "targets": targets,

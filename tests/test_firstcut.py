@@ -89,28 +89,6 @@ def test_pick_without_corners_raises():
         firstcut.pick({}, 50.0, True)
 
 
-# pairs
-
-PAIR_POINTS = [
-    point("p", 0.5, 1.0, {"tt": 60.0, "ss_wcs_cold": 60.0}),
-    point("q", 1.0, 3.0, {"tt": 200.0, "ss_wcs_cold": 200.0}),
-    point("r", 4.0, 10.0, {"tt": 300.0, "ss_wcs_cold": 300.0}),
-]
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_pairs_follow_summed_current(reverse):
-    table, order = tables(PAIR_POINTS, reverse)
-    found = [(order[first]["name"], order[second]["name"]) for first, second in firstcut.pairs(table, 150.0, 50.0)]
-    assert found == [("q", "p"), ("q", "q"), ("r", "p"), ("q", "r"), ("r", "q"), ("r", "r")]
-
-
-def test_pairs_with_inv1_out_of_reach_raises():
-    table, _ = tables(PAIR_POINTS)
-    with pytest.raises(SizingFailed):
-        firstcut.pairs(table, 300.01, 50.0)
-
-
 # check
 
 def test_check_passes_figures_just_inside():

@@ -1,0 +1,59 @@
+import json
+import os
+
+import pytest
+
+from gigcap import report
+
+
+def write_report(folder, checks=None):
+    path = folder / "report.json"
+    path.write_text(json.dumps({"verdict": "open", "checks": checks or {"spec": {"status": "fail", "seconds": 2.5}}}))
+    return path
+
+
+def write_run(folder, bench, corner, start, end):
+    run = folder / "spec" / bench / corner
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("* deck\n")
+    (run / "run.log").write_text("log\n")
+    os.utime(run / "run.sp", (start, start))
+    os.utime(run / "run.log", (end, end))
+
+
+def test_bench_times_from_deck_and_log(tmp_path):
+    write_run(tmp_path, "noise", "tt", 1000.0, 1003.5)
+    write_run(tmp_path, "autozero", "ss_wcs_cold", 2000.0, 2010.0)
+    times = report.bench_times(tmp_path)
+    assert times == {("autozero", "ss_wcs_cold"): pytest.approx(10.0), ("noise", "tt"): pytest.approx(3.5)}
+
+
+def test_run_without_log_fails(tmp_path):
+    write_run(tmp_path, "noise", "tt", 1000.0, 1001.0)
+    (tmp_path / "spec" / "noise" / "tt" / "run.log").unlink()
+    with pytest.raises(report.ReportError, match="without a log"):
+        report.bench_times(tmp_path)
+
+
+def test_main_prints_checks_and_benches(tmp_path, capsys):
+    path = write_report(tmp_path)
+    write_run(tmp_path, "noise", "tt", 1000.0, 1002.0)
+    assert report.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "check spec" in out and "bench noise" in out and "2.0 s" in out
+
+
+@pytest.mark.parametrize("text", [None, "{not json", json.dumps({"checks": {}}), json.dumps({"verdict": "pass", "checks": []})])
+def test_missing_or_garbled_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    assert report.main([str(path)]) == 1
+
+
+def test_spec_without_bench_runs_fails(tmp_path):
+    assert report.main([str(write_report(tmp_path))]) == 1
+
+
+def test_no_spec_check_needs_no_bench_runs(tmp_path):
+    assert report.main([str(write_report(tmp_path, {"drc": {"status": "pass", "seconds": 5.0}}))]) == 0
