@@ -11,7 +11,7 @@ CELLS := comparator
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup size netlists layouts signoff test clean
+.PHONY: all setup size netlists layouts signoff crossings test clean
 
 all: setup netlists layouts signoff
 
@@ -29,7 +29,7 @@ $(VENV_HDL21)/.done: pyproject.toml
 	$(VENV_HDL21)/bin/pip install -q hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 
-size: $(VENV)/.done
+size: setup
 	$(PY) -m gigcap.firstcut --out $(SIZING)
 
 netlists: $(NETLISTS)
@@ -46,6 +46,9 @@ build/gds/%.gds: gigcap/layout/%.py gigcap/layout/devices.py build/netlists/%.sp
 
 signoff: netlists layouts
 	signoff run signoff/sar10.toml
+
+crossings: setup
+	$(PY) -m gigcap.studies.crossings
 
 test: setup
 	$(PY) -m pytest -q

@@ -1,0 +1,104 @@
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from gigcap import ngspice
+from gigcap.corners import Corner
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "sar10.toml"
+BENCHES = ("noise", "autozero", "decision")
+MAY_FAIL = {"decision": ("fall_at", "rise_at")}
+
+# the crossings that the specification's ranges allow, outside its five corners
+CROSSINGS = (
+    Corner("ss_bcs_cold_low", "ss", "bcs", -40.0, 3.3, 1.08),
+    Corner("ff_wcs_hot_low", "ff", "wcs", 85.0, 3.3, 1.08),
+    Corner("sf_wcs_cold", "sf", "wcs", -40.0, 3.3, 1.2),
+    Corner("fs_bcs_hot", "fs", "bcs", 85.0, 3.3, 1.2),
+)
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def rows(config=CONFIG):
+    """(name, bench, figure, min, max) of every row, locked or own, whose bench is a comparator bench."""
+    config = Path(config)
+    found = []
+    try:
+        for path in (config, config.parent / tomllib.loads(config.read_text())["include"].split("/")[-1]):
+            for row in tomllib.loads(path.read_text()).get("spec", []):
+                bench, figure = row["figure"].split(".", 1)
+                if bench in BENCHES:
+                    found.append((row["name"], bench, figure, row.get("min", -math.inf), row.get("max", math.inf)))
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{config}: {error}") from None
+    if {bench for _, bench, _, _, _ in found} != set(BENCHES):
+        raise StudyError(f"{config}: no row for some of {', '.join(BENCHES)}")
+    return found
+
+
+def judge(results, every_row):
+    """Every miss, as text. A missing figure or one that is not a number is a miss."""
+    misses = []
+    for corner, values in results.items():
+        for name, bench, figure, low, high in every_row:
+            value = values.get(bench, {}).get(figure, math.nan)
+            if not low <= value <= high:
+                misses.append(f"{corner}: {name} {value:.4g} outside [{low:g}, {high:g}]")
+    return misses
+
+
+def run(netlist, folder, workers):
+    jobs = [(corner, bench) for corner in CROSSINGS for bench in BENCHES]
+
+    def one(job):
+        corner, bench = job
+        body = ngspice.deck_body(ROOT / "benches" / f"{bench}.sp")
+        return ngspice.run(body, corner, Path(folder) / f"{bench}_{corner.name}", [netlist], may_fail=MAY_FAIL.get(bench, ()))
+
+    with ThreadPoolExecutor(workers) as pool:
+        done = list(pool.map(one, jobs))
+    results = {corner.name: {} for corner in CROSSINGS}
+    for (corner, bench), values in zip(jobs, done):
+        results[corner.name][bench] = values
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="comparator benches at the corner crossings")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "signoff" / "sar10" / "netlists" / "comparator.spice"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "studies" / "crossings"))
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+    if not Path(args.netlist).exists():
+        print(f"crossings: no netlist {args.netlist}; run make signoff first", file=sys.stderr)
+        return 1
+    try:
+        every_row = rows()
+        results = run(args.netlist, args.work, args.workers)
+    except (StudyError, ngspice.SimulationError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+    table = Path(args.work) / "crossings.csv"
+    with table.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "row", "value", "min", "max"])
+        for corner, values in results.items():
+            for name, bench, figure, low, high in every_row:
+                writer.writerow([corner, name, values[bench].get(figure, "missing"), low, high])
+                print(f"{corner:<16} {name:<16} {values[bench].get(figure, math.nan):10.4g}")
+    misses = judge(results, every_row)
+    print("\n".join(misses) if misses else f"every row holds at {len(CROSSINGS)} crossings; table in {table}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

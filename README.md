@@ -16,6 +16,7 @@ On a fresh machine two commands do all the set-up:
 | `make netlists` | Hdl21 netlists under build/netlists |
 | `make layouts` | KLayout layouts under build/gds |
 | `make signoff` | `signoff run signoff/sar10.toml` |
+| `make crossings` | the comparator benches at the corner crossings, on the netlist that the last sign-off run extracted |
 | `make test` | pytest |
 
 ## Required tools
