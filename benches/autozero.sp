@@ -1,5 +1,5 @@
 Comparator auto-zero from VDDA with the array on its input
-* Cycle 0 starts at t = 0 with the comparator enabled. The MSB node is held at VDDA until the falling
+* Cycle 0 starts at t = 0, and the comparator is enabled 100 ns later. The MSB node is held at VDDA until the falling
 * edge of cycle 1, when the shorts close. In use they open naz cycles later (t_open). Here they stay
 * closed, so the residue at t_open is taken against the value that the loop settles to, and small
 * charge kicks into both loops then show whether they ring.

@@ -108,6 +108,11 @@ The first cut starts from an operating-point sweep of diode-connected sg13_hv in
 
 At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2. With the comparator on for 15 of every 625 clock periods at 0.8 kS/s, it draws about 0.5 uA on average.
 
+Layout
+~~~~~~
+
+The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with the SG13_dev PCells and takes every device size from the generated netlist, so it follows the schematic, and a change planted in the generator reaches the extracted netlist too. It is 57.9 um by 24.9 um. NMOS devices sit in p+ rings tied to VSS and PMOS devices in n+ rings tied to VDDA, except mp3, whose ring and well are tied to VDDD and kept 4 um from the VDDA wells. Signals run on Metal3 in a channel between the PMOS and NMOS rows, and no track runs beside in2 where their spans overlap. cc sits between INV1 and INV2, with out1 on its Metal5 bottom plate and in2 on TopMetal1 over its top plate. IN is at the left edge towards the array, OUT, AZN, EN and ENN at the right edge, VDDA and VDDD on Metal2 straps along the top and VSS along the bottom.
+
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
