@@ -180,7 +180,7 @@ def main(argv=None):
     lsb_mv = every[0].vdda / 1024 * 1e3
     # the extracted comparator must decide within a quarter period, and the schematic gets 75 % of that
     # because extraction slowed the decisions of the first layout by 29 %
-    targets = {"residue_mv": LSB_FRACTION * lsb_mv, "overshoot_pct": 1.0, "decide_ns": 0.75 * 0.25e9 / clock_hz,
+    targets = {"residue_mv": LSB_FRACTION * lsb_mv, "overshoot_pct": 0.1, "decide_ns": 0.75 * 0.25e9 / clock_hz,
                "noise_uv": 150.0}
 
     # operating-point sweep
