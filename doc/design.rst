@@ -116,7 +116,7 @@ The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` on commit af401f1, on the extracted comparator (1445 um2, 80 fF of wiring). The auto-zero and decision rows are the project's own targets, set in signoff/sar10.toml.
+The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` on commit af401f1, on the extracted comparator (1445 um2, 78 fF of wiring). The auto-zero and decision rows are the project's own targets, set in signoff/sar10.toml.
 
 .. list-table::
    :header-rows: 1
