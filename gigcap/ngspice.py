@@ -8,7 +8,8 @@ from gigcap.corners import KIT
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\S+=.*)?\s*$")
 ERROR = re.compile(r"(?im)^[ \t]*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open|is not a valid|undefined parameter|could not find a valid modelname")
+                   r"unable to open|is not a valid|undefined parameter|could not find a valid modelname|"
+                   r"is not available or has zero length")
 
 
 class SimulationError(RuntimeError):

@@ -155,3 +155,9 @@ def test_deck_with_syntax_error_raises(typical, tmp_path, card):
 def test_missing_netlist_raises(typical, tmp_path):
     with pytest.raises(SimulationError):
         ngspice.run(DIVIDER, typical, tmp_path / "divider", netlists=[tmp_path / "absent.spice"])
+
+
+def test_missing_vector_warning_fails():
+    log = "Warning from checkvalid: vector qq is not available or has zero length.\nvd = 0.6\n"
+    with pytest.raises(SimulationError, match="qq is not available"):
+        ngspice.parse(log)
