@@ -6,13 +6,12 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gigcap import ngspice
+from gigcap import firstcut, ngspice
 from gigcap.corners import Corner
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "sar10.toml"
 BENCHES = ("noise", "autozero", "decision")
-MAY_FAIL = {"decision": ("fall_at", "rise_at")}
 
 # the crossings that the specification's ranges allow, outside its five corners
 CROSSINGS = (
@@ -58,13 +57,8 @@ def judge(results, every_row):
 def run(netlist, folder, workers):
     jobs = [(corner, bench) for corner in CROSSINGS for bench in BENCHES]
 
-    def one(job):
-        corner, bench = job
-        body = ngspice.deck_body(ROOT / "benches" / f"{bench}.sp")
-        return ngspice.run(body, corner, Path(folder) / f"{bench}_{corner.name}", [netlist], may_fail=MAY_FAIL.get(bench, ()))
-
     with ThreadPoolExecutor(workers) as pool:
-        done = list(pool.map(one, jobs))
+        done = list(pool.map(lambda job: firstcut.bench(job[1], job[0], netlist, Path(folder)), jobs))
     results = {corner.name: {} for corner in CROSSINGS}
     for (corner, bench), values in zip(jobs, done):
         results[corner.name][bench] = values
