@@ -190,6 +190,9 @@ def test_stale_netlist_removed(tmp_path):
     (lambda s: s["comparator"]["devices"].update(mx9={"kind": "nmos", "w": 1, "l": 1, "ng": 1}), "mx9"),
     (lambda s: s["comparator"]["capacitors"]["cc"].pop("l"), "has no l"),
     (lambda s: s["comparator"]["capacitors"]["cc"].update(w=1.0), "at least 1.14 um"),
+    (lambda s: s["comparator"]["capacitors"]["cc"].update(w=1.13, l=2.0), "at least 1.14 um"),
+    (lambda s: s["comparator"]["capacitors"]["cc"].update(w=2.0, l=1.13), "at least 1.14 um"),
+    (lambda s: s["comparator"]["capacitors"]["cc"].update(w=1.14, l=1.14), "below the cap_cmim minimum of 1.3 um2"),
     (lambda s: s["comparator"]["capacitors"].clear(), "capacitors.cc"),
     (lambda s: s.pop("comparator"), "comparator"),
 ])
@@ -197,6 +200,12 @@ def test_loader_rejects(tmp_path, change, expected):
     with pytest.raises(SizingError, match=expected) as error:
         load(edited(tmp_path, change))
     assert "edited.json" in str(error.value)
+
+
+@pytest.mark.parametrize("w, l", [(1.14, 1.15), (1.15, 1.14)])
+def test_loader_accepts_cap_cmim_just_inside(tmp_path, w, l):
+    sizing = load(edited(tmp_path, lambda s: s["comparator"]["capacitors"]["cc"].update(w=w, l=l)))
+    assert sizing["comparator"]["capacitors"]["cc"] == {"w": w, "l": l}
 
 
 def test_loader_accepts_committed_file():
