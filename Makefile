@@ -19,13 +19,11 @@ setup: $(VENV)/.done $(VENV_HDL21)/.done
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -e .
 	touch $@
 
 $(VENV_HDL21)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV_HDL21)
-	$(VENV_HDL21)/bin/pip install -q --upgrade pip
 	$(VENV_HDL21)/bin/pip install -q hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 

@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up:
 
 | target | what it does |
 |---|---|
-| `make setup` | builds .venv (the package and its libraries) and .venv-hdl21 (Hdl21 and ihp-hdl21) |
+| `make setup` | builds .venv (the package and pytest) and .venv-hdl21 (Hdl21 and ihp-hdl21) |
 | `make size` | first-cut comparator sizes from operating-point sweeps and transients of the sg13_hv devices, written to design/sar10.sizing.json |
 | `make netlists` | Hdl21 netlists under build/netlists |
 | `make layouts` | KLayout layouts under build/gds |
@@ -23,7 +23,7 @@ On a fresh machine two commands do all the set-up:
 
 The machine must provide Python 3.11 (`python3.11`), ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-Every Python package that the project names is served by PyPI and used as named: numpy, scipy, sympy, spicelib, optuna, gdstk, klayout and matplotlib in .venv, and hdl21 7.0.0 with ihp-hdl21 7.0.0 in .venv-hdl21.
+The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. The comparator step imports none of them, so none is installed yet: each goes into pyproject.toml with the step that first imports it (the equations, the behavioural model, the fit and the sizing search). Today .venv holds the package and pytest, and .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
 
 ## Repository
 
