@@ -4,6 +4,8 @@ from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "sar10.limits.toml"
 KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPREADS = ("typ", "wcs", "bcs")
 
 
 class CornerError(ValueError):
@@ -15,6 +17,8 @@ class Corner:
     name: str
     process: str
     cap: str
+    res: str
+    hbt: str
     temp: float
     vdda: float
     vddd: float
@@ -32,11 +36,19 @@ def load(path=LIMITS):
         raise CornerError(f"{path}: kit {table.get('kit')!r} is not {KIT}")
     found = []
     for entry in table.get("corner", []):
+        name = entry.get("name", "?")
         try:
-            found.append(Corner(entry["name"], entry["process"], entry.get("cap", "typ"), float(entry["temp"]),
-                                float(entry["vdd"]), float(entry["params"]["vddd"])))
+            corner = Corner(entry["name"], entry["process"], entry["cap"], entry["res"], entry["hbt"],
+                            float(entry["temp"]), float(entry["vdd"]), float(entry["params"]["vddd"]))
         except (KeyError, TypeError, ValueError) as error:
-            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from None
+            raise CornerError(f"{path}: corner {name} lacks {error}") from None
+        if corner.process not in PROCESSES:
+            raise CornerError(f"{path}: corner {name} has process {corner.process!r}, not one of {', '.join(PROCESSES)}")
+        for field in ("cap", "res", "hbt"):
+            if getattr(corner, field) not in SPREADS:
+                raise CornerError(f"{path}: corner {name} has {field} {getattr(corner, field)!r}, "
+                                  f"not one of {', '.join(SPREADS)}")
+        found.append(corner)
     if not found:
         raise CornerError(f"{path}: no corners")
     return found

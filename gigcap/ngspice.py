@@ -18,9 +18,14 @@ class SimulationError(RuntimeError):
 
 def models(corner):
     folder = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / "models"
+    # the kit's diode corners exist for tt, ss and ff only, and the mixed corners take tt as signoff does
+    diode = corner.process if corner.process in ("tt", "ss", "ff") else "tt"
     return [f".lib {folder}/cornerMOShv.lib mos_{corner.process}",
             f".lib {folder}/cornerMOSlv.lib mos_{corner.process}",
-            f".lib {folder}/cornerCAP.lib cap_{corner.cap}"]
+            f".lib {folder}/cornerCAP.lib cap_{corner.cap}",
+            f".lib {folder}/cornerRES.lib res_{corner.res}",
+            f".lib {folder}/cornerHBT.lib hbt_{corner.hbt}",
+            f".lib {folder}/cornerDIO.lib dio_{diode}"]
 
 
 def deck_body(path):
@@ -34,8 +39,9 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(body, corner, folder, netlists=(), params=None, timeout=600, may_fail=()):
-    """Run a deck body at a corner in its own folder and return every 'name = number' it printed."""
+def run(body, corner, folder, netlists=(), params=None, timeout=None, may_fail=()):
+    """Run a deck body at a corner in its own folder and return every 'name = number' it printed. A run that
+    passes timeout (s) fails; the sizing path sets none, so that no figure depends on the machine's speed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -58,7 +64,8 @@ def run(body, corner, folder, netlists=(), params=None, timeout=600, may_fail=()
 
 
 def parse(log, returncode=0, where="ngspice", may_fail=()):
-    """Every 'name = number' line. A measure named in may_fail may fail, and then keeps the value it was given before."""
+    """Every 'name = number' line. A measure named in may_fail may fail, and then keeps the value it was given before.
+    A name printed twice fails, because the figure would depend on which of the two lines is read."""
     if returncode != 0:
         last = [line.strip() for line in log.splitlines() if ERROR.search(line)][-2:]
         raise SimulationError(f"{where}: ngspice exited with {returncode}" + (f" ({'; '.join(last)})" if last else ""))
@@ -77,7 +84,10 @@ def parse(log, returncode=0, where="ngspice", may_fail=()):
                 continue
             if not math.isfinite(number):
                 raise SimulationError(f"{where}: {match[1]} is {match[2]}")
-            values[match[1].lower()] = number
+            name = match[1].lower()
+            if name in values:
+                raise SimulationError(f"{where}: {name} is printed twice")
+            values[name] = number
     return values
 
 

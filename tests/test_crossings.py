@@ -61,3 +61,33 @@ def test_garbled_or_missing_configuration_fails(tmp_path):
     (tmp_path / "sar10.limits.toml").write_text('[[spec]]\nname = "noise"\nfigure = "noise.vn_in_uv"\nmax = 300\n')
     with pytest.raises(crossings.StudyError, match="no row"):
         crossings.rows(lonely)
+
+
+@pytest.mark.parametrize("changes, code", [({}, 0), ({"decide_up_ns": 500.1}, 1), ({"vn_in_uv": math.nan}, 1)],
+                         ids=["all_hold", "miss", "nan"])
+def test_main_exits_non_zero_on_a_miss(tmp_path, monkeypatch, capsys, changes, code):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text("* stand-in, not simulated here\n")
+    monkeypatch.setattr(crossings, "rows", lambda: ROWS)
+    monkeypatch.setattr(crossings, "run", lambda *args: {"a": values(), "b": values(**changes)})
+    assert crossings.main(["--netlist", str(netlist), "--work", str(tmp_path / "work")]) == code
+    out = capsys.readouterr().out
+    assert ("every row holds" in out) == (code == 0)
+    assert (tmp_path / "work" / "crossings.csv").is_file()
+
+
+def test_main_without_netlist_fails(tmp_path, capsys):
+    assert crossings.main(["--netlist", str(tmp_path / "absent.spice"), "--work", str(tmp_path / "work")]) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_main_with_a_failed_run_fails(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text("* stand-in, not simulated here\n")
+
+    def failed(*args):
+        raise crossings.ngspice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(crossings, "run", failed)
+    assert crossings.main(["--netlist", str(netlist), "--work", str(tmp_path / "work")]) == 1
+    assert "exited with 1" in capsys.readouterr().err

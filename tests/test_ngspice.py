@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from gigcap import corners, ngspice
@@ -161,3 +163,57 @@ def test_missing_vector_warning_fails():
     log = "Warning from checkvalid: vector qq is not available or has zero length.\nvd = 0.6\n"
     with pytest.raises(SimulationError, match="qq is not available"):
         ngspice.parse(log)
+
+
+@pytest.mark.parametrize("log", [
+    "vb = 1.1\nvd = 0.6\nvb = 1.2\n",
+    "top                 =  3.300000e+00 at=  1.000000e-06\nTOP = 3.3\n",
+], ids=["print", "measure_then_print"])
+def test_name_printed_twice_raises(log):
+    with pytest.raises(SimulationError, match="printed twice"):
+        ngspice.parse(log)
+
+
+def test_exit_code_of_ngspice_fails_the_run(typical, tmp_path, monkeypatch):
+    def finished(*args, **kwargs):
+        return subprocess.CompletedProcess(args[0], 1, "vb = 1.1\nvd = 0.6\n", "")
+
+    monkeypatch.setattr(subprocess, "run", finished)
+    with pytest.raises(SimulationError, match="exited with 1"):
+        ngspice.run(DIVIDER, typical, tmp_path / "divider")
+
+
+def test_time_out_fails_the_run(typical, tmp_path, monkeypatch):
+    def slow(*args, **kwargs):
+        assert kwargs["timeout"] == 5
+        raise subprocess.TimeoutExpired(args[0], kwargs["timeout"])
+
+    monkeypatch.setattr(subprocess, "run", slow)
+    with pytest.raises(SimulationError, match="ran past 5 s"):
+        ngspice.run(DIVIDER, typical, tmp_path / "divider", timeout=5)
+
+
+def test_run_sets_no_time_out_by_default(typical, tmp_path, monkeypatch):
+    seen = {}
+    real = subprocess.run
+
+    def watched(*args, **kwargs):
+        seen.update(kwargs)
+        return real(*args, **kwargs)
+
+    monkeypatch.setattr(subprocess, "run", watched)
+    ngspice.run(DIVIDER, typical, tmp_path / "divider")
+    assert seen["timeout"] is None
+
+
+def test_missing_ngspice_fails_the_run(typical, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        ngspice.run(DIVIDER, typical, tmp_path / "divider")
+
+
+def test_real_non_zero_exit_fails(typical, tmp_path):
+    # an include of a file that does not exist makes ngspice stop with a non-zero code in batch mode
+    with pytest.raises(SimulationError):
+        ngspice.run(DIVIDER.replace(".control", ".include /nonexistent/absent.lib\n.control"), typical,
+                    tmp_path / "divider")

@@ -15,10 +15,10 @@ BENCHES = ("noise", "autozero", "decision")
 
 # the crossings that the specification's ranges allow, outside its five corners
 CROSSINGS = (
-    Corner("ss_bcs_cold_low", "ss", "bcs", -40.0, 3.3, 1.08),
-    Corner("ff_wcs_hot_low", "ff", "wcs", 85.0, 3.3, 1.08),
-    Corner("sf_wcs_cold", "sf", "wcs", -40.0, 3.3, 1.2),
-    Corner("fs_bcs_hot", "fs", "bcs", 85.0, 3.3, 1.2),
+    Corner("ss_bcs_cold_low", "ss", "bcs", "typ", "typ", -40.0, 3.3, 1.08),
+    Corner("ff_wcs_hot_low", "ff", "wcs", "typ", "typ", 85.0, 3.3, 1.08),
+    Corner("sf_wcs_cold", "sf", "wcs", "typ", "typ", -40.0, 3.3, 1.2),
+    Corner("fs_bcs_hot", "fs", "bcs", "typ", "typ", 85.0, 3.3, 1.2),
 )
 
 
@@ -82,6 +82,7 @@ def main(argv=None):
         return 1
 
     table = Path(args.work) / "crossings.csv"
+    table.parent.mkdir(parents=True, exist_ok=True)
     with table.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "row", "value", "min", "max"])
