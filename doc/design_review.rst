@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``sar10`` was reviewed before any design work, and a second set of cases was filed against it later. Each finding below keeps its failing case, its severity, the fix that the plan took, and the test or run that covers it. "Not built yet" means that the part or bench does not exist, and the matching row of signoff/pending says so.
+The plan of ``sar10`` was reviewed before any design work, and read a second time, with the first-cut comparator measured, as the second review. Each finding below keeps its failing case, its severity, the fix that the plan took, and the test or run that covers it. "Not built yet" means that the part or bench does not exist, and the matching row of signoff/pending says so.
 
 First review
 ------------
@@ -64,37 +64,79 @@ First review
 Second review
 -------------
 
+The second review read the plan against the requirements and measured the first-cut comparator on its extracted netlist at the five corners; a last reading of the changed plan added DR18 to DR22.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 26 26
 
-   * - Case
+   * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 1
-     - After a rejected bit the MSB node sits 32 LSB below Vm and saturates INV1 and INV2. If the comparator cannot recover within half a clock period, the next decision at half an LSB is wrong. The carries bench reads only the node residue and the transfer bench uses AC weights, so no DNL row would see it.
+   * - DR10
+     - After a rejected bit the MSB node sits 32 LSB below Vm. At ss_wcs_cold with VIN 0.5 LSB below the 31 to 32 transition, a decision slower than the half period keeps bit 5 and gives code 32, while the MSB node residue that a carries bench reads is still correct.
      - high
-     - The carries bench finds each transition from the output code D. The comparator is sized to decide within a quarter period after a 32 LSB residue of the other sign.
-     - The decision bench of the sign-off run (both signs at every corner, extracted) and make size. The carries bench is not built yet, and its rows in signoff/pending carry the rule.
-   * - 2
-     - With PD low at power-up the one-hot sequencer can come up with two bits or none set, and the comparator may stay powered.
+     - Transitions are found from the output code D, with conversions on both sides of each predicted level, including the 255 to 256 carry. The comparator is sized to decide within a quarter period after a 32 LSB residue of the other sign.
+     - The comparator part: the decision bench of the sign-off run (decide_down and decide_up after 32 LSB of the other sign, and decide_carry after the 255.5 LSB residue of the carry, at every corner on the extracted comparator) and make size. Not built yet: the carries bench and its rows, which signoff/pending lists.
+   * - DR11
+     - Flip-flops come up with the idle bit and a trial bit both set, the clock is gated as in idle and the comparator stays on at about 20 uA.
+     - high
+     - PD resets every flip-flop asynchronously and must be high at power-up; the sequencer also reaches idle from any state within one conversion length.
+     - Not built yet: the logic bench from an illegal state (cycles_to_idle, comparator_on_in_pd). The rule stands in the sarlogic row of signoff/pending.
+   * - DR12
+     - PD rises in a bit trial and CLK stops before the next edge, so the comparator draws about 20 uA through the sleep, or EOC stays high and the old code is read as new after the wake-up.
+     - high
+     - PD turns the comparator off, clamps the inverters and clears EOC without the clock.
+     - The comparator part: its EN, ENN and AZN controls act without a clock, and the sign-off run's benches drive them directly. Not built yet: the wakeup bench with CLK stopped three cycles after PD rises (false_eoc) and the logic bench with PD raised and CLK stopped.
+   * - DR13
+     - The edge detector saw the START edge while PD was high and ignored it, so no conversion starts and EOC never comes.
      - medium
-     - PD resets every sequencer and control flip-flop from any state. PD must be high with CLK running at power-up.
-     - Not built yet: a logic run from an illegal state. The rule stands in the sarlogic row of signoff/pending.
-   * - 3
-     - A host that stops CLK with PD leaves the comparator on and EOC set, because PD acts only through clocked flip-flops.
+     - The START edge detector is held cleared while PD is high, so a level high at the release starts exactly one conversion.
+     - Not built yet: the wakeup bench and the logic bench (conversions_started).
+   * - DR14
+     - VIN = VDDA - 0.05 V gives code 1008, so 16 LSB units fall at the end; at code 1023 all 31 fall and the LSB node dips about twice as far, near -0.48 V.
      - medium
-     - CLK must run for three cycles after PD rises before it stops.
-     - Not built yet: the wakeup bench stops and restarts CLK around PD. The rule stands in the wakeup and false_eoc rows of signoff/pending.
-   * - 4
-     - START held high through the release of PD is read as either a new edge or no edge, so no conversion may start.
+     - The range bench runs at VIN = 0 and at a VIN that gives code 1023, checks the code, and runs one conversion aborted by PD.
+     - Not built yet: the range bench (node_min and node_max rows).
+   * - DR15
+     - The MSB node carries about 32 Cu + C_par,MSB (near 11 pF), not 19 pF, so the auto-zero is sized for almost twice its load; with N_az = 2 the margin is 19 pF against 22 pF failing at fs_bcs_cold.
      - medium
-     - A START already high when PD is released starts one conversion, and the edge detector is held cleared while PD is high.
-     - Not built yet: the wakeup bench holds START high through the release. The rule stands in the wakeup and false_eoc rows of signoff/pending.
-   * - 5
-     - At VIN = VDDA all 31 LSB units fall at the end, while the range bench at VDDA - 0.05 V lets only 16 fall, so the LSB node dip is underestimated by about half.
+     - The comparator benches load IN with the extracted cdac once it exists; the sizing uses the MSB-node capacitance.
+     - Not built yet: the cdac and its extracted load. Until then the benches and make size load IN with 19 pF, which is conservative for the auto-zero settling and the decision time, and optimistic for the noise held on the node by about the square root of 19 / 11.
+   * - DR16
+     - At tt the open-loop .noise gave 13.1 uV, while the closed-loop noise held on the array is about 16 to 21 uV, near kT/C of the node, so the total is low by a factor of about 1.6.
      - medium
-     - The range bench runs at VIN = 0 and at a level that gives code 1023, and checks the code.
-     - Not built yet: range bench. The rule stands in the node_min row of signoff/pending.
+     - vn_in_uv is the root sum of squares of the decision-phase part and the parts held when the INV1 and INV2 shorts open.
+     - The noise bench of the sign-off run at every corner on the extracted comparator (vn_decision_uv, vn_held_uv, vn_held2_uv and vn_in_uv), and tests/test_noise_hand.py, which compares the held part at tt with kT/C of 19 pF and the decision part and the white spot density with the thermal noise of INV1.
+   * - DR17
+     - After +256 LSB, -0.45 LSB takes 520 ns at sf_wcs_hot; below about 0.15 to 0.2 LSB no decision comes within the half period at some corners, which moves transitions by that much.
+     - medium
+     - The decision bench reports the smallest overdrive decided within the shortest low time of CLK, and the DNL budget carries it.
+     - The decision bench of the sign-off run (decide_carry row at every corner; band_lsb, band9_below_lsb and band9_above_lsb printed at every corner). Not built yet: the DNL budget that carries the band (sizing) and the carries rows.
+   * - DR18
+     - VIN 3.297 V, PD in the bit 0 trial with 62 plates at VDDA; if the asynchronous reset reaches the plate drivers first, the MSB node falls to about -1.4 V and the hold PMOS sees 4.7 V.
+     - high
+     - PD never moves a plate; the plate registers are neither reset nor clocked while PD is high, and the plates return to VSS in the next reset cycle with both nodes held.
+     - Not built yet: the range bench at the code-1023 input with PD in the bit 0 trial near each edge and in mid-phase, CLK running and stopped, at ss_wcs_cold and ff_bcs_hot.
+   * - DR19
+     - A design in which PD acts only through its synchroniser passes every bench, yet with PD in the bit 4 trial and CLK stopped at once the comparator draws about 20 uA through the sleep, and with PD after EOC the old code stays flagged.
+     - high
+     - PD acts on the comparator, the node switches and EOC without the clock.
+     - Not built yet: the second wakeup run (ipd_stopped_na, eoc_clear_ns) and the logic bench with PD raised mid-conversion and CLK stopped.
+   * - DR20
+     - Once the held part is counted, half L of INV1 moves the total noise at tt by -11 % to +18 %, inside the proof's 20 % tolerance, so the noise proof cannot see the patch.
+     - high
+     - The proof compares the decision-phase spot densities at one white and one flicker frequency with the gm/ID model; half L moves them by about -29 % and +41 %.
+     - The comparator part: the noise bench prints sv_2meg_nv (white) and sv_1k_nv (flicker) at every corner, and tests/test_noise_hand.py compares the white density at tt with the thermal noise of INV1. Not built yet: the gm/ID model, the noise proof and the fault comparator_half_l_proof.
+   * - DR21
+     - With the idle bit and a trial bit both set and the clock gated on the idle bit, no edge ever comes, the comparator stays on and cycles_to_idle reads zero.
+     - medium
+     - The clock is gated only in the exact idle code; the bench starts from that state, all zeros and all ones, and reports the comparator and EOC at idle; every state is stepped in a gate-level model.
+     - Not built yet: the logic bench (comparator_on_at_idle, eoc_at_idle) and the gate-level state sweep.
+   * - DR22
+     - Bits 8 to 0 start from an accept-side history, so a decision band d of up to 0.2 LSB moves their transitions while bit 9's hardly moves; codes 511 and 512 become 1 + d and 1 - d wide.
+     - medium
+     - The decision bench reports the band for bit 9 and the other bits apart at the shortest CLK low time (45 %); the behavioural loop applies it per bit with its sign; the comparator is sized for at most 0.05 LSB or the band is taken out of the DNL budget.
+     - The decision bench of the sign-off run prints band_lsb (bits 8 to 0, after the 255.5 LSB history) and band9_below_lsb and band9_above_lsb (bit 9, from the balanced auto-zero point) at every corner. The band exceeds 0.05 LSB at every corner, so it must come out of the DNL budget. Not built yet: the behavioural loop, the DNL budget and the transfer, _mc and carries rows.
