@@ -37,22 +37,32 @@ vkick2 kick2 0 pwl(0 0 {t_kick2} 0 {t_kick2+5n} 1)
 
 .control
 tran 5n $&t_end 0 10n
+
+* deviations from the settled values, so that a kick of a few mV on 1.45 V keeps its digits in meas
 meas tran az_final_v find v(in) at=$&t_settled
 meas tran az2_final_v find v(xdut.in2) at=$&t_settled
-meas tran az_at_open_v find v(in) at=$&t_open
-meas tran az2_at_open_v find v(xdut.in2) at=$&t_open
-meas tran az_low_v min v(in) from=$&t_release to=$&t_settled
-meas tran kick_top_v max v(in) from=$&t_kick to=$&t_ring
-meas tran kick_low_v min v(in) from=$&t_kick to=$&t_before2
-meas tran kick_final_v find v(in) at=$&t_before2
-meas tran kick2_top_v max v(xdut.in2) from=$&t_kick2 to=$&t_ring2
-meas tran kick2_low_v min v(xdut.in2) from=$&t_kick2 to=$&t_last
-meas tran kick2_final_v find v(xdut.in2) at=$&t_last
-let az_residue_mv = (az_at_open_v - az_final_v)*1e3
-let az2_residue_mv = (az2_at_open_v - az2_final_v)*1e3
-let az_undershoot_mv = (az_final_v - az_low_v)*1e3
-let az_overshoot_pct = 100*(kick_final_v - kick_low_v)/(kick_top_v - kick_final_v)
-let az2_overshoot_pct = 100*(kick2_final_v - kick2_low_v)/(kick2_top_v - kick2_final_v)
-print az_residue_mv az2_residue_mv az_undershoot_mv az_overshoot_pct az2_overshoot_pct
+let dev1_mv = (v(in) - az_final_v)*1e3
+let dev2_mv = (v(xdut.in2) - az2_final_v)*1e3
+meas tran az_residue_mv find dev1_mv at=$&t_open
+meas tran az2_residue_mv find dev2_mv at=$&t_open
+meas tran az_low_mv min dev1_mv from=$&t_release to=$&t_settled
+meas tran kick_top_mv max dev1_mv from=$&t_kick to=$&t_ring
+meas tran kick_low_mv min dev1_mv from=$&t_kick to=$&t_before2
+meas tran kick_final_mv find dev1_mv at=$&t_before2
+meas tran kick2_top_mv max dev2_mv from=$&t_kick2 to=$&t_ring2
+meas tran kick2_low_mv min dev2_mv from=$&t_kick2 to=$&t_last
+meas tran kick2_final_mv find dev2_mv at=$&t_last
+* min takes only the time points, while find interpolates between them, so each low also counts the end of
+* its window, where the deviation is the final value; an overdamped loop then reads exactly 0, not -1e-11
+let az_low_below = az_low_mv lt 0
+let kick_below = kick_low_mv lt kick_final_mv
+let kick2_below = kick2_low_mv lt kick2_final_mv
+let az_low_end_mv = az_low_below*az_low_mv
+let kick_low_end_mv = kick_below*kick_low_mv + (1 - kick_below)*kick_final_mv
+let kick2_low_end_mv = kick2_below*kick2_low_mv + (1 - kick2_below)*kick2_final_mv
+let az_undershoot_mv = 0 - az_low_end_mv
+let az_overshoot_pct = 100*(kick_final_mv - kick_low_end_mv)/(kick_top_mv - kick_final_mv)
+let az2_overshoot_pct = 100*(kick2_final_mv - kick2_low_end_mv)/(kick2_top_mv - kick2_final_mv)
+print az_undershoot_mv az_overshoot_pct az2_overshoot_pct
 .endc
 .end

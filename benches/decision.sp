@@ -1,14 +1,26 @@
-Comparator decisions at half an LSB after a residue of 32 LSB of the other sign
-* After the auto-zero the bottom plates step as in the 31 to 32 carry: the rejected bit leaves the MSB
-* node 32 LSB away from the trip point for half a cycle, then the next trial bit brings it to half an
-* LSB on the other side. The decision must be made by the following rising edge, half a cycle later.
-* Both signs are run, one after the other.
+Comparator decisions at small overdrive after the residues of a conversion
+* CLK runs at its shortest low time, 45 % of the period, so a trial bit that rises at a falling edge has
+* 0.9 us until the rising edge that latches it. The bottom plates of the array stand for the DAC, and a plate
+* step moves IN by about 97 % of its size, the rest being lost to the gate of INV1. With the real
+* array, whose attenuation is about 0.9, an input of 0.5 LSB reaches IN as 0.45 LSB.
+* After the auto-zero the plates step as in three carries, one after the other:
+*   31 to 32, IN 32 LSB below the trip point for the high time, then 0.5 LSB above it (decide_down)
+*   its mirror, 32 LSB above, then 0.5 LSB below (decide_up)
+*   255 to 256, IN 256.5 LSB above for the bit 9 trial, 255.5 LSB below once bit 9 falls, then 0.45 LSB above
+*   for bit 8 (decide_carry)
+* A search then finds the smallest overdrive that is decided by the latching edge. Bits 8 to 0 start from
+* the 255.5 LSB residue below the trip point (band_lsb). Bit 9 starts from the balanced auto-zero point, where
+* OUT rests low because INV3's input sits above VDDD, and is searched on both sides (band9_below_lsb and
+* band9_above_lsb). Bit 9 has a whole period in a conversion, so its window here is the short one.
 
-.param tclk=2u naz=2 lsb={vdd/1024} vin=1
-.param t_release={1.5*tclk} t_open={(1.5+naz)*tclk}
-.param t_fall1={t_open+tclk} t_fall2={t_open+3*tclk}
-.csparam t_fall1={t_fall1} t_fall2={t_fall2} t_stop={t_fall2+tclk} half_vddd={vddd/2}
-.csparam t_before1={t_fall1-10n} t_before2={t_fall2-10n} t_latch1={t_fall1+0.5*tclk-10n} t_latch2={t_fall2+0.5*tclk-10n}
+.param tclk=2u naz=2 lsb={vdd/1024} vin=1 thigh={0.55*tclk}
+.param t_release={tclk+thigh} t_open={(1+naz)*tclk+thigh} t_first={(2+naz)*tclk}
+.param carries=1 search9=0 sign9=-1 searchband=0 od=0.5
+.csparam t_first={t_first} t_stop={t_first+7*tclk} t_latch9={t_first+tclk-thigh} t_latch_band={t_first+2*tclk}
+.csparam t_fall1={t_first+thigh} t_fall2={t_first+tclk+thigh} t_fall3={t_first+3*tclk+thigh}
+.csparam t_latch1={t_first+tclk-10n} t_latch2={t_first+2*tclk-10n} t_latch3={t_first+4*tclk-10n}
+.csparam t_before1={t_first+thigh-10n} t_before2={t_first+tclk+thigh-10n} t_before3={t_first+3*tclk+thigh-10n}
+.csparam half_vddd={vddd/2}
 .options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear
 
 xdut in out azn en enn vdda vddd vss comparator
@@ -20,30 +32,116 @@ ven en 0 pwl(0 0 100n 0 105n {vdd})
 venn enn 0 pwl(0 {vdd} 100n {vdd} 105n 0)
 vazn azn 0 pwl(0 {vdd} {t_release} {vdd} {t_release+5n} 0 {t_open} 0 {t_open+5n} {vdd})
 
+* the plates are the sum of the carries and of the two searches, which alterparam turns on and off
 carray in plate 19p
-vplate plate 0 pwl(0 {vin} {t_fall1-0.5*tclk} {vin} {t_fall1-0.5*tclk+5n} {vin-32*lsb}
-+ {t_fall1} {vin-32*lsb} {t_fall1+5n} {vin+0.5*lsb}
-+ {t_fall2-0.5*tclk} {vin+0.5*lsb} {t_fall2-0.5*tclk+5n} {vin+32*lsb}
-+ {t_fall2} {vin+32*lsb} {t_fall2+5n} {vin-0.5*lsb})
+vplate plate p1 pwl(0 0 {t_first} 0 {t_first+5n} {-32*carries*lsb}
++ {t_first+thigh} {-32*carries*lsb} {t_first+thigh+5n} {0.5*carries*lsb}
++ {t_first+tclk} {0.5*carries*lsb} {t_first+tclk+5n} {32*carries*lsb}
++ {t_first+tclk+thigh} {32*carries*lsb} {t_first+tclk+thigh+5n} {-0.5*carries*lsb}
++ {t_first+2*tclk} {-0.5*carries*lsb} {t_first+2*tclk+5n} {256.5*carries*lsb}
++ {t_first+3*tclk} {256.5*carries*lsb} {t_first+3*tclk+5n} {-255.5*carries*lsb}
++ {t_first+3*tclk+thigh} {-255.5*carries*lsb} {t_first+3*tclk+thigh+5n} {0.45*carries*lsb})
+vplate9 p1 p2 pwl(0 0 {t_first} 0 {t_first+5n} {search9*sign9*od*lsb})
+vplateband p2 p3 pwl(0 0 {t_first} 0 {t_first+5n} {256.5*searchband*lsb}
++ {t_first+tclk} {256.5*searchband*lsb} {t_first+tclk+5n} {-255.5*searchband*lsb}
++ {t_first+tclk+thigh} {-255.5*searchband*lsb} {t_first+tclk+thigh+5n} {searchband*od*lsb})
+vin p3 0 {vin}
 
 shold in vdda hold 0 holdswitch
 vhold hold 0 pwl(0 1 {t_release} 1 {t_release+5n} 0)
 .model holdswitch sw vt=0.5 vh=0 ron=5k roff=1e15
 
 .control
+* carries
 tran 5n $&t_stop 0 10n
 meas tran out_high_v find v(out) at=$&t_before1
 meas tran out_above_v find v(out) at=$&t_latch1
 meas tran out_low_v find v(out) at=$&t_before2
 meas tran out_below_v find v(out) at=$&t_latch2
+meas tran out_carry_high_v find v(out) at=$&t_before3
+meas tran out_carry_v find v(out) at=$&t_latch3
 * a decision that never comes leaves the sentinel of 1 s
 let fall_at = 1
 let rise_at = 1
+let carry_at = 1
 meas tran fall_at when v(out)=$&half_vddd fall=last from=$&t_fall1 to=$&t_latch1
 meas tran rise_at when v(out)=$&half_vddd rise=last from=$&t_fall2 to=$&t_latch2
+meas tran carry_at when v(out)=$&half_vddd fall=last from=$&t_fall3 to=$&t_latch3
 let decide_down_ns = (fall_at - t_fall1)*1e9
 let decide_up_ns = (rise_at - t_fall2)*1e9
-let wrong_decisions = (out_above_v gt half_vddd) + (out_below_v lt half_vddd) + (out_high_v lt half_vddd) + (out_low_v gt half_vddd)
-print decide_down_ns decide_up_ns wrong_decisions
+let decide_carry_ns = (carry_at - t_fall3)*1e9
+let wrong_carries = (out_above_v gt half_vddd) + (out_below_v lt half_vddd) + (out_high_v lt half_vddd)
+let wrong_decisions = wrong_carries + (out_low_v gt half_vddd) + (out_carry_v gt half_vddd) + (out_carry_high_v lt half_vddd)
+print decide_down_ns decide_up_ns decide_carry_ns wrong_decisions
+
+* searches by bisection over [0, 1] LSB in eight steps (1/256 LSB), each a transient of its own; the state
+* is kept in the const plot, because every transient opens a new plot. A band of 1 means that even 1 LSB
+* was not decided; a band of 1/256 means that the least overdrive tried was decided
+setplot const
+let vhalf = half_vddd
+let side = 0
+while side < 3
+  alterparam carries = 0
+  if side = 0
+    alterparam searchband = 1
+    alterparam search9 = 0
+    let t_end = t_latch_band
+  else
+    alterparam searchband = 0
+    alterparam search9 = 1
+    let t_end = t_latch9
+  end
+  if side = 1
+    alterparam sign9 = -1
+  end
+  if side = 2
+    alterparam sign9 = 1
+  end
+  let low = 0
+  let high = 1
+  let step = 0
+  while step < 9
+    if step = 0
+      let trial = high
+    else
+      let trial = (low + high)/2
+    end
+    alterparam od = $&trial
+    reset
+    tran 5n $&t_end 0 10n
+    let last = v(out)[length(v(out)) - 1]
+    set last_v = $&last
+    setplot const
+    let last = $last_v
+    if side = 1
+      let decided = last gt vhalf
+    else
+      let decided = last lt vhalf
+    end
+    if step = 0
+      if decided = 0
+        break
+      end
+    else
+      if decided
+        let high = trial
+      else
+        let low = trial
+      end
+    end
+    let step = step + 1
+  end
+  if side = 0
+    let band_lsb = high
+  end
+  if side = 1
+    let band9_below_lsb = high
+  end
+  if side = 2
+    let band9_above_lsb = high
+  end
+  let side = side + 1
+end
+print band_lsb band9_below_lsb band9_above_lsb
 .endc
 .end

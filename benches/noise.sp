@@ -1,8 +1,12 @@
-Comparator input-referred noise at the frozen auto-zero point
-* The noise is integrated from 8 kHz to 500 kHz. The lower edge is the high-pass corner that the
-* auto-zero sets for the last bit trial, 1/(2 pi 20 us) with ten 2 us cycles between the opening of the
-* shorts and the bit 0 decision. The upper edge is the noise bandwidth of a 1 us decision window,
-* 1/(2 x 1 us), half a period of the 500 kHz clock.
+Comparator input-referred noise, decision phase and the part held on the array
+* Two parts add as a root sum of squares, because the held part changes from one conversion to the next.
+* The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and
+* integrated from 8 kHz to 500 kHz. The lower edge is the high-pass corner that the auto-zero sets for the
+* last bit trial, 1/(2 pi 20 us) with ten 2 us cycles between the opening of the shorts and the bit 0
+* decision. The upper edge is the noise bandwidth of a 1 us decision window.
+* The held part is the closed-loop noise on IN while the INV1 short is closed, integrated from the same
+* 8 kHz to 10 GHz, where the spectrum has long rolled off. Noise below 8 kHz is still the same at the bit 0
+* decision and cancels. INV2 holds its own loop noise on cc, which counts divided by the gain of INV1.
 
 xdut in out azn en enn vdda vddd vss comparator
 vdda vdda 0 {vdd}
@@ -16,23 +20,46 @@ vazn azn 0 0
 carray in plate 19p
 vsig plate 0 dc {vdd/2} ac 1
 
-* dc-only shorts, so the auto-zero point stays frozen once the switches open
-lfreeze1 in xdut.out1 1e9
-lfreeze2 xdut.in2 xdut.out2 1e9
+* dc-only shorts, so the auto-zero point stays frozen once the switches open; 1e12 H keeps their
+* resonance with the array and cc below 1 Hz
+lfreeze1 in xdut.out1 1e12
+lfreeze2 xdut.in2 xdut.out2 1e12
 
 .control
+* closed loop, shorts on; each total is kept in a variable because every analysis opens a new plot
 op
 let vm_closed_v = v(in)
-print vm_closed_v
 let vopen = v(vdda)
-alter vazn dc = vopen
+print vm_closed_v
+set vopen = $&vopen
+noise v(in) vsig dec 50 8k 10g
+set held1 = $&onoise_total
+noise v(xdut.in2) vsig dec 50 8k 10g
+set held2 = $&onoise_total
+
+* frozen point, shorts off
+alter vazn dc = $vopen
 op
 let vm_open_v = v(in)
 let vm2_open_v = v(xdut.in2)
 print vm_open_v vm2_open_v
-* the integrated noise is the current plot after the analysis
+ac lin 1 10k 10k
+let gain = abs(v(xdut.out1))/abs(v(in))
+set gain1 = $&gain
 noise v(xdut.out2) vsig dec 50 8k 500k
-let vn_in_uv = inoise_total*1e6
-print vn_in_uv
+set decision = $&inoise_total
+
+* spot densities for the noise proof, flicker at 1 kHz and white at 2 MHz
+noise v(xdut.out2) vsig lin 2 1k 2meg
+setplot previous
+let sv_1k_nv = inoise_spectrum[0]*1e9
+let sv_2meg_nv = inoise_spectrum[1]*1e9
+let gain1 = $gain1
+let vn_decision_uv = $decision*1e6
+let vn_held_uv = $held1*1e6
+let vn_held2_uv = $held2/gain1*1e6
+let vn_in_uv = sqrt(vn_decision_uv^2 + vn_held_uv^2 + vn_held2_uv^2)
+print gain1 sv_1k_nv sv_2meg_nv
+print vn_decision_uv vn_held_uv vn_held2_uv vn_in_uv
 .endc
 .end

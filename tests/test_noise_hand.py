@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from gigcap import corners, ngspice
-from gigcap.noise import thermal_vn
+from gigcap.noise import BOLTZMANN, thermal_vn
 
 ROOT = Path(__file__).resolve().parent.parent
 HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
@@ -43,19 +43,53 @@ def test_thermal_vn_refuses_bad_input():
             thermal_vn(*args)
 
 
-def test_noise_bench_against_thermal_hand_calculation(tmp_path):
+@pytest.fixture(scope="module")
+def typical_runs(tmp_path_factory):
     assert HDL21.exists(), "run make setup: .venv-hdl21 is missing"
-    netlist = tmp_path / "comparator.spice"
+    folder = tmp_path_factory.mktemp("noise")
+    netlist = folder / "comparator.spice"
     subprocess.run([str(HDL21), "-m", "gigcap.generators.comparator", "--sizing", str(ROOT / "design" / "sar10.sizing.json"),
                     "--out", str(netlist)], cwd=ROOT, check=True)
     corner = corners.named("tt")
+    point = ngspice.run(OPERATING_POINT, corner, folder / "op", [netlist])
+    bench = ngspice.run(ngspice.deck_body(ROOT / "benches" / "noise.sp"), corner, folder / "noise", [netlist])
+    return corner, point, bench
 
-    point = ngspice.run(OPERATING_POINT, corner, tmp_path / "op", [netlist])
+
+def test_decision_noise_against_thermal_hand_calculation(typical_runs):
+    corner, point, bench = typical_runs
     gm_n, gm_p, n_n, n_p = ngspice.need(point, "gm_n", "gm_p", "n_n", "n_p")
     hand = thermal_vn(gm_n, gm_p, n_n, n_p, 8e3, 500e3, corner.temp)
-
-    bench = ngspice.run(ngspice.deck_body(ROOT / "benches" / "noise.sp"), corner, tmp_path / "noise", [netlist])
-    simulated = ngspice.need(bench, "vn_in_uv")[0] * 1e-6
+    simulated = ngspice.need(bench, "vn_decision_uv")[0] * 1e-6
 
     # the bench adds flicker noise and inv2, so it lies somewhat above the channel noise of inv1 alone
     assert 1.0 <= simulated / hand <= 1.5, f"bench {simulated * 1e6:.2f} uV, hand {hand * 1e6:.2f} uV"
+
+
+def test_white_density_against_thermal_hand_calculation(typical_runs):
+    corner, point, bench = typical_runs
+    gm_n, gm_p, n_n, n_p = ngspice.need(point, "gm_n", "gm_p", "n_n", "n_p")
+    hand = thermal_vn(gm_n, gm_p, n_n, n_p, 1e6, 1e6 + 1, corner.temp)
+    simulated = ngspice.need(bench, "sv_2meg_nv")[0] * 1e-9
+
+    # at 2 MHz flicker noise and inv2 add only a few percent to the channel noise of inv1
+    assert 1.0 <= simulated / hand <= 1.25, f"bench {simulated * 1e9:.2f} nV/rtHz, hand {hand * 1e9:.2f} nV/rtHz"
+    assert ngspice.need(bench, "sv_1k_nv")[0] > 3 * ngspice.need(bench, "sv_2meg_nv")[0]
+
+
+def test_held_noise_against_kt_over_c(typical_runs):
+    corner, _, bench = typical_runs
+    # kT/C of the 19 pF stand-in at 27 C: sqrt(1.380649e-23 x 300.15 / 19e-12) = 14.77 uV
+    kt_over_c = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / 19e-12)
+    assert kt_over_c == pytest.approx(14.77e-6, rel=1e-3)
+    held = ngspice.need(bench, "vn_held_uv")[0] * 1e-6
+
+    # the excess noise of inv1, the switch and flicker above 8 kHz put the held noise a little above kT/C
+    assert 0.85 <= held / kt_over_c <= 1.35, f"bench {held * 1e6:.2f} uV, kT/C {kt_over_c * 1e6:.2f} uV"
+
+
+def test_total_is_the_root_sum_of_squares(typical_runs):
+    _, _, bench = typical_runs
+    decision, held, held2, total = ngspice.need(bench, "vn_decision_uv", "vn_held_uv", "vn_held2_uv", "vn_in_uv")
+    assert total == pytest.approx(math.sqrt(decision ** 2 + held ** 2 + held2 ** 2), rel=1e-5)
+    assert held2 < 0.2 * held

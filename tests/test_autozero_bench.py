@@ -1,0 +1,55 @@
+"""The measurements of benches/autozero.sp on a stand-in comparator whose two loops are ideal second-order
+ones of known damping, against the hand values of a step response."""
+import math
+from pathlib import Path
+
+import pytest
+
+from gigcap import corners, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDIN = (Path(__file__).parent / "cases" / "autozero_standin.sp").read_text()
+
+
+def overshoot_pct(zeta):
+    """First undershoot of a second-order step response, in % of the step."""
+    return 0.0 if zeta >= 1 else 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+def run(tmp_path, zeta1, zeta2):
+    netlist = tmp_path / f"standin_{zeta1:g}_{zeta2:g}.sp"
+    netlist.write_text(STANDIN.replace("ZETA1", f"{zeta1:g}").replace("ZETA2", f"{zeta2:g}"))
+    values = ngspice.run(ngspice.deck_body(ROOT / "benches" / "autozero.sp"), corners.named("tt"),
+                         tmp_path / f"run_{zeta1:g}_{zeta2:g}", [netlist])
+    return dict(zip(("az", "az2", "res", "under"),
+                    ngspice.need(values, "az_overshoot_pct", "az2_overshoot_pct", "az_residue_mv", "az_undershoot_mv")))
+
+
+def test_hand_values():
+    assert overshoot_pct(0.8) == pytest.approx(1.5165, rel=1e-3)
+    assert overshoot_pct(0.95) == pytest.approx(7.06e-3, rel=1e-2)
+    assert overshoot_pct(2.0) == 0.0
+
+
+@pytest.mark.parametrize("zeta1, zeta2", [(0.8, 0.95), (0.95, 0.8)])
+def test_overshoot_of_each_loop_against_hand_value(tmp_path, zeta1, zeta2):
+    found = run(tmp_path, zeta1, zeta2)
+    # the kick capacitors of the bench (100 fF on IN, 0.2 fF on in2) raise each loop's damping a little
+    assert found["az"] == pytest.approx(overshoot_pct(zeta1 * math.sqrt(19.1 / 19)), rel=0.05)
+    assert found["az2"] == pytest.approx(overshoot_pct(zeta2 * math.sqrt(0.2502 / 0.25)), rel=0.05)
+    # the release from VDDA is a step of 3.3 - 1.45 V into the same loop
+    assert found["under"] == pytest.approx(1850 * overshoot_pct(zeta1 * math.sqrt(19.1 / 19)) / 100, rel=0.05)
+
+
+def test_overdamped_loops_read_zero_and_the_residue_of_the_slow_pole(tmp_path):
+    found = run(tmp_path, 2.0, 2.0)
+    assert found["az"] == 0.0 and found["az2"] == 0.0
+    assert found["under"] == 0.0
+
+    # IN starts 1.85 V above the trip point with no current in the inductor, and is read naz = 2 cycles (4 us) later
+    omega = 2 * math.pi * 1e6
+    s1, s2 = omega * (-2.0 + math.sqrt(3.0)), omega * (-2.0 - math.sqrt(3.0))
+    t = 4e-6
+    hand_mv = 1.85e3 * (s2 * math.exp(s1 * t) - s1 * math.exp(s2 * t)) / (s2 - s1)
+    assert found["res"] == pytest.approx(hand_mv, rel=0.05)
+    assert found["res"] > 0
