@@ -18,7 +18,8 @@ LENGTHS = (1.0, 2.0, 4.0, 6.0, 8.0, 16.0)
 WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 TIE = 0.1
 MAX_TRIALS = 40
-# a narrower inv2 switch lets the inv2 loop ring at the cold corners (22 % overshoot at 0.5 um with inv2 0.5/4)
+# a narrower inv2 switch lets the inv2 loop overshoot at the cold corners: with inv2 0.5/6 and a 0.5 um switch the
+# autozero bench on the schematic gave 1.9 % at ss_wcs_cold and 4.0 % at fs_bcs_cold, against 0.003 % at 3 um
 SWITCH2_W = 3.0
 P_TO_N = 2.0
 SWEEP_DECK = """* diode-connected sg13_hv inverters
@@ -123,7 +124,11 @@ def generate(sizing, folder):
     return folder / "comparator.spice"
 
 
-MAY_FAIL = {"decision": ("fall_at", "rise_at")}
+MAY_FAIL = {"decision": ("fall_at", "rise_at", "carry_at")}
+FIGURES = {"noise": ("vn_in_uv", "vn_decision_uv", "vn_held_uv", "vn_held2_uv", "sv_1k_nv", "sv_2meg_nv"),
+           "autozero": ("az_residue_mv", "az2_residue_mv", "az_undershoot_mv", "az_overshoot_pct", "az2_overshoot_pct"),
+           "decision": ("decide_down_ns", "decide_up_ns", "decide_carry_ns", "wrong_decisions", "band_lsb",
+                        "band9_below_lsb", "band9_above_lsb")}
 
 
 def bench(name, corner, netlist, folder):
@@ -148,6 +153,8 @@ def check(results, targets):
         for figure in ("decide_down_ns", "decide_up_ns"):
             if not 0 < figures[figure] < targets["decide_ns"]:
                 misses.append(f"{name}: {figure} {figures[figure]:.4g} ns")
+        if not 0 < figures["decide_carry_ns"] < targets["decide_carry_ns"]:
+            misses.append(f"{name}: decide_carry_ns {figures['decide_carry_ns']:.4g} ns")
         if name == "tt" and not figures["vn_in_uv"] <= targets["noise_uv"]:
             misses.append(f"tt: noise {figures['vn_in_uv']:.4g} uV")
     return misses
@@ -160,11 +167,18 @@ def evaluate(sizing, every, folder, workers, benches=("noise", "autozero", "deci
         done = list(pool.map(lambda job: bench(job[0], job[1], netlist, folder), jobs))
     results = {corner.name: {} for corner in every}
     for (name, corner), values in zip(jobs, done):
-        wanted = {"noise": ["vn_in_uv"], "autozero": ["az_residue_mv", "az2_residue_mv", "az_undershoot_mv",
-                                                       "az_overshoot_pct", "az2_overshoot_pct"],
-                  "decision": ["decide_down_ns", "decide_up_ns", "wrong_decisions"]}[name]
-        results[corner.name].update(zip(wanted, ngspice.need(values, *wanted)))
+        results[corner.name].update(zip(FIGURES[name], ngspice.need(values, *FIGURES[name])))
     return results
+
+
+def targets(clock_hz, vdda):
+    """First-cut targets on the schematic. The extracted comparator must decide the 32 LSB cases within a
+    quarter period and the 255 to 256 carry within the shortest low time less 100 ns, and the schematic gets
+    75 % of each, because extraction slowed the decisions of the first layout by 29 %."""
+    low_time = 0.45 / clock_hz
+    return {"residue_mv": LSB_FRACTION * vdda / 1024 * 1e3, "overshoot_pct": 0.1,
+            "decide_ns": 0.75 * 0.25e9 / clock_hz, "decide_carry_ns": 0.75 * (low_time - 100e-9) * 1e9,
+            "noise_uv": 150.0}
 
 
 def main(argv=None):
@@ -177,11 +191,7 @@ def main(argv=None):
     every = corners.load()
     clock_hz, n_az = 500e3, 2
     t_az = n_az / clock_hz
-    lsb_mv = every[0].vdda / 1024 * 1e3
-    # the extracted comparator must decide within a quarter period, and the schematic gets 75 % of that
-    # because extraction slowed the decisions of the first layout by 29 %
-    targets = {"residue_mv": LSB_FRACTION * lsb_mv, "overshoot_pct": 0.1, "decide_ns": 0.75 * 0.25e9 / clock_hz,
-               "noise_uv": 150.0}
+    goals = targets(clock_hz, every[0].vdda)
 
     # operating-point sweep
     with ThreadPoolExecutor(args.workers) as pool:
@@ -198,28 +208,25 @@ def main(argv=None):
                 "design": "sar10", "clock_hz": int(clock_hz), "n_az": n_az,
                 "comparator": {"devices": devices(inv1, inv2), "capacitors": {"cc": {"w": 10.0, "l": 10.0}}}}
 
+    # a failed simulation stops the search, so that the choice never depends on the machine
     def trial(inv1, inv2, benches):
         place = folder / f"inv1_{inv1[0]:g}_{inv1[1]:g}_inv2_{inv2[0]:g}_{inv2[1]:g}"
-        try:
-            return evaluate(sizing_of(inv1, inv2), every, place, args.workers, benches), []
-        except ngspice.SimulationError as error:
-            return None, [f"simulation failed: {str(error).replace(str(folder) + '/', '')}"]
+        return evaluate(sizing_of(inv1, inv2), every, place, args.workers, benches)
 
     # inv1 first, on its auto-zero residue alone, then inv2 on every target
     tried, chosen = [], None
     for first in firsts[:MAX_TRIALS]:
         inv1 = point(first)
-        results, misses = trial(inv1, point(seconds[0]), ("autozero",))
-        if results is not None:
-            misses = [f"{name}: az_residue_mv {figures['az_residue_mv']:.3g} mV" for name, figures in results.items()
-                      if not abs(figures["az_residue_mv"]) <= targets["residue_mv"]]
+        results = trial(inv1, point(seconds[0]), ("autozero",))
+        misses = [f"{name}: az_residue_mv {figures['az_residue_mv']:.3g} mV" for name, figures in results.items()
+                  if not abs(figures["az_residue_mv"]) <= goals["residue_mv"]]
         if misses:
             tried.append({"inv1": inv1, "misses": misses})
             continue
         for second in seconds[:MAX_TRIALS]:
             inv2 = point(second)
-            results, misses = trial(inv1, inv2, ("noise", "autozero", "decision"))
-            misses = misses or check(results, targets)
+            results = trial(inv1, inv2, ("noise", "autozero", "decision"))
+            misses = check(results, goals)
             tried.append({"inv1": inv1, "inv2": inv2, "misses": misses})
             if not misses:
                 chosen = first, second
@@ -233,7 +240,7 @@ def main(argv=None):
     sizing = sizing_of(inv1, inv2)
 
     sizing["predictions"] = {
-        "targets": targets,
+        "targets": {key: round(value, 6) for key, value in goals.items()},
         "g_needed_us": {"inv1": round(need1, 2), "inv2": round(need2, 2)},
         "sweep": {name: {"inv1": {key: round(value, 4) for key, value in table[first].items()},
                          "inv2": {key: round(value, 4) for key, value in table[second].items()}}

@@ -6,7 +6,7 @@ import pytest
 from gigcap import corners, firstcut, ngspice
 from gigcap.firstcut import SizingFailed
 
-TARGETS = {"residue_mv": 1.6, "overshoot_pct": 1.0, "decide_ns": 500.0, "noise_uv": 150.0}
+TARGETS = {"residue_mv": 1.6, "overshoot_pct": 1.0, "decide_ns": 500.0, "decide_carry_ns": 700.0, "noise_uv": 150.0}
 
 
 def point(name, width, current, conductance):
@@ -27,7 +27,7 @@ def names(order, indices):
 def passing():
     return {"az_residue_mv": 0.4, "az2_residue_mv": 0.2, "az_undershoot_mv": 1.0, "az_overshoot_pct": 0.2,
             "az2_overshoot_pct": 0.3, "wrong_decisions": 0.0, "decide_down_ns": 120.0, "decide_up_ns": 140.0,
-            "vn_in_uv": 90.0}
+            "decide_carry_ns": 300.0, "vn_in_uv": 90.0}
 
 
 def results(**changes):
@@ -42,6 +42,21 @@ def results(**changes):
 def test_g_needed_against_hand_values():
     assert firstcut.g_needed(4e-6, 19e-12, 6) == pytest.approx(28.5e-6, rel=1e-12)
     assert firstcut.g_needed(4e-6, 0.25e-12, 120) == pytest.approx(7.5e-6, rel=1e-12)
+
+
+# targets
+
+@pytest.mark.parametrize("clock_hz, vdda, residue_mv, decide_ns, carry_ns", [
+    # half an LSB of vdda / 1024; 75 % of a quarter period; 75 % of (45 % of the period less 100 ns)
+    (500e3, 3.3, 1.611328125, 375.0, 600.0),
+    (250e3, 3.0, 1.46484375, 750.0, 1275.0),
+])
+def test_targets_against_hand_values(clock_hz, vdda, residue_mv, decide_ns, carry_ns):
+    goals = firstcut.targets(clock_hz, vdda)
+    assert goals["residue_mv"] == pytest.approx(residue_mv, rel=1e-12)
+    assert goals["decide_ns"] == pytest.approx(decide_ns, rel=1e-12)
+    assert goals["decide_carry_ns"] == pytest.approx(carry_ns, rel=1e-12)
+    assert goals["overshoot_pct"] == 0.1 and goals["noise_uv"] == 150.0
 
 
 # pick
@@ -93,7 +108,7 @@ def test_pick_without_corners_raises():
 
 def test_check_passes_figures_just_inside():
     inside = {"az_residue_mv": 1.59, "az2_residue_mv": -1.59, "az_overshoot_pct": 0.99, "az2_overshoot_pct": 0.99, "decide_down_ns": 499.9,
-              "decide_up_ns": 0.01, "vn_in_uv": 149.9}
+              "decide_up_ns": 0.01, "decide_carry_ns": 699.9, "vn_in_uv": 149.9}
     assert firstcut.check(results(tt=inside, ss_wcs_cold=inside | {"az_residue_mv": -1.59}), TARGETS) == []
 
 
@@ -111,6 +126,8 @@ def test_check_passes_figures_just_inside():
     ("decide_up_ns", 0.0, "decide_up_ns"),
     ("decide_down_ns", -3.0, "decide_down_ns"),
     ("decide_up_ns", -3.0, "decide_up_ns"),
+    ("decide_carry_ns", 700.1, "decide_carry_ns"),
+    ("decide_carry_ns", 0.0, "decide_carry_ns"),
 ])
 @pytest.mark.parametrize("corner", ["tt", "ss_wcs_cold"])
 def test_check_reports_figure_just_past(corner, figure, value, text):
@@ -129,7 +146,8 @@ def test_check_reports_every_corner_that_misses():
     assert sorted(miss.split(":")[0] for miss in misses) == ["ff_bcs_hot", "ss_wcs_cold"]
 
 
-@pytest.mark.parametrize("figure", ["az_residue_mv", "az_overshoot_pct", "wrong_decisions", "decide_up_ns", "vn_in_uv"])
+@pytest.mark.parametrize("figure", ["az_residue_mv", "az_overshoot_pct", "wrong_decisions", "decide_up_ns",
+                                    "decide_carry_ns", "vn_in_uv"])
 def test_check_with_a_missing_figure_raises(figure):
     every = results()
     del every["tt"][figure]
@@ -138,7 +156,8 @@ def test_check_with_a_missing_figure_raises(figure):
 
 
 @pytest.mark.parametrize("figure", ["az_residue_mv", "az2_residue_mv", "az_overshoot_pct", "az2_overshoot_pct",
-                                    "wrong_decisions", "decide_down_ns", "decide_up_ns", "vn_in_uv"])
+                                    "wrong_decisions", "decide_down_ns", "decide_up_ns", "decide_carry_ns",
+                                    "vn_in_uv"])
 def test_check_does_not_pass_a_nan_figure(figure):
     try:
         misses = firstcut.check(results(tt={figure: math.nan}), TARGETS)
@@ -212,3 +231,35 @@ def test_sweep_deck_runs_at_typical(tmp_path):
     # same ratio and length, so four times the width draws about four times the current
     assert wide[0] == pytest.approx(narrow[0], abs=0.05)
     assert 3.0 < wide[1] / narrow[1] < 5.0
+
+
+def test_sweep_against_finite_difference_and_lone_devices(tmp_path):
+    """At tt and (4, 8): g_us against 10 nA pushed into and pulled out of two copies of the pair, and the trip
+    current against a lone NMOS and a lone PMOS held at the trip voltage, each within 0.1 %."""
+    typical = corners.named("tt")
+    trip, current, conductance = ngspice.need(ngspice.run(firstcut.sweep_deck([(4.0, 8.0)]), typical,
+                                                          tmp_path / "sweep"), "trip_v_0", "itrip_ua_0", "g_us_0")
+    deck = f"""* finite difference and lone devices
+vp s 0 {{vdd}}
+xpa a a s s sg13_hv_pmos w=8u l=8u ng=1
+xna a a 0 0 sg13_hv_nmos w=4u l=8u ng=1
+ia 0 a 10n
+xpb b b s s sg13_hv_pmos w=8u l=8u ng=1
+xnb b b 0 0 sg13_hv_nmos w=4u l=8u ng=1
+ib b 0 10n
+vg g 0 {trip:.10g}
+xn g g 0 0 sg13_hv_nmos w=4u l=8u ng=1
+vq q 0 {trip:.10g}
+xp q q s s sg13_hv_pmos w=8u l=8u ng=1
+.control
+op
+let g_fd_us = 20e-9/(v(a)-v(b))*1e6
+let id_n_ua = -i(vg)*1e6
+let id_p_ua = i(vq)*1e6
+print g_fd_us id_n_ua id_p_ua
+.endc
+"""
+    g_fd, id_n, id_p = ngspice.need(ngspice.run(deck, typical, tmp_path / "check"), "g_fd_us", "id_n_ua", "id_p_ua")
+    assert conductance == pytest.approx(g_fd, rel=1e-3)
+    assert current == pytest.approx(id_n, rel=1e-3)
+    assert current == pytest.approx(id_p, rel=1e-3)
