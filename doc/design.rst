@@ -104,72 +104,164 @@ The sizes are in design/sar10.sizing.json, which ``make size`` (gigcap/firstcut.
      - 0.3
      - 0.45
 
-The first cut starts from an operating-point sweep of diode-connected sg13_hv inverters, with the PMOS twice the NMOS width, at five lengths and five widths at every corner. Because the trip point sits near 1.46 V on a 3.3 V supply, both devices run in strong inversion, and the sweep gives a gm/ID of only about 4 per volt for the pair. INV1 must pull the 19 pF array from VDDA to its trip point within N_az = 2 cycles (4 us), so the sweep keeps only inverters with at least 28.5 uS, which is six time constants in that time, at every corner. Transients then decide. The auto-zero bench must leave a residue within half an LSB at every corner, and both loops must show no overshoot after a small charge kick. The decision bench puts the MSB node 32 LSB on one side of the trip point for half a cycle and then half an LSB on the other side, and the decision must come within 75 % of a quarter period. The candidates are tried in order of current, with INV1 first. Among inverters of nearly equal current the larger gate is taken for INV1, where it lowers the flicker noise at no cost on the array node, and the smaller gate for INV2, which loads cc. The INV2 switch is 3 um wide, because a 0.5 um switch lets the INV2 loop ring by up to 22 % at the cold corners.
+The first cut starts from an operating-point sweep of diode-connected sg13_hv inverters, with the PMOS twice the NMOS width, at six lengths (1, 2, 4, 6, 8 and 16 um) and five widths (0.5, 1, 2, 4 and 8 um) at every corner. Because the trip point sits near 1.46 V on a 3.3 V supply, both devices run in strong inversion, and the sweep gives a gm/ID of only about 4 per volt for the pair. INV1 must pull the 19 pF array from VDDA to its trip point within N_az = 2 cycles (4 us), so the sweep keeps only inverters with at least 28.5 uS, which is six time constants in that time, at every corner. Transients then decide. The auto-zero bench must leave a residue within half an LSB at every corner, and both loops must show no overshoot after a small charge kick. The decision bench runs CLK at its shortest low time, 45 % of the period. It puts the MSB node 32 LSB on one side of the trip point for the high time and then half an LSB on the other side, and those decisions must come within 75 % of a quarter period; it then plays the 255 to 256 carry, 255.5 LSB below the trip point and then 0.45 LSB above it, and that decision must come within 75 % of the low time less 100 ns. The candidates are tried in order of current, with INV1 first. Among inverters of nearly equal current the larger gate is taken for INV1, where it lowers the flicker noise at no cost on the array node, and the smaller gate for INV2, which loads cc. A time-out or a failed simulation stops ``make size``; a candidate is rejected only on its figures, and no limit in the sizing is in seconds.
 
-At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2. With the comparator on for 15 of every 625 clock periods at 0.8 kS/s, it draws about 0.5 uA on average.
+The INV2 switch is 3 um wide. With a 0.5 um switch the INV2 loop overshoots after a kick: the autozero bench on the schematic of the chosen sizes, run once outside CI at the five corners with only mpz2 set to 0.5 um, gave 1.9 % at ss_wcs_cold and 4.0 % at fs_bcs_cold and under 0.002 % at the other three, against at most 0.003 % with the 3 um switch in ``make size``. In ``make size`` itself, INV2 at 0.5/2 um with INV1 at 2/6 um overshot by 24.5 % at ss_wcs_cold and 27.8 % at fs_bcs_cold (the rejected candidates in design/sar10.sizing.json).
+
+At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2, from the sweep of ``make size`` on commit c6742cf (design/sar10.sizing.json). With the comparator on for 15 of every 625 clock periods at 0.8 kS/s, that is about 0.5 uA on average, by hand and not by a supply run, which is not built yet.
 
 Layout
 ~~~~~~
 
-The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with the SG13_dev PCells and takes every device size from the generated netlist, so it follows the schematic, and a change planted in the generator reaches the extracted netlist too. It is 57.9 um by 24.9 um. NMOS devices sit in p+ rings tied to VSS and PMOS devices in n+ rings tied to VDDA, except mp3, whose ring and well are tied to VDDD and kept 4 um from the VDDA wells. Signals run on Metal3 in a channel between the PMOS and NMOS rows, and no track runs beside in2 where their spans overlap. cc sits between INV1 and INV2, with out1 on its Metal5 bottom plate and in2 on TopMetal1 over its top plate. IN is at the left edge towards the array, OUT, AZN, EN and ENN at the right edge, VDDA and VDDD on Metal2 straps along the top and VSS along the bottom.
+The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with the SG13_dev PCells and takes every device size from the generated netlist, so it follows the schematic, and a change planted in the generator reaches the extracted netlist too. It is 57.9 um by 24.9 um, as ``make layouts`` prints. NMOS devices sit in p+ rings tied to VSS and PMOS devices in n+ rings tied to VDDA, except mp3, whose ring and well are tied to VDDD and kept 4 um from the VDDA wells. Signals run on Metal3 in a channel between the PMOS and NMOS rows, and no track runs beside in2 where their spans overlap. cc sits between INV1 and INV2, with out1 on its Metal5 bottom plate and in2 on TopMetal1 over its top plate. IN is at the left edge towards the array, OUT, AZN, EN and ENN at the right edge, VDDA and VDDD on Metal2 straps along the top and VSS along the bottom.
 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` on commit af401f1, on the extracted comparator (1445 um2, 78 fF of wiring). The auto-zero and decision rows are the project's own targets, set in signoff/sar10.toml.
+The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` on commit c6742cf, on the comparator extracted with R and C (parasitics = "rc": 1445 um2, 78 fF and 158 resistors of wiring). Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
+
+Noise at the input, in uV rms, and the decision-phase spot densities at the input, in nV/sqrt(Hz):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Noise (uV rms)
-     - INV1 residue (mV)
-     - INV2 residue (mV)
-     - Overshoot (%)
-     - Decision down (ns)
-     - Decision up (ns)
+     - Decision part
+     - Held on IN
+     - Held on in2
+     - Total
+     - White, 2 MHz
+     - Flicker, 1 kHz
    * - tt
-     - 13.12
-     - 0.005
-     - 0.000
-     - 0
-     - 395
-     - 411
+     - 13.16
+     - 15.88
+     - 0.95
+     - 20.64
+     - 16.14
+     - 123.89
    * - ss_wcs_cold
-     - 11.13
-     - -0.145
-     - -0.054
-     - 0
-     - 418
-     - 412
+     - 11.16
+     - 13.83
+     - 0.83
+     - 17.79
+     - 13.50
+     - 109.11
    * - ff_bcs_hot
-     - 14.79
+     - 14.83
+     - 17.46
+     - 1.12
+     - 22.93
+     - 18.35
+     - 137.09
+   * - sf_wcs_hot
+     - 15.56
+     - 17.54
+     - 1.03
+     - 23.47
+     - 19.40
+     - 138.81
+   * - fs_bcs_cold
+     - 10.56
+     - 13.73
+     - 0.89
+     - 17.34
+     - 12.66
+     - 106.33
+
+Auto-zero, in mV from the settled value after N_az = 2 cycles, and the overshoot after a charge kick, in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INV1 residue
+     - INV2 residue
+     - INV1 overshoot
+     - INV2 overshoot
+   * - tt
+     - 0.005
+     - 0.001
+     - 0
+     - 0.0014
+   * - ss_wcs_cold
+     - -0.131
+     - -0.048
+     - 0
+     - 0.0032
+   * - ff_bcs_hot
      - 0.007
      - 0.000
      - 0
-     - 390
-     - 387
+     - 0.0007
    * - sf_wcs_hot
-     - 15.52
-     - 0.020
+     - 0.022
      - 0.001
      - 0
-     - 441
-     - 475
+     - 0.0007
    * - fs_bcs_cold
-     - 10.52
-     - -0.425
-     - -0.166
+     - -0.356
+     - -0.137
      - 0
-     - 400
-     - 306
+     - 0.0031
 
-The noise is integrated from 8 kHz to 500 kHz on the input-referred spectrum. The lower edge is the high-pass corner that the auto-zero sets for the last bit trial, 20 us after the shorts open. The upper edge is the noise bandwidth of a 1 us decision window. The operating point is the auto-zero point, which the noise bench keeps by DC-only shorts across the open switches. At tt the channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from that operating point, gives 10.3 uV over the same band, and the bench gives 13.1 uV, with flicker noise and INV2 making up the rest (tests/test_noise_hand.py).
+Decisions at CLK's shortest low time (0.9 us), in ns from the falling edge, and the smallest overdrive decided by the latching edge, in LSB at the plates (a plate step reaches IN as about 97 % of its size). The searches resolve 1/256 LSB, so 0.004 is the least value they can report:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +0.5 after -32
+     - -0.5 after +32
+     - +0.45 after the carry
+     - Bits 8 to 0
+     - Bit 9 from below
+     - Bit 9 from above
+   * - tt
+     - 397
+     - 413
+     - 440
+     - 0.102
+     - 0.043
+     - 0.004
+   * - ss_wcs_cold
+     - 418
+     - 416
+     - 457
+     - 0.141
+     - 0.004
+     - 0.020
+   * - ff_bcs_hot
+     - 391
+     - 389
+     - 444
+     - 0.105
+     - 0.043
+     - 0.004
+   * - sf_wcs_hot
+     - 443
+     - 478
+     - 499
+     - 0.137
+     - 0.051
+     - 0.004
+   * - fs_bcs_cold
+     - 391
+     - 315
+     - 430
+     - 0.164
+     - 0.004
+     - 0.090
+
+No decision had the wrong sign at any corner. The hardest decision, the 255 to 256 carry at 0.45 LSB after 255.5 LSB, takes 499 ns at sf_wcs_hot against the 800 ns of the own row. The band of bits 8 to 0 is 0.10 to 0.16 LSB, above the 0.05 LSB that design review DR22 sets as the comparator's goal, so the DNL budget of the sizing must carry it; bit 9, which starts from the balanced auto-zero point, is decided at 0.004 to 0.09 LSB. At the cold corners the larger figure lies on the side that the auto-zero residue works against (from above at fs_bcs_cold, where the INV1 residue is -0.36 mV, about 0.11 LSB, and at ss_wcs_cold, -0.13 mV); at tt, ff_bcs_hot and sf_wcs_hot it lies on the side from below, where OUT must rise from where it rests. Bit 9 has a whole period in a conversion, so its window in the bench is the short one and its figures are upper bounds.
+
+The noise has three parts, added as a root sum of squares because the held parts change from one conversion to the next. The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and integrated from 8 kHz to 500 kHz. The lower edge is the high-pass corner that the auto-zero sets for the last bit trial, 20 us after the shorts open; the upper edge is the noise bandwidth of a 1 us decision window. The operating point is the auto-zero point, which the noise bench keeps by DC-only shorts across the open switches. The held parts are the closed-loop noise on IN while the INV1 short is closed, and the noise on in2 while the INV2 short is closed divided by the gain of INV1, each integrated from 8 kHz to 10 GHz, where the spectrum has long rolled off; noise below 8 kHz is still the same at the bit 0 decision and cancels. The bench also prints the decision-phase spot densities at the input at 1 kHz (flicker) and 2 MHz (white), which the noise proof is to compare with the gm/ID model (design review DR20).
+
+Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py); the figures are from a run of those decks on the netlist of commit c6742cf. The channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from the auto-zero point, gives 10.33 uV over the decision band against the bench's 13.08 uV, with flicker noise and INV2 making up the rest; its density gives 14.73 nV/sqrt(Hz) against the bench's 16.06 at 2 MHz; and kT/C of the 19 pF on IN, 14.77 uV, stands against the held part of 15.85 uV. The benches load IN with 19 pF, while the MSB node of the array will carry about 11 pF (design review DR15), so the held part on the real node is estimated larger by the square root of 19 / 11, near 20.8 uV, and the total near 24.6 uV at tt, by that scaling and not by a run.
 
 Crossings
 ~~~~~~~~~
 
-The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that the sign-off run on commit af401f1 extracted. Every row of the comparator held.
+The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that the sign-off run on commit c6742cf extracted. Every row of the comparator held.
 
 .. list-table::
    :header-rows: 1
@@ -180,31 +272,36 @@ The comparator benches were also run once outside CI at the crossings that the r
      - INV1 residue (mV)
      - Decision down (ns)
      - Decision up (ns)
+     - Carry (ns)
    * - ss_bcs_cold_low
      - ss, bcs, -40 C, 1.08 V
-     - 11.12
-     - -0.072
-     - 398
-     - 409
+     - 17.80
+     - -0.064
+     - 399
+     - 413
+     - 435
    * - ff_wcs_hot_low
      - ff, wcs, 85 C, 1.08 V
-     - 14.80
+     - 22.93
      - 0.007
-     - 386
-     - 411
+     - 388
+     - 413
+     - 439
    * - sf_wcs_cold
      - sf, wcs, -40 C, 1.2 V
-     - 10.48
-     - 0.000
-     - 336
-     - 381
+     - 17.37
+     - -0.000
+     - 338
+     - 383
+     - 372
    * - fs_bcs_hot
      - fs, bcs, 85 C, 1.2 V
-     - 15.55
-     - 0.103
-     - 431
-     - 452
+     - 23.47
+     - 0.105
+     - 433
+     - 454
+     - 481
 
-Both auto-zero loops showed no overshoot and no decision had the wrong sign at any crossing.
+Both auto-zero loops showed no overshoot above 0.003 % and no decision had the wrong sign at any crossing. The first run of the crossings on this comparator, before the auto-zero bench counted the end of each window in its lows, read an INV1 overshoot of -2e-11 % at fs_bcs_hot and failed the row's lower bound of 0; that was the measurement, which took the lowest time point against an interpolated final value, and the bench was corrected.
 
-Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the noise at tt only from 13.12 to 13.30 uV in the same run, so that fault does not reach the 300 uV limit.
+Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 20.64 to 22.51 uV in the same sign-off run (the decision part from 13.16 to 13.33 uV, the part held on IN from 15.88 to 18.05 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.14 to 12.63 nV/sqrt(Hz) and the flicker density from 123.9 to 186.6 nV/sqrt(Hz), -22 % and +51 %, which the noise proof of design review DR20 is to see.
