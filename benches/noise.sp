@@ -1,5 +1,5 @@
 Comparator input-referred noise, decision phase and the part held on the array
-* Two parts add as a root sum of squares, because the held part changes from one conversion to the next.
+* The parts add as a root sum of squares, because the held parts change from one conversion to the next.
 * The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and
 * integrated from 8 kHz to 500 kHz. The lower edge is the high-pass corner that the auto-zero sets for the
 * last bit trial, 1/(2 pi 20 us) with ten 2 us cycles between the opening of the shorts and the bit 0

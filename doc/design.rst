@@ -108,7 +108,7 @@ The first cut starts from an operating-point sweep of diode-connected sg13_hv in
 
 The INV2 switch is 3 um wide. With a 0.5 um switch the INV2 loop overshoots after a kick: the autozero bench on the schematic of the chosen sizes, run once outside CI at the five corners with only mpz2 set to 0.5 um, gave 1.9 % at ss_wcs_cold and 4.0 % at fs_bcs_cold and under 0.002 % at the other three, against at most 0.003 % with the 3 um switch in ``make size``. In ``make size`` itself, INV2 at 0.5/2 um with INV1 at 2/6 um overshot by 24.5 % at ss_wcs_cold and 27.8 % at fs_bcs_cold (the rejected candidates in design/sar10.sizing.json).
 
-At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2, from the sweep of ``make size`` on commit c6742cf (design/sar10.sizing.json). With the comparator on for 15 of every 625 clock periods at 0.8 kS/s, that is about 0.5 uA on average, by hand and not by a supply run, which is not built yet.
+At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2, from the sweep of ``make size`` on commit c6742cf (design/sar10.sizing.json). With the comparator on for 15 of every 625 clock periods at 0.8 kS/s, that is about 0.5 uA on average, estimated as the trip currents times that fraction and not simulated: the supply bench is not built yet.
 
 Layout
 ~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``sar10`` was reviewed before any design work, and read a second time, with the first-cut comparator measured, as the second review. Each finding below keeps its failing case, its severity, the fix that the plan took, and the test or run that covers it. "Not built yet" means that the part or bench does not exist, and the matching row of signoff/pending says so.
+The findings below are those of the design review of the ``sar10`` plan, as the shared design-review document records them: a first round before any design work, and a second round with the first-cut comparator measured. Each finding below keeps its failing case, its severity, the fix that the plan took, and the test or run that covers it. "Not built yet" means that the part or bench does not exist, and the matching row of signoff/pending says so.
 
 First review
 ------------
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-The second review read the plan against the requirements and measured the first-cut comparator on its extracted netlist at the five corners; a last reading of the changed plan added DR18 to DR22.
+The design-review document says that its second round read the plan against the requirements and measured the first-cut comparator on its extracted netlist at the five corners, and that a last reading of the changed plan added DR18 to DR22.
 
 .. list-table::
    :header-rows: 1

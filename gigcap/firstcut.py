@@ -150,11 +150,10 @@ def check(results, targets):
                 misses.append(f"{name}: {figure} {figures[figure]:.3g} %")
         if figures["wrong_decisions"] != 0:
             misses.append(f"{name}: {figures['wrong_decisions']:g} wrong decisions")
-        for figure in ("decide_down_ns", "decide_up_ns"):
-            if not 0 < figures[figure] < targets["decide_ns"]:
+        for figure, target in (("decide_down_ns", "decide_ns"), ("decide_up_ns", "decide_ns"),
+                               ("decide_carry_ns", "decide_carry_ns")):
+            if not 0 < figures[figure] < targets[target]:
                 misses.append(f"{name}: {figure} {figures[figure]:.4g} ns")
-        if not 0 < figures["decide_carry_ns"] < targets["decide_carry_ns"]:
-            misses.append(f"{name}: decide_carry_ns {figures['decide_carry_ns']:.4g} ns")
         if name == "tt" and not figures["vn_in_uv"] <= targets["noise_uv"]:
             misses.append(f"tt: noise {figures['vn_in_uv']:.4g} uV")
     return misses
@@ -237,7 +236,7 @@ def main(argv=None):
         first_misses = "; ".join(f"{entry['inv1']}/{entry.get('inv2')}: {entry['misses'][0]}" for entry in tried[:5])
         raise SizingFailed(f"none of {len(tried)} candidates meets the first-cut targets ({first_misses} ...)")
     first, second = chosen
-    sizing = sizing_of(inv1, inv2)
+    sizing = sizing_of(point(first), point(second))
 
     sizing["predictions"] = {
         "targets": {key: round(value, 6) for key, value in goals.items()},

@@ -22,5 +22,6 @@ def test_multiplier_other_than_one_is_refused(m):
         one_line(CASE.replace("{m}", m), "pair", "* header")
 
 
-def test_case_holds_the_placeholder_once():
-    assert CASE.count("{m}") == 2  # once in the comment line, once on the card
+def test_case_has_the_multiplier_mark_on_one_card_only():
+    cards = [line for line in CASE.splitlines() if not line.startswith("*")]
+    assert sum(line.count("{m}") for line in cards) == 1
