@@ -11,7 +11,7 @@ CELLS := comparator
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup size netlists layouts signoff crossings test clean
+.PHONY: all setup size netlists layouts signoff crossings check-equations studies test clean
 
 all: setup netlists layouts signoff
 
@@ -47,6 +47,14 @@ signoff: netlists layouts
 
 crossings: setup
 	$(PY) -m gigcap.studies.crossings
+
+check-equations: setup
+	$(PY) -m gigcap.checks.equations --out build/equations
+
+studies: setup
+	$(PY) -m gigcap.studies.budget --out build/studies
+	@mkdir -p doc/figures
+	cp build/studies/sndr_mismatch.png build/studies/sndr_noise.png doc/figures/
 
 test: setup
 	$(PY) -m pytest -q

@@ -305,3 +305,42 @@ The comparator benches were also run once outside CI at the crossings that the r
 Both auto-zero loops showed no overshoot above 0.003 % and no decision had the wrong sign at any crossing. The first run of the crossings on this comparator, before the auto-zero bench counted the end of each window in its lows, read an INV1 overshoot of -2e-11 % at fs_bcs_hot and failed the row's lower bound of 0; that was the measurement, which took the lowest time point against an interpolated final value, and the bench was corrected.
 
 Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 20.64 to 22.51 uV in the same sign-off run (the decision part from 13.16 to 13.33 uV, the part held on IN from 15.88 to 18.05 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.14 to 12.63 nV/sqrt(Hz) and the flicker density from 123.9 to 186.6 nV/sqrt(Hz), -22 % and +51 %, which the noise proof of design review DR20 is to see.
+
+Split array equations
+---------------------
+
+The MSB node voltage in every bit trial follows equations (1) to (4) of "A 10 bit very low-power CMOS SAR-ADC for capacitive micro-mechanical pressure measurement in implants" (Section 2), with C_par,MSB from the MSB node to ground and C_par,LSB from the LSB node to ground. gigcap/equations.py derives them with sympy from the charge on both nodes, at sampling (plates at VIN, MSB node at Vm) and in a trial (both nodes floating), and evaluates them with numpy. The derivation keeps the charge of the LSB node at its release, which the paper takes as zero. A test compares the derived expressions with the paper's printed ones at zero release charge.
+
+The bridge makes the 32 units of the LSB side, the termination among them, weigh one MSB unit:
+
+    Cs = (32 Cu + C_par,LSB) / 31
+
+With that bridge the input-referred weights are binary whatever C_par,MSB is, because C_par,MSB only scales the swing of the MSB node (by dV_MSB / dV_in, -0.954 for a 300 fF unit with 0.45 pF and 0.48 pF of parasitics). The transition levels do not depend on Vm or on the release charge.
+
+The LSB node is released at VSS while the plates are at VSS and the MSB node is held at VDDA, so it keeps -Cs VDDA. Through tracking and the trials it therefore sits Cs VDDA / (C_LSB + Cs + C_par,LSB), which is VDDA / 32 or about 103 mV, below equation (1). The same charge enters equation (3) and equation (4) with opposite signs and cancels in the MSB node voltage (design review DR9). tests/cases/release_charge.toml keeps that case.
+
+``make check-equations`` runs an ngspice transient of the split array at tt and compares the MSB node with the equations. The array in the deck is drawn from cap_cmim units of 14 x 14 um (296.24 fF in the deck's AC measurement) and a bridge of 14 x 16.19 um (342.49 fF), with C_par,MSB of 1.102 pF and C_par,LSB of 1.138 pF as plain capacitors (12 % of each side). Switches are ideal (100 ohm closed, 1e14 ohm open, break before make) and the auto-zero is a switch to a 1.65 V source. The deck runs the converter's reset sequence with N_az = 2 at 500 kHz. The LSB node is released at the falling edge of the reset cycle and the plates go to VIN at the rising edge of the track cycle. The MSB node leaves VDDA for Vm at the following falling edge, the short opens at the last falling edge of the auto-zero, and half a period later the plates leave VIN for the bit 9 trial. Each later code is set at a rising edge, one per period, and the MSB node is read 0.9 periods after it. The equations take the capacitances that the deck's AC run measures.
+
+The run of ``make check-equations`` on the commit that added this section gave these differences, ngspice less the equations, over codes 512, 511, 256, 255, 1 and 1023 at the end of each trial:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN (V)
+     - Largest difference on the MSB node (mV)
+     - LSB node at sampling against equation (1) with the release charge (mV)
+     - LSB node at sampling against equation (1) without the release charge (mV)
+   * - 0.05
+     - +0.0007 (code 256)
+     - -0.0000
+     - -103.12
+   * - 1.65
+     - +0.0004 (code 511)
+     - +0.0002
+     - -103.12
+   * - 3.25
+     - +0.0005 (code 1023)
+     - +0.0006
+     - -103.12
+
+The limit of the check is 0.5 mV. The planted fault cpar_lsb_sign flips the sign of C_par,LSB in the LSB node's charge. In the same check it moves the equations by up to 723 mV on the LSB node and 24.3 mV on the MSB node, and the check fails.

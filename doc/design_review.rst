@@ -39,7 +39,7 @@ First review
      - Proof tolerances on DNL and wake-up pass a factor of 2 or a wrong edge.
      - medium
      - Bit weights within 1 %, DNL within 20 % on a case with the bridge 3 % off, conversion length exact in cycles, auto-zero residue within 30 %.
-     - Not built yet: make proof.
+     - The bridge case is kept in tests/cases/bridge_3pct.toml. tests/test_model.py holds the DNL next to the mid-scale carry from the behavioural loop on the equations' weights against the equations' own transition levels within 20 %, and checks that this DNL is near -0.9 LSB, so a factor of 2 or a wrong sign shows. Not built yet: make proof, with its ngspice transient of that array and the other rows.
    * - DR6
      - A 100 um2 unit gives no DNL margin, and 500 seeds fail about 6 % of the time.
      - medium
@@ -59,7 +59,7 @@ First review
      - The LSB node keeps -Cs VDDA from its release, so equation (1) misses its voltage by about 0.1 V.
      - medium
      - The equation check compares the MSB node voltage, where that charge cancels, with the converter's own reset sequence.
-     - Not built yet: make check-equations.
+     - make check-equations (ngspice transient of the split array at tt, in CI and in the cpar_lsb_sign fault of the sign-off run) and tests/test_equations.py with the case in tests/cases/release_charge.toml, where the release charge leaves the MSB node unchanged and moves the LSB node by -Cs VDDA / (C_LSB + Cs + C_par,LSB).
 
 Second review
 -------------

@@ -1,0 +1,83 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from gigcap import ngspice
+from gigcap.checks import equations as check
+
+
+def row(difference, what="code 511", vin=1.65):
+    return (what, vin, 1.0 + difference, 1.0)
+
+
+def test_limit_is_judged_on_the_largest_difference():
+    assert check.judge([row(0.49e-3)])[1]
+    assert not check.judge([row(0.51e-3)])[1]
+    assert not check.judge([row(-0.51e-3)])[1]
+    assert check.judge([row(-0.49e-3)])[1]
+
+
+def test_worst_row_is_found_in_either_order_and_sign():
+    small, large = row(0.1e-3, "code 1"), row(-0.3e-3, "code 1023")
+    assert check.judge([small, large])[0] is large
+    assert check.judge([large, small])[0] is large
+    assert check.judge([row(0.3e-3, "a"), row(-0.1e-3, "b")])[0][0] == "a"
+
+
+def test_no_rows_or_nan_fail():
+    with pytest.raises(check.CheckError):
+        check.judge([])
+    with pytest.raises(check.CheckError, match="not a number"):
+        check.judge([row(0.0), ("code 1", 0.05, math.nan, 1.0)])
+
+
+def closed_at(waveform, times):
+    values = [float(number) for number in re.findall(r"[-+0-9.e]+", waveform)]
+    return np.interp(times, values[0::2], values[1::2]) > 0.4
+
+
+def test_plate_switches_break_before_make():
+    times = check.schedule(check.CODES)
+    steps = np.arange(0, times["stop"], 1e-9)
+    for bit in list(range(10)) + [None]:
+        closed = sum(closed_at(check.pulse(spans), steps).astype(int)
+                     for spans in check.plate_controls(check.CODES, bit, times))
+        assert closed.max() == 1, bit
+
+
+def test_sequence_follows_the_converter():
+    times = check.schedule(check.CODES)
+    period = check.PERIOD
+    assert times["lsb_release"] < times["track"] < times["msb_release"] < times["az_open"] < times["trials"][0]
+    assert times["msb_release"] - times["track"] == pytest.approx(period / 2)
+    assert times["az_open"] - times["msb_release"] == pytest.approx(check.N_AZ * period)
+    assert times["trials"][0] - times["az_open"] == pytest.approx(period / 2)
+
+    # plates at VIN from the track edge to the first trial, the termination at VSS in every trial
+    vin, high, low = check.plate_controls(check.CODES, None, times)
+    assert vin == [(times["track"] + check.GAP, times["trials"][0])] and not high
+    vin, high, low = check.plate_controls([512, 511], 9, check.schedule([512, 511]))
+    assert len(high) == 1 and len(low) == 2
+
+
+def test_bridge_is_drawn_near_its_equation():
+    side, length, par_msb, par_lsb = check.drawn()
+    assert par_msb >= 0.1 * 31 * check.estimate(side) and par_lsb >= 0.1 * 32 * check.estimate(side)
+    bridge = check.AREA_F_PER_UM2 * side * length + 2 * check.EDGE_F_PER_UM * (side + length)
+    assert bridge == pytest.approx((32 * check.estimate(side) + par_lsb) / 31, rel=1e-9)
+
+
+def test_a_missing_figure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: {"cu_ff": 296.0, "cs_ff": 342.0})
+    with pytest.raises(ngspice.SimulationError, match="printed no"):
+        check.simulate(0.05, tmp_path)
+
+
+def test_check_passes_on_the_kit(tmp_path, capsys):
+    assert check.main(["--out", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    largest = float(re.search(r"largest difference ([-+0-9.]+) mV", text)[1])
+    assert abs(largest) < 0.5
+    assert len(re.findall(r"^vin .* code \d+ ", text, re.M)) == len(check.INPUTS) * len(check.CODES)

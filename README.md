@@ -1,6 +1,6 @@
 # Gigcap
 
-Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator is built so far; the other blocks follow.
+Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator is built so far, with the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
 
 ## Commands
 
@@ -17,13 +17,15 @@ On a fresh machine two commands do all the set-up:
 | `make layouts` | KLayout layouts under build/gds |
 | `make signoff` | `signoff run signoff/sar10.toml` |
 | `make crossings` | the comparator benches at the corner crossings, on the netlist that the last sign-off run extracted |
-| `make test` | pytest |
+| `make check-equations` | the MSB node voltage of equations (1) to (4) against an ngspice transient of the split array at tt, within 0.5 mV |
+| `make studies` | the two budget curves (SNDR against unit mismatch and against comparator noise) under build/studies, with their plots copied to doc/figures |
+| `make test` | pytest; a test marked as an expected failure is a listed miss, and pytest prints it with its reason |
 
 ## Required tools
 
 The machine must provide Python 3.11 (`python3.11`), ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. The comparator step imports none of them, so none is installed yet: each goes into pyproject.toml with the step that first imports it (the equations, the behavioural model, the fit and the sizing search). Today .venv holds the package and pytest, and .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
+The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. Each goes into pyproject.toml with the step that first imports it. The equations (sympy 1.14.0) and the behavioural model (numpy 2.4.6) are in, and .venv also holds matplotlib 3.11.2, which the requirements do not name, for the plots of the studies. scipy, spicelib, optuna and gdstk follow with the fit, the sizing search and the layouts that use them. .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
 
 ## Repository
 
