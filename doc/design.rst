@@ -321,7 +321,7 @@ The LSB node is released at VSS while the plates are at VSS and the MSB node is 
 
 ``make check-equations`` runs an ngspice transient of the split array at tt and compares the MSB node with the equations. The array in the deck is drawn from cap_cmim units of 14 x 14 um (296.24 fF in the deck's AC measurement) and a bridge of 14 x 16.19 um (342.49 fF), with C_par,MSB of 1.102 pF and C_par,LSB of 1.138 pF as plain capacitors (12 % of each side). Switches are ideal (100 ohm closed, 1e14 ohm open, break before make) and the auto-zero is a switch to a 1.65 V source. The deck runs the converter's reset sequence with N_az = 2 at 500 kHz. The LSB node is released at the falling edge of the reset cycle and the plates go to VIN at the rising edge of the track cycle. The MSB node leaves VDDA for Vm at the following falling edge, the short opens at the last falling edge of the auto-zero, and half a period later the plates leave VIN for the bit 9 trial. Each later code is set at a rising edge, one per period, and the MSB node is read 0.9 periods after it. The equations take the capacitances that the deck's AC run measures.
 
-The run of ``make check-equations`` on the commit that added this section gave these differences, ngspice less the equations, over codes 512, 511, 256, 255, 1 and 1023 at the end of each trial:
+The run of ``make check-equations`` in CI on commit 7f7ae0d gave these differences, ngspice less the equations, over codes 512, 511, 256, 255, 1 and 1023 at the end of each trial:
 
 .. list-table::
    :header-rows: 1
@@ -343,4 +343,4 @@ The run of ``make check-equations`` on the commit that added this section gave t
      - +0.0006
      - -103.12
 
-The limit of the check is 0.5 mV. The planted fault cpar_lsb_sign flips the sign of C_par,LSB in the LSB node's charge. In the same check it moves the equations by up to 723 mV on the LSB node and 24.3 mV on the MSB node, and the check fails.
+The limit of the check is 0.5 mV. The planted fault cpar_lsb_sign flips the sign of C_par,LSB in the LSB node's charge. In the sign-off run of that CI job its copy of the check moves the equations by up to 723 mV on the LSB node and 24.3 mV on the MSB node, and the check fails.

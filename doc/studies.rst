@@ -85,4 +85,4 @@ The mismatch figures agree closely. Because the paper gives neither the unit cou
 Running the studies
 -------------------
 
-The figures are generated files. ``make studies`` runs ``python -m gigcap.studies.budget --out build/studies``, which writes sndr_mismatch.csv, sndr_noise.csv, both plots and summary.json (both 3 dB points and the zero-mismatch and zero-noise SNDR) under build/studies, and then copies the two plots into doc/figures. The figures above are from ``make studies`` on the commit that added this page. The study takes about 5 s. If either curve does not fall by 3 dB inside its range, the study says so, writes no summary.json and exits non-zero.
+The figures are generated files. ``make studies`` runs ``python -m gigcap.studies.budget --out build/studies``, which writes sndr_mismatch.csv, sndr_noise.csv, both plots and summary.json (both 3 dB points and the zero-mismatch and zero-noise SNDR) under build/studies, and then copies the two plots into doc/figures. The figures above are from ``make studies`` in CI on commit 7f7ae0d. The study takes about 5 s. If either curve does not fall by 3 dB inside its range, the study says so, writes no summary.json and exits non-zero.

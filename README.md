@@ -34,9 +34,11 @@ The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.d
 | gigcap/ | the Python package |
 | gigcap/generators/ | Hdl21 generators, run in .venv-hdl21 |
 | gigcap/layout/ | KLayout layout scripts, run with `klayout -zz` |
+| gigcap/checks/ | the project's own checks (`make check-equations`) |
+| gigcap/studies/ | the budget curves and the crossings run |
 | design/ | committed sizing files, each naming the command that wrote it |
 | benches/ | ngspice decks |
 | signoff/ | sar10.toml, the copy of the locked limits, and the pending list |
-| doc/ | design.rst and design_review.rst |
+| doc/ | design.rst, studies.rst and design_review.rst; doc/figures holds the plots that `make studies` generates |
 | tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (inputs from elsewhere), tests/faults (planted bugs) |
 | .ci/run | CI |
