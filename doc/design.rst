@@ -315,7 +315,7 @@ The bridge makes the 32 units of the LSB side, the termination among them, weigh
 
     Cs = (32 Cu + C_par,LSB) / 31
 
-With that bridge the input-referred weights are binary whatever C_par,MSB is, because C_par,MSB only scales the swing of the MSB node (by dV_MSB / dV_in, -0.954 for a 300 fF unit with 0.45 pF and 0.48 pF of parasitics). The transition levels do not depend on Vm or on the release charge.
+Any capacitance that couples the MSB wiring to the LSB wiring directly lies in parallel with Cs, so the bridge drawn in the layout must be Cs less that coupling as the extraction gives it. With that bridge the input-referred weights are binary whatever C_par,MSB is, because C_par,MSB only scales the swing of the MSB node (by dV_MSB / dV_in, -0.954 for a 300 fF unit with 0.45 pF and 0.48 pF of parasitics). The transition levels do not depend on Vm or on the release charge.
 
 The LSB node is released at VSS while the plates are at VSS and the MSB node is held at VDDA, so it keeps -Cs VDDA. Through tracking and the trials it therefore sits Cs VDDA / (C_LSB + Cs + C_par,LSB), which is VDDA / 32 or about 103 mV, below equation (1). The same charge enters equation (3) and equation (4) with opposite signs and cancels in the MSB node voltage (design review DR9). tests/cases/release_charge.toml keeps that case.
 

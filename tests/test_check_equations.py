@@ -81,3 +81,12 @@ def test_check_passes_on_the_kit(tmp_path, capsys):
     largest = float(re.search(r"largest difference ([-+0-9.]+) mV", text)[1])
     assert abs(largest) < 0.5
     assert len(re.findall(r"^vin .* code \d+ ", text, re.M)) == len(check.INPUTS) * len(check.CODES)
+
+
+def test_a_failed_run_fails_the_check(monkeypatch, tmp_path, capsys):
+    def crashed(*args, **kwargs):
+        raise ngspice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(ngspice, "run", crashed)
+    assert check.main(["--out", str(tmp_path)]) == 1
+    assert "check-equations: ngspice exited with 1" in capsys.readouterr().err

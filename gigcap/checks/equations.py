@@ -138,11 +138,15 @@ def simulate(vin, folder, codes=CODES):
     return found
 
 
+def measured(found, share=PARASITIC_SHARE):
+    """The deck's array with the unit and bridge that its AC run measured."""
+    _, _, par_msb, par_lsb = drawn(share=share)
+    return equations.nominal(found["cu_ff"] * 1e-15, par_msb, par_lsb, bridge=found["cs_ff"] * 1e-15)
+
+
 def compare(vin, found, codes=CODES, share=PARASITIC_SHARE):
     """Rows (what, vin, ngspice, equations) for one input."""
-    _, _, par_msb, par_lsb = drawn(share=share)
-    unit, bridge = found["cu_ff"] * 1e-15, found["cs_ff"] * 1e-15
-    array = equations.nominal(unit, par_msb, par_lsb, bridge=bridge)
+    array = measured(found, share)
     charge = equations.release_charge(array, VDDA)
     rows = [("auto-zero", vin, found["vmsb_sample"], VM),
             ("LSB node sampled", vin, found["vlsb_sample"],
@@ -187,12 +191,10 @@ def main(argv=None):
     for what, vin, simulated, predicted in rows:
         print(f"vin {vin:5.3f} V  {what:<17} ngspice {simulated:9.6f} V  equations {predicted:9.6f} V  "
               f"difference {(simulated - predicted) * 1e3:+8.4f} mV")
-    for vin in INPUTS:
-        array = equations.nominal(found[0]["cu_ff"] * 1e-15, *drawn()[2:], bridge=found[0]["cs_ff"] * 1e-15)
-        paper = float(equations.v_lsb_sample(array, vin, VDDA, VM))
-        simulated = next(row[2] for row in rows if row[0] == "LSB node sampled" and row[1] == vin)
-        print(f"vin {vin:5.3f} V  LSB node sampled sits {(simulated - paper) * 1e3:+.2f} mV from equation (1) "
-              f"without its release charge")
+    for vin, values in zip(INPUTS, found):
+        paper = float(equations.v_lsb_sample(measured(values), vin, VDDA, VM))
+        print(f"vin {vin:5.3f} V  LSB node sampled sits {(values['vlsb_sample'] - paper) * 1e3:+.2f} mV from "
+              f"equation (1) without its release charge")
     difference = (worst[2] - worst[3]) * 1e3
     if not passed:
         print(f"check-equations: FAIL, equations differ from ngspice by {difference:+.4f} mV ({worst[0]} at vin "
