@@ -11,7 +11,7 @@ CELLS := comparator
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup size netlists layouts signoff crossings check-equations studies test clean
+.PHONY: all setup fit size netlists layouts signoff crossings check-equations studies test clean
 
 all: setup netlists layouts signoff
 
@@ -26,6 +26,10 @@ $(VENV_HDL21)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV_HDL21)
 	$(VENV_HDL21)/bin/pip install -q hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
+
+fit: setup
+	$(PY) -m gigcap.fit --out build/fit
+	$(PY) -m gigcap.gmid --out build/fit
 
 size: setup
 	$(PY) -m gigcap.firstcut --out $(SIZING)

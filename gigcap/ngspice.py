@@ -39,15 +39,19 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(body, corner, folder, netlists=(), params=None, timeout=None, may_fail=()):
+def run(body, corner, folder, netlists=(), params=None, timeout=None, may_fail=(), seed=None, libraries=None):
     """Run a deck body at a corner in its own folder and return every 'name = number' it printed. A run that
-    passes timeout (s) fails; the sizing path sets none, so that no figure depends on the machine's speed."""
+    passes timeout (s) fails; the sizing path sets none, so that no figure depends on the machine's speed.
+    libraries replaces the kit's model lines of the corner, for a deck that needs only some of them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     parameters = {"vdd": corner.vdda, "vddd": corner.vddd, **(params or {})}
     # parameters go last, as signoff puts them, so that they win over a deck's own defaults
-    lines = [f"* gigcap run at {corner.name}", *models(corner), f".temp {corner.temp:g}",
+    # a seed goes in as an option, because rndseed in .spiceinit does not repeat the agauss draws of the kit
+    lines = [f"* gigcap run at {corner.name}", *([] if seed is None else [f".options seed={int(seed)}"]),
+             *(models(corner) if libraries is None else libraries),
+             f".temp {corner.temp:g}",
              *(f'.include "{Path(path).resolve()}"' for path in netlists), body,
              *(f".param {name}={value:g}" for name, value in parameters.items()), ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")

@@ -217,3 +217,22 @@ def test_real_non_zero_exit_fails(typical, tmp_path):
     with pytest.raises(SimulationError):
         ngspice.run(DIVIDER.replace(".control", ".include /nonexistent/absent.lib\n.control"), typical,
                     tmp_path / "divider")
+
+
+MISMATCH_DECK = """v1 a 0 dc 0 ac 1
+xc1 a 0 cap_cmim w=10u l=10u
+.control
+ac lin 1 1meg 1meg
+let c_ff = mag(i(v1))/(2*pi*1e6)*1e15
+print c_ff
+.endc
+"""
+
+
+def test_seed_repeats_a_mismatch_draw(typical, tmp_path):
+    folder = ngspice.models(typical)[2].split()[1].rsplit("/", 1)[0]
+    libraries = [f".lib {folder}/cornerCAP.lib cap_typ_mismatch"]
+    found = [ngspice.run(MISMATCH_DECK, typical, tmp_path / f"run{index}", seed=seed, libraries=libraries)["c_ff"]
+             for index, seed in enumerate((5, 5, 6))]
+    assert found[0] == found[1] != found[2]
+    assert found[0] == pytest.approx(151.6, rel=0.01)

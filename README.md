@@ -12,6 +12,7 @@ On a fresh machine two commands do all the set-up:
 | target | what it does |
 |---|---|
 | `make setup` | builds .venv (the package and pytest) and .venv-hdl21 (Hdl21 and ihp-hdl21) |
+| `make fit` | the cap_cmim mismatch fit and the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at the five corners, under build/fit |
 | `make size` | first-cut comparator sizes from operating-point sweeps and transients of the sg13_hv devices, written to design/sar10.sizing.json |
 | `make netlists` | Hdl21 netlists under build/netlists |
 | `make layouts` | KLayout layouts under build/gds |
@@ -25,7 +26,7 @@ On a fresh machine two commands do all the set-up:
 
 The machine must provide Python 3.11 (`python3.11`), ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. Each goes into pyproject.toml with the step that first imports it. The equations (sympy 1.14.0) and the behavioural model (numpy 2.4.6) are in, and .venv also holds matplotlib 3.11.2, which the requirements do not name, for the plots of the studies. scipy, spicelib, optuna and gdstk follow with the fit, the sizing search and the layouts that use them. .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
+The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. Each goes into pyproject.toml with the step that first imports it. The equations (sympy 1.14.0), the behavioural model (numpy 2.4.6) and the fits (scipy 1.17.1) are in, and .venv also holds matplotlib 3.11.2, which the requirements do not name, for the plots of the studies. spicelib, optuna and gdstk follow with the sizing search and the layouts that use them. .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
 
 ## Repository
 
@@ -39,6 +40,6 @@ The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.d
 | design/ | committed sizing files, each naming the command that wrote it |
 | benches/ | ngspice decks |
 | signoff/ | sar10.toml, the copy of the locked limits, and the pending list |
-| doc/ | design.rst, studies.rst and design_review.rst; doc/figures holds the plots that `make studies` generates |
+| doc/ | design.rst, sizing.rst, studies.rst and design_review.rst; doc/figures holds the plots that `make studies` generates |
 | tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (inputs from elsewhere), tests/faults (planted bugs) |
 | .ci/run | CI |
