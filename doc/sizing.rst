@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The sizes of ``sar10`` follow from two fits of the kit's models, both run by ``make fit``: the mismatch of cap_cmim, which sets the unit capacitor, and the gm/ID tables of the sg13_hv devices, which set the inverters. The figures on this page are from ``make fit`` in CI on commit FITRUN.
+The sizes of ``sar10`` follow from two fits of the kit's models, both run by ``make fit``: the mismatch of cap_cmim, which sets the unit capacitor, and the gm/ID tables of the sg13_hv devices, which set the inverters. The figures on this page are from ``make fit`` in CI on commit 56dd0cb.
 
 cap_cmim mismatch
 -----------------
