@@ -7,11 +7,12 @@ KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/sar10.sizing.json
+SIZED ?= $(SIZING)
 CELLS := comparator
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup fit size netlists layouts signoff crossings check-equations studies test clean
+.PHONY: all setup fit size firstcut netlists layouts signoff crossings check-equations studies test clean
 
 all: setup netlists layouts signoff
 
@@ -32,7 +33,11 @@ fit: setup
 	$(PY) -m gigcap.gmid --out build/fit
 
 size: setup
-	$(PY) -m gigcap.firstcut --out $(SIZING)
+	$(PY) -m gigcap.sizing --out $(SIZED)
+
+firstcut: setup
+	@mkdir -p build/firstcut
+	$(PY) -m gigcap.firstcut --out build/firstcut/sar10.sizing.json
 
 netlists: $(NETLISTS)
 

@@ -4,7 +4,7 @@ Comparator auto-zero from VDDA with the array on its input
 * closed, so the residue at t_open is taken against the value that the loop settles to, and small
 * charge kicks into both loops then show whether they ring.
 
-.param tclk=2u naz=2
+.param tclk=2u naz=3
 .param t_release={1.5*tclk} t_open={(1.5+naz)*tclk}
 .param t_kick={t_open+6*tclk} t_kick2={t_kick+4*tclk} t_end={t_kick2+4*tclk}
 .csparam t_release={t_release} t_open={t_open} t_kick={t_kick} t_kick2={t_kick2} t_end={t_end}
@@ -21,7 +21,8 @@ venn enn 0 pwl(0 {vdd} 100n {vdd} 105n 0)
 vazn azn 0 pwl(0 {vdd} {t_release} {vdd} {t_release+5n} 0)
 
 * array on the input, with its bottom plates at a steady VIN
-carray in plate 19p
+* one cap_cmim stands for the MSB node that the sizing predicts (20.7 pF at typ), so it follows cornerCAP
+xcarray in plate cap_cmim w=117.3u l=117.3u
 vplate plate 0 1
 
 * msb hold switch, 5 kohm, released at the falling edge of cycle 1

@@ -13,7 +13,7 @@ Comparator decisions at small overdrive after the residues of a conversion
 * OUT rests low because INV3's input sits above VDDD, and is searched on both sides (band9_below_lsb and
 * band9_above_lsb). Bit 9 has a whole period in a conversion, so its window here is the short one.
 
-.param tclk=2u naz=2 lsb={vdd/1024} vin=1 thigh={0.55*tclk}
+.param tclk=2u naz=3 lsb={vdd/1024} vin=1 thigh={0.55*tclk}
 .param t_release={tclk+thigh} t_open={(1+naz)*tclk+thigh} t_first={(2+naz)*tclk}
 .param carries=1 search9=0 sign9=-1 searchband=0 od=0.5
 .csparam t_first={t_first} t_stop={t_first+7*tclk} t_latch9={t_first+tclk-thigh} t_latch_band={t_first+2*tclk}
@@ -33,7 +33,8 @@ venn enn 0 pwl(0 {vdd} 100n {vdd} 105n 0)
 vazn azn 0 pwl(0 {vdd} {t_release} {vdd} {t_release+5n} 0 {t_open} 0 {t_open+5n} {vdd})
 
 * the plates are the sum of the carries and of the two searches, which alterparam turns on and off
-carray in plate 19p
+* one cap_cmim stands for the MSB node that the sizing predicts (20.7 pF at typ), so it follows cornerCAP
+xcarray in plate cap_cmim w=117.3u l=117.3u
 vplate plate p1 pwl(0 0 {t_first} 0 {t_first+5n} {-32*carries*lsb}
 + {t_first+thigh} {-32*carries*lsb} {t_first+thigh+5n} {0.5*carries*lsb}
 + {t_first+tclk} {0.5*carries*lsb} {t_first+tclk+5n} {32*carries*lsb}

@@ -17,7 +17,8 @@ venn enn 0 0
 vazn azn 0 0
 
 * array on the input, referred to its bottom plates
-carray in plate 19p
+* one cap_cmim stands for the MSB node that the sizing predicts (20.7 pF at typ), so it follows cornerCAP
+xcarray in plate cap_cmim w=117.3u l=117.3u
 vsig plate 0 dc {vdd/2} ac 1
 
 * dc-only shorts, so the auto-zero point stays frozen once the switches open; 1e12 H keeps their

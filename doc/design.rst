@@ -104,11 +104,11 @@ The sizes are in design/sar10.sizing.json, which ``make size`` (gigcap/firstcut.
      - 0.3
      - 0.45
 
-The first cut starts from an operating-point sweep of diode-connected sg13_hv inverters, with the PMOS twice the NMOS width, at six lengths (1, 2, 4, 6, 8 and 16 um) and five widths (0.5, 1, 2, 4 and 8 um) at every corner. Because the trip point sits near 1.46 V on a 3.3 V supply, both devices run in strong inversion, and the sweep gives a gm/ID of only about 4 per volt for the pair. INV1 must pull the 19 pF array from VDDA to its trip point within N_az = 2 cycles (4 us), so the sweep keeps only inverters with at least 28.5 uS, which is six time constants in that time, at every corner. Transients then decide. The auto-zero bench must leave a residue within half an LSB at every corner, and both loops must show no overshoot after a small charge kick. The decision bench runs CLK at its shortest low time, 45 % of the period. It puts the MSB node 32 LSB on one side of the trip point for the high time and then half an LSB on the other side, and those decisions must come within 75 % of a quarter period; it then plays the 255 to 256 carry, 255.5 LSB below the trip point and then 0.45 LSB above it, and that decision must come within 75 % of the low time less 100 ns. The candidates are tried in order of current, with INV1 first. Among inverters of nearly equal current the larger gate is taken for INV1, where it lowers the flicker noise at no cost on the array node, and the smaller gate for INV2, which loads cc. A time-out or a failed simulation stops ``make size``; a candidate is rejected only on its figures, and no limit in the sizing is in seconds.
+The first cut (gigcap/firstcut.py, ``make firstcut``, run outside CI) starts from an operating-point sweep of diode-connected sg13_hv inverters, with the PMOS twice the NMOS width, at six lengths (1, 2, 4, 6, 8 and 16 um) and five widths (0.5, 1, 2, 4 and 8 um) at every corner. Because the trip point sits near 1.46 V on a 3.3 V supply, both devices run in strong inversion, and the sweep gives a gm/ID of only about 4 per volt for the pair. INV1 must pull the 19 pF array from VDDA to its trip point within N_az = 2 cycles (4 us), so the sweep keeps only inverters with at least 28.5 uS, which is six time constants in that time, at every corner. Transients then decide. The auto-zero bench must leave a residue within half an LSB at every corner, and both loops must show no overshoot after a small charge kick. The decision bench runs CLK at its shortest low time, 45 % of the period. It puts the MSB node 32 LSB on one side of the trip point for the high time and then half an LSB on the other side, and those decisions must come within 75 % of a quarter period; it then plays the 255 to 256 carry, 255.5 LSB below the trip point and then 0.45 LSB above it, and that decision must come within 75 % of the low time less 100 ns. The candidates are tried in order of current, with INV1 first. Among inverters of nearly equal current the larger gate is taken for INV1, where it lowers the flicker noise at no cost on the array node, and the smaller gate for INV2, which loads cc. A time-out or a failed simulation stops the first cut; a candidate is rejected only on its figures, and no limit in the sizing is in seconds.
 
 The INV2 switch is 3 um wide. With a 0.5 um switch the INV2 loop overshoots after a kick: the autozero bench on the schematic of the chosen sizes, run once outside CI at the five corners with only mpz2 set to 0.5 um, gave 1.9 % at ss_wcs_cold and 4.0 % at fs_bcs_cold and under 0.002 % at the other three, against at most 0.003 % with the 3 um switch in ``make size``. In ``make size`` itself, INV2 at 0.5/2 um with INV1 at 2/6 um overshot by 24.5 % at ss_wcs_cold and 27.8 % at fs_bcs_cold (the rejected candidates in design/sar10.sizing.json).
 
-At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2, from the sweep of ``make size`` on commit c6742cf (design/sar10.sizing.json). With the comparator on for 15 of every 625 clock periods at 0.8 kS/s, that is about 0.5 uA on average, estimated as the trip currents times that fraction and not simulated: the supply bench is not built yet.
+At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2, from the first-cut sweep on commit c6742cf. ``make size`` (gigcap/sizing.py) keeps these inverters and checks them on the array that it sizes, which made the auto-zero three cycles long (doc/sizing.rst). With the comparator on for 16 of every 625 clock periods at 0.8 kS/s, that is about 0.55 uA on average, estimated as the trip currents times that fraction and not simulated: the supply bench is not built yet.
 
 Layout
 ~~~~~~
@@ -118,7 +118,7 @@ The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` on commit c6742cf, on the comparator extracted with R and C (parasitics = "rc": 1445 um2, 78 fF and 158 resistors of wiring). Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
+The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` in CI on commit SIZERUN, on the comparator extracted with R and C (parasitics = "rc": 1445 um2, 78 fF and 158 resistors of wiring). The benches load IN with one cap_cmim of 117.3 um by 117.3 um, which stands for the MSB node that the sizing predicts (20.7 pF at typ, design/sar10.sizing.json) and follows cornerCAP, and they run N_az = 3 at 500 kHz. Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
 
 Noise at the input, in uV rms, and the decision-phase spot densities at the input, in nV/sqrt(Hz):
 
@@ -133,42 +133,42 @@ Noise at the input, in uV rms, and the decision-phase spot densities at the inpu
      - White, 2 MHz
      - Flicker, 1 kHz
    * - tt
-     - 13.16
-     - 15.88
+     - 13.15
+     - 15.60
      - 0.95
-     - 20.64
-     - 16.14
-     - 123.89
+     - 20.42
+     - 16.12
+     - 123.76
    * - ss_wcs_cold
-     - 11.16
-     - 13.83
+     - 11.14
+     - 13.09
      - 0.83
-     - 17.79
-     - 13.50
-     - 109.11
+     - 17.21
+     - 13.47
+     - 108.89
    * - ff_bcs_hot
      - 14.83
-     - 17.46
+     - 17.91
      - 1.12
-     - 22.93
-     - 18.35
-     - 137.09
+     - 23.28
+     - 18.36
+     - 137.13
    * - sf_wcs_hot
-     - 15.56
-     - 17.54
+     - 15.52
+     - 16.55
      - 1.03
-     - 23.47
-     - 19.40
-     - 138.81
+     - 22.72
+     - 19.35
+     - 138.48
    * - fs_bcs_cold
      - 10.56
-     - 13.73
+     - 14.10
      - 0.89
-     - 17.34
+     - 17.64
      - 12.66
-     - 106.33
+     - 106.36
 
-Auto-zero, in mV from the settled value after N_az = 2 cycles, and the overshoot after a charge kick, in %:
+Auto-zero, in mV from the settled value after N_az = 3 cycles, and the overshoot after a charge kick, in %:
 
 .. list-table::
    :header-rows: 1
@@ -179,30 +179,30 @@ Auto-zero, in mV from the settled value after N_az = 2 cycles, and the overshoot
      - INV1 overshoot
      - INV2 overshoot
    * - tt
-     - 0.005
-     - 0.001
-     - 0
-     - 0.0014
-   * - ss_wcs_cold
-     - -0.131
-     - -0.048
-     - 0
-     - 0.0032
-   * - ff_bcs_hot
-     - 0.007
      - 0.000
-     - 0
+     - 0.000
+     - 0.0000
+     - 0.0012
+   * - ss_wcs_cold
+     - -0.001
+     - 0.000
+     - 0.0000
+     - 0.0021
+   * - ff_bcs_hot
+     - 0.000
+     - 0.000
+     - 0.0000
      - 0.0007
    * - sf_wcs_hot
-     - 0.022
      - 0.001
-     - 0
-     - 0.0007
+     - 0.000
+     - 0.0000
+     - 0.0004
    * - fs_bcs_cold
-     - -0.356
-     - -0.137
-     - 0
-     - 0.0031
+     - 0.000
+     - 0.000
+     - 0.0000
+     - 0.0033
 
 Decisions at CLK's shortest low time (0.9 us), in ns from the falling edge, and the smallest overdrive decided by the latching edge, in LSB at the plates (a plate step reaches IN as about 97 % of its size). The searches resolve 1/256 LSB, so 0.004 is the least value they can report:
 
@@ -217,51 +217,51 @@ Decisions at CLK's shortest low time (0.9 us), in ns from the falling edge, and 
      - Bit 9 from below
      - Bit 9 from above
    * - tt
-     - 397
-     - 413
-     - 440
-     - 0.102
-     - 0.043
+     - 400
+     - 411
+     - 443
+     - 0.105
+     - 0.035
      - 0.004
    * - ss_wcs_cold
-     - 418
-     - 416
-     - 457
-     - 0.141
+     - 403
+     - 436
+     - 439
+     - 0.109
+     - 0.039
      - 0.004
-     - 0.020
    * - ff_bcs_hot
-     - 391
+     - 392
      - 389
-     - 444
+     - 445
      - 0.105
-     - 0.043
+     - 0.039
      - 0.004
    * - sf_wcs_hot
-     - 443
-     - 478
-     - 499
-     - 0.137
-     - 0.051
+     - 450
+     - 470
+     - 509
+     - 0.152
+     - 0.035
      - 0.004
    * - fs_bcs_cold
-     - 391
-     - 315
-     - 430
-     - 0.164
+     - 341
+     - 358
+     - 372
+     - 0.059
+     - 0.039
      - 0.004
-     - 0.090
 
-No decision had the wrong sign at any corner. The hardest decision, the 255 to 256 carry at 0.45 LSB after 255.5 LSB, takes 499 ns at sf_wcs_hot against the 800 ns of the own row. The band of bits 8 to 0 is 0.10 to 0.16 LSB, above the 0.05 LSB that design review DR22 sets as the comparator's goal, so the DNL budget of the sizing must carry it; bit 9, which starts from the balanced auto-zero point, is decided at 0.004 to 0.09 LSB. At the cold corners the larger figure lies on the side that the auto-zero residue works against (from above at fs_bcs_cold, where the INV1 residue is -0.36 mV, about 0.11 LSB, and at ss_wcs_cold, -0.13 mV); at tt, ff_bcs_hot and sf_wcs_hot it lies on the side from below, where OUT must rise from where it rests. Bit 9 has a whole period in a conversion, so its window in the bench is the short one and its figures are upper bounds.
+No decision had the wrong sign at any corner. The hardest decision, the 255 to 256 carry at 0.45 LSB after 255.5 LSB, takes 509 ns at sf_wcs_hot against the 800 ns of the own row. The band of bits 8 to 0 is 0.06 to 0.15 LSB, above the 0.05 LSB that design review DR22 sets as the comparator's goal, so the unit capacitor is sized with 0.164 LSB of band taken out of the DNL limit (doc/sizing.rst); bit 9, which starts from the balanced auto-zero point, is decided at 0.004 to 0.04 LSB. With N_az = 2 on the same node the INV1 residue at ss_wcs_cold was -0.68 mV on the schematic and the band there 0.28 LSB, which is why the auto-zero now takes three cycles. Bit 9 has a whole period in a conversion, so its window in the bench is the short one and its figures are upper bounds.
 
 The noise has three parts, added as a root sum of squares because the held parts change from one conversion to the next. The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and integrated from 8 kHz to 500 kHz. The lower edge is the high-pass corner that the auto-zero sets for the last bit trial, 20 us after the shorts open; the upper edge is the noise bandwidth of a 1 us decision window. The operating point is the auto-zero point, which the noise bench keeps by DC-only shorts across the open switches. The held parts are the closed-loop noise on IN while the INV1 short is closed, and the noise on in2 while the INV2 short is closed divided by the gain of INV1, each integrated from 8 kHz to 10 GHz, where the spectrum has long rolled off; noise below 8 kHz is still the same at the bit 0 decision and cancels. The bench also prints the decision-phase spot densities at the input at 1 kHz (flicker) and 2 MHz (white), which the noise proof is to compare with the gm/ID model (design review DR20).
 
-Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py); the figures are from a run of those decks on the netlist of commit c6742cf. The channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from the auto-zero point, gives 10.33 uV over the decision band against the bench's 13.08 uV, with flicker noise and INV2 making up the rest; its density gives 14.73 nV/sqrt(Hz) against the bench's 16.06 at 2 MHz; and kT/C of the 19 pF on IN, 14.77 uV, stands against the held part of 15.85 uV. The benches load IN with 19 pF, while the MSB node of the array will carry about 11 pF (design review DR15), so the held part on the real node is estimated larger by the square root of 19 / 11, near 20.8 uV, and the total near 24.6 uV at tt, by that scaling and not by a run.
+Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py). The bench's decision part must lie within 1.0 to 1.5 times the channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from the auto-zero point, with flicker noise and INV2 making up the rest; the bench's density at 2 MHz must lie within 1.0 to 1.25 times that of INV1 alone; and the held part must lie within 0.85 to 1.35 times kT/C of the stand-in, 14.16 uV for 20.658 pF at 27 C. On commit c6742cf, with 19 pF on IN, those decks gave 10.33 against 13.08 uV, 14.73 against 16.06 nV/sqrt(Hz), and 14.77 against 15.85 uV.
 
 Crossings
 ~~~~~~~~~
 
-The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that the sign-off run on commit c6742cf extracted. Every row of the comparator held.
+The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that a sign-off run of the working tree of commit SIZERUN extracted, with the stand-in of the predicted MSB node and N_az = 3. Every row of the comparator held.
 
 .. list-table::
    :header-rows: 1
@@ -275,36 +275,36 @@ The comparator benches were also run once outside CI at the crossings that the r
      - Carry (ns)
    * - ss_bcs_cold_low
      - ss, bcs, -40 C, 1.08 V
-     - 17.80
-     - -0.064
-     - 399
-     - 413
-     - 435
+     - 18.09
+     - 0.000
+     - 389
+     - 424
+     - 424
    * - ff_wcs_hot_low
      - ff, wcs, 85 C, 1.08 V
-     - 22.93
-     - 0.007
-     - 388
-     - 413
-     - 439
+     - 22.17
+     - 0.000
+     - 392
+     - 409
+     - 445
    * - sf_wcs_cold
      - sf, wcs, -40 C, 1.2 V
-     - 17.37
-     - -0.000
-     - 338
-     - 383
-     - 372
+     - 16.76
+     - 0.000
+     - 342
+     - 381
+     - 376
    * - fs_bcs_hot
      - fs, bcs, 85 C, 1.2 V
-     - 23.47
-     - 0.105
-     - 433
-     - 454
-     - 481
+     - 23.81
+     - 0.000
+     - 448
+     - 436
+     - 498
 
-Both auto-zero loops showed no overshoot above 0.003 % and no decision had the wrong sign at any crossing. The first run of the crossings on this comparator, before the auto-zero bench counted the end of each window in its lows, read an INV1 overshoot of -2e-11 % at fs_bcs_hot and failed the row's lower bound of 0; that was the measurement, which took the lowest time point against an interpolated final value, and the bench was corrected.
+Both auto-zero loops showed no overshoot above 0.003 %, no decision had the wrong sign at any crossing, and the slowest decision was the carry at fs_bcs_hot, 498 ns. The first run of the crossings on this comparator, before the auto-zero bench counted the end of each window in its lows, read an INV1 overshoot of -2e-11 % at fs_bcs_hot and failed the row's lower bound of 0; that was the measurement, which took the lowest time point against an interpolated final value, and the bench was corrected.
 
-Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 20.64 to 22.51 uV in the same sign-off run (the decision part from 13.16 to 13.33 uV, the part held on IN from 15.88 to 18.05 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.14 to 12.63 nV/sqrt(Hz) and the flicker density from 123.9 to 186.6 nV/sqrt(Hz), -22 % and +51 %, which the noise proof of design review DR20 is to see.
+Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 20.42 to 22.29 uV in the same sign-off run (the decision part from 13.15 to 13.32 uV, the part held on IN from 15.60 to 17.78 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.12 to 12.62 nV/sqrt(Hz) and the flicker density from 123.8 to 186.5 nV/sqrt(Hz), -22 % and +51 %, which the noise proof of design review DR20 is to see.
 
 Split array equations
 ---------------------
@@ -319,7 +319,7 @@ Any capacitance that couples the MSB wiring to the LSB wiring directly lies in p
 
 The LSB node is released at VSS while the plates are at VSS and the MSB node is held at VDDA, so it keeps -Cs VDDA. Through tracking and the trials it therefore sits Cs VDDA / (C_LSB + Cs + C_par,LSB), which is VDDA / 32 or about 103 mV, below equation (1). The same charge enters equation (3) and equation (4) with opposite signs and cancels in the MSB node voltage (design review DR9). tests/cases/release_charge.toml keeps that case.
 
-``make check-equations`` runs an ngspice transient of the split array at tt and compares the MSB node with the equations. The array in the deck is drawn from cap_cmim units of 14 x 14 um (296.24 fF in the deck's AC measurement) and a bridge of 14 x 16.19 um (342.49 fF), with C_par,MSB of 1.102 pF and C_par,LSB of 1.138 pF as plain capacitors (12 % of each side). Switches are ideal (100 ohm closed, 1e14 ohm open, break before make) and the auto-zero is a switch to a 1.65 V source. The deck runs the converter's reset sequence with N_az = 2 at 500 kHz. The LSB node is released at the falling edge of the reset cycle and the plates go to VIN at the rising edge of the track cycle. The MSB node leaves VDDA for Vm at the following falling edge, the short opens at the last falling edge of the auto-zero, and half a period later the plates leave VIN for the bit 9 trial. Each later code is set at a rising edge, one per period, and the MSB node is read 0.9 periods after it. The equations take the capacitances that the deck's AC run measures.
+``make check-equations`` runs an ngspice transient of the split array at tt and compares the MSB node with the equations. The array in the deck is drawn from cap_cmim units of 14 x 14 um (296.24 fF in the deck's AC measurement) and a bridge of 14 x 16.19 um (342.49 fF), with C_par,MSB of 1.102 pF and C_par,LSB of 1.138 pF as plain capacitors (12 % of each side). Switches are ideal (100 ohm closed, 1e14 ohm open, break before make) and the auto-zero is a switch to a 1.65 V source. The deck runs the converter's reset sequence with the clock and N_az of design/sar10.sizing.json (500 kHz and 3 since the sizing of the array, 2 in the run below). The LSB node is released at the falling edge of the reset cycle and the plates go to VIN at the rising edge of the track cycle. The MSB node leaves VDDA for Vm at the following falling edge, the short opens at the last falling edge of the auto-zero, and half a period later the plates leave VIN for the bit 9 trial. Each later code is set at a rising edge, one per period, and the MSB node is read 0.9 periods after it. The equations take the capacitances that the deck's AC run measures.
 
 The run of ``make check-equations`` in CI on commit 7f7ae0d gave these differences, ngspice less the equations, over codes 512, 511, 256, 255, 1 and 1023 at the end of each trial:
 

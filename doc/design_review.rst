@@ -24,7 +24,7 @@ First review
      - Plates falling on the edge that closes the MSB clamp drive the node to about -1.4 V at VIN = VDDA. A slow clamp at track start lets the node reach 4.3 V.
      - high
      - Node switches close at a rising edge and plates return to VSS at the following falling edge. The clamp R C at ss_wcs_cold is at most a tenth of the plate rise time.
-     - Not built yet: node_max and node_min rows of the range bench at every corner, and a crossing run at ss with bcs at -40 C.
+     - make size sizes the MSB hold switch (14.5 um) and the LSB reset switch (4.5 um) so that their R C is at most a tenth of a 100 ns plate rise at the corner where it is largest (0.097 at ss_wcs_cold and 0.090 at sf_wcs_hot), and the input gates so that the plates rise within it. Not built yet: the switches that set the real rise time, the node_max and node_min rows of the range bench at every corner, and a crossing run at ss with bcs at -40 C.
    * - DR3
      - A full supply transient and bisected carries cost about 250 core-minutes of CI against a budget of 80.
      - high
@@ -44,7 +44,7 @@ First review
      - A 100 um2 unit gives no DNL margin, and 500 seeds fail about 6 % of the time.
      - medium
      - 0.15 LSB kept for systematic error and noise, 4.3 sigma on the rest, a unit near 200 um2 and a 19 pF array. N_az and the INV1 current are sized for the slewing of the auto-zero.
-     - The auto-zero part: make size (gigcap/firstcut.py) and the autozero bench of the sign-off run, which settle the input from VDDA with 19 pF in two cycles at every corner. The array and the mismatch rows are not built yet.
+     - make size sizes the unit from the fitted A_C (1.017 % um) with 0.15 LSB kept and the 0.164 LSB band of DR22 also taken out: 20.2 um square, 615 fF, a 20.7 pF MSB node at typ, and 5.7e-7 for the chance that one of 500 samples fails (4.2e-3 with the 0.15 LSB also as offset). The auto-zero part: the schematic benches in make size and the autozero bench of the sign-off run settle that node in N_az = 3 cycles at every corner. Not built yet: the array and the mismatch rows.
    * - DR7
      - START asserted 4 us before PD falls lets the auto-zero start from the clamped state and gives a wrong code with EOC.
      - medium
@@ -104,7 +104,7 @@ The design-review document says that its second round read the plan against the 
      - The MSB node carries about 32 Cu + C_par,MSB (near 11 pF), not 19 pF, so the auto-zero is sized for almost twice its load; with N_az = 2 the margin is 19 pF against 22 pF failing at fs_bcs_cold.
      - medium
      - The comparator benches load IN with the extracted cdac once it exists; the sizing uses the MSB-node capacitance.
-     - Not built yet: the cdac and its extracted load. Until then the benches and make size load IN with 19 pF, which is conservative for the auto-zero settling and the decision time, and optimistic for the noise held on the node by about the square root of 19 / 11.
+     - Until the cdac is built, the comparator benches and make size load IN with one cap_cmim of the MSB node that make size predicts (20.7 pF at typ, 22.6 pF at wcs), which follows cornerCAP. With the band of DR22 taken out of the DNL budget the unit doubled, so the node is near 21 pF rather than 11 pF, and N_az = 2 no longer settled it at ss_wcs_cold. Not built yet: the cdac and its extracted load.
    * - DR16
      - At tt the open-loop .noise gave 13.1 uV, while the closed-loop noise held on the array is about 16 to 21 uV, near kT/C of the node, so the total is low by a factor of about 1.6.
      - medium
@@ -139,4 +139,4 @@ The design-review document says that its second round read the plan against the 
      - Bits 8 to 0 start from an accept-side history, so a decision band d of up to 0.2 LSB moves their transitions while bit 9's hardly moves; codes 511 and 512 become 1 + d and 1 - d wide.
      - medium
      - The decision bench reports the band for bit 9 and the other bits apart at the shortest CLK low time (45 %); the behavioural loop applies it per bit with its sign; the comparator is sized for at most 0.05 LSB or the band is taken out of the DNL budget.
-     - The decision bench of the sign-off run prints band_lsb (bits 8 to 0, after the 255.5 LSB history) and band9_below_lsb and band9_above_lsb (bit 9, from the balanced auto-zero point) at every corner. The band exceeds 0.05 LSB at every corner, so it must come out of the DNL budget. Not built yet: the behavioural loop, the DNL budget and the transfer, _mc and carries rows.
+     - The decision bench of the sign-off run prints band_lsb (bits 8 to 0, after the 255.5 LSB history) and band9_below_lsb and band9_above_lsb (bit 9, from the balanced auto-zero point) at every corner. The band exceeds 0.05 LSB at every corner, so make size takes 0.164 LSB of it out of the DNL budget before sizing the unit, and fails if the schematic bench shows a larger band. gigcap/model.py applies a band per bit with its sign (tests/test_model.py). Not built yet: the transfer, _mc and carries rows.

@@ -35,10 +35,10 @@ def test_hand_values():
 def test_overshoot_of_each_loop_against_hand_value(tmp_path, zeta1, zeta2):
     found = run(tmp_path, zeta1, zeta2)
     # the kick capacitors of the bench (100 fF on IN, 0.2 fF on in2) raise each loop's damping a little
-    assert found["az"] == pytest.approx(overshoot_pct(zeta1 * math.sqrt(19.1 / 19)), rel=0.05)
+    assert found["az"] == pytest.approx(overshoot_pct(zeta1 * math.sqrt(20.758 / 20.658)), rel=0.05)
     assert found["az2"] == pytest.approx(overshoot_pct(zeta2 * math.sqrt(0.2502 / 0.25)), rel=0.05)
     # the release from VDDA is a step of 3.3 - 1.45 V into the same loop
-    assert found["under"] == pytest.approx(1850 * overshoot_pct(zeta1 * math.sqrt(19.1 / 19)) / 100, rel=0.05)
+    assert found["under"] == pytest.approx(1850 * overshoot_pct(zeta1 * math.sqrt(20.758 / 20.658)) / 100, rel=0.05)
 
 
 def test_overdamped_loops_read_zero_and_the_residue_of_the_slow_pole(tmp_path):
@@ -46,10 +46,12 @@ def test_overdamped_loops_read_zero_and_the_residue_of_the_slow_pole(tmp_path):
     assert found["az"] == 0.0 and found["az2"] == 0.0
     assert found["under"] == 0.0
 
-    # IN starts 1.85 V above the trip point with no current in the inductor, and is read naz = 2 cycles (4 us) later
-    omega = 2 * math.pi * 1e6
-    s1, s2 = omega * (-2.0 + math.sqrt(3.0)), omega * (-2.0 - math.sqrt(3.0))
-    t = 4e-6
+    # IN starts 1.85 V above the trip point with no current in the inductor, and is read naz = 3 cycles (6 us) later
+    # the 100 fF kick capacitor on IN lowers the natural frequency and raises the damping of the loop
+    scale = math.sqrt(20.758 / 20.658)
+    omega, zeta = 2 * math.pi * 1e6 / scale, 2.0 * scale
+    s1, s2 = omega * (-zeta + math.sqrt(zeta ** 2 - 1)), omega * (-zeta - math.sqrt(zeta ** 2 - 1))
+    t = 6e-6
     hand_mv = 1.85e3 * (s2 * math.exp(s1 * t) - s1 * math.exp(s2 * t)) / (s2 - s1)
     assert found["res"] == pytest.approx(hand_mv, rel=0.05)
     assert found["res"] > 0

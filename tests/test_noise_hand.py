@@ -18,7 +18,7 @@ vss vss 0 0
 ven en 0 {vdd}
 venn enn 0 0
 vazn azn 0 {vdd}
-carray in 0 19p
+xcarray in 0 cap_cmim w=117.3u l=117.3u
 lfreeze1 in xdut.out1 1e9
 lfreeze2 xdut.in2 xdut.out2 1e9
 .control
@@ -79,9 +79,10 @@ def test_white_density_against_thermal_hand_calculation(typical_runs):
 
 def test_held_noise_against_kt_over_c(typical_runs):
     corner, _, bench = typical_runs
-    # kT/C of the 19 pF stand-in at 27 C: sqrt(1.380649e-23 x 300.15 / 19e-12) = 14.77 uV
-    kt_over_c = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / 19e-12)
-    assert kt_over_c == pytest.approx(14.77e-6, rel=1e-3)
+    # kT/C of the stand-in at 27 C, 117.3 um square at 1.5 fF/um2 and 40 aF/um of edge, 20.658 pF:
+    # sqrt(1.380649e-23 x 300.15 / 20.658e-12) = 14.16 uV
+    kt_over_c = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / 20.658e-12)
+    assert kt_over_c == pytest.approx(14.16e-6, rel=1e-3)
     held = ngspice.need(bench, "vn_held_uv")[0] * 1e-6
 
     # the excess noise of inv1, the switch and flicker above 8 kHz put the held noise a little above kT/C

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,10 +20,11 @@ CODES = (512, 511, 256, 255, 1, 1023)
 AREA_F_PER_UM2 = 1.5e-15
 EDGE_F_PER_UM = 40e-18
 
-PERIOD = 2e-6
+SIZING = json.loads((ROOT / "design" / "sar10.sizing.json").read_text())
+PERIOD = 1 / SIZING["clock_hz"]
 EDGE = 10e-9
 GAP = 50e-9
-N_AZ = 2
+N_AZ = SIZING["n_az"]
 
 
 class CheckError(RuntimeError):

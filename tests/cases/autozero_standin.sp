@@ -1,9 +1,9 @@
 * Stand-in for the comparator in benches/autozero.sp, written for tests/test_autozero_bench.py.
 * Each auto-zero loop is an ideal series R L to a fixed trip point, switched in while AZN is low, so that
-* the loop on the node capacitance is a second-order one of known damping (ZETA1 on IN with the 19 pF of
-* the bench, ZETA2 on in2 with 0.25 pF) and a natural frequency of 1 MHz. Ideal elements, bench use only.
+* the loop on the node capacitance is a second-order one of known damping (ZETA1 on IN with the 20.658 pF of
+* the bench's cap_cmim stand-in at tt, ZETA2 on in2 with 0.25 pF) and a natural frequency of 1 MHz. Ideal elements, bench use only.
 .subckt comparator in out azn en enn vdda vddd vss
-.param f0=1meg c1=19p c2=0.25p
+.param f0=1meg c1=20.658p c2=0.25p
 .param lloop1={1/((2*3.14159265358979*f0)^2*c1)} rloop1={2*ZETA1*sqrt(lloop1/c1)}
 .param lloop2={1/((2*3.14159265358979*f0)^2*c2)} rloop2={2*ZETA2*sqrt(lloop2/c2)}
 s1 in a1 vss azn closed_low

@@ -1,0 +1,455 @@
+import argparse
+import json
+import math
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from scipy.integrate import solve_ivp
+from scipy.stats import norm
+
+from gigcap import corners, equations, firstcut, gmid, ngspice
+from gigcap.noise import BOLTZMANN
+
+ROOT = Path(__file__).resolve().parent.parent
+FIT = ROOT / "build" / "fit" / "cmim.json"
+SIZING = ROOT / "design" / "sar10.sizing.json"
+
+# dnl budget next to the mid-scale carry
+DNL_KEPT_LSB = 0.15
+DNL_SIGMAS = 4.3
+MID_SCALE_UNITS = 31
+UNIT_WEIGHT_LSB = 32
+
+# The decision band of bits 8 to 0 moves every transition they decide, so code 511 is 1 + d - d9 wide. The worst
+# extracted band, 0.164 LSB at fs_bcs_cold, is taken out of the DNL limit before the unit is sized, because the
+# comparator is not sized for the 0.05 LSB that would make it negligible.
+BAND_LSB = 0.164
+BAND_RUN = "sign-off run on commit c6742cf, extracted comparator, band_lsb at fs_bcs_cold"
+
+# parasitics of the array nodes until the extracted array gives them, as shares of the units on each node
+PAR_MSB_SHARE = 0.05
+PAR_LSB_SHARE = 0.05
+
+# the plates must rise within a tenth of the half period, and a node switch must follow them ten times faster
+PLATE_RISE_SHARE = 0.1
+NODE_RC_SHARE = 0.1
+RISE_TIME_CONSTANTS = math.log(9)
+
+SIDE_GRID_UM = 0.1
+WIDTH_GRID_UM = 0.5
+FINGER_MAX_UM = 10.0
+SWITCH_L_UM = 0.45
+PROBE_V = 0.01
+SAMPLES = (40, 500)
+
+
+class SizingFailed(RuntimeError):
+    pass
+
+
+def up(value, grid):
+    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+
+
+# specification
+
+def dnl_limit(path=corners.LIMITS):
+    """The DNL bound of the specification, the tighter of dnl_max and dnl_min."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+        return min(float(rows["dnl_max"]["max"]), -float(rows["dnl_min"]["min"]))
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SizingFailed(f"{path}: no dnl_max and dnl_min bounds ({error})") from None
+
+
+# fit
+
+def mismatch_coefficient(path=FIT):
+    """A_C of cap_cmim in % um with its confidence interval, from make fit."""
+    try:
+        fit = json.loads(Path(path).read_text())
+        value, (low, high) = float(fit["a_c_pct_um"]), (float(bound) for bound in fit["a_c_ci_pct_um"])
+    except FileNotFoundError:
+        raise SizingFailed(f"{path}: no cap_cmim fit; run make fit first") from None
+    except (OSError, KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
+        raise SizingFailed(f"{path}: unreadable cap_cmim fit ({error})") from None
+    if not (math.isfinite(value) and 0 < low <= value <= high and math.isfinite(high)):
+        raise SizingFailed(f"{path}: A_C {value!r} with interval [{low!r}, {high!r}] is not usable")
+    return value, low, high
+
+
+# unit capacitor
+
+def mid_scale_sigma(sigma_unit):
+    """Spread of the mid-scale step in LSB for a relative unit sigma."""
+    return UNIT_WEIGHT_LSB * math.sqrt(MID_SCALE_UNITS) * sigma_unit
+
+
+def unit_sigma_needed(limit, band, kept=DNL_KEPT_LSB, sigmas=DNL_SIGMAS):
+    rest = limit - kept - band
+    if not rest > 0:
+        raise SizingFailed(f"nothing of the {limit:g} LSB DNL limit is left for mismatch after {kept:g} LSB kept "
+                           f"and a band of {band:g} LSB")
+    return rest / sigmas / (UNIT_WEIGHT_LSB * math.sqrt(MID_SCALE_UNITS))
+
+
+def unit_side(a_c_pct_um, sigma_unit):
+    """Side of a square unit (um) whose sigma is at most sigma_unit, on the side grid."""
+    return up(a_c_pct_um / 100 / sigma_unit, SIDE_GRID_UM)
+
+
+def failure_probability(sigma_step, offset, limit):
+    """Chance that the mid-scale step leaves +-limit with a normal spread about offset (LSB)."""
+    return float(norm.sf((limit - offset) / sigma_step) + norm.cdf((-limit - offset) / sigma_step))
+
+
+def any_fails(probability, samples):
+    """Chance that at least one of samples fails, kept accurate where it is tiny."""
+    return -math.expm1(samples * math.log1p(-probability))
+
+
+# capacitance of drawn cap_cmim
+
+CMIM_DECK = """* two cap_cmim sizes for their area and edge densities
+va a 0 dc 0 ac 1
+xa a 0 cap_cmim w={w1}u l={l1}u
+vb b 0 dc 0 ac 1
+xb b 0 cap_cmim w={w2}u l={l2}u
+.control
+ac lin 1 1meg 1meg
+let ca_ff = mag(i(va))/(2*pi*1e6)*1e15
+let cb_ff = mag(i(vb))/(2*pi*1e6)*1e15
+print ca_ff
+print cb_ff
+.endc
+"""
+
+
+def cmim_densities(corner, folder, side):
+    """Area (fF/um2) and edge (fF/um) densities at a corner, from a unit and a unit twice as long."""
+    values = ngspice.run(CMIM_DECK.format(w1=side, l1=side, w2=side, l2=2 * side), corner,
+                         Path(folder) / f"cmim_{corner.name}")
+    single, double = ngspice.need(values, "ca_ff", "cb_ff")
+    # c = a w l + 2 p (w + l), so single = a s2 + 4 p s and double = 2 a s2 + 6 p s
+    edge = (2 * single - double) / (2 * side)
+    area = (single - 4 * edge * side) / (side * side)
+    if not (area > 0 and edge >= 0):
+        raise SizingFailed(f"cap_cmim at {corner.name}: area {area:.4g} fF/um2 and edge {edge:.4g} fF/um")
+    return area, edge
+
+
+def cmim_value(width, length, densities):
+    area, edge = densities
+    return area * width * length + 2 * edge * (width + length)
+
+
+def cmim_length(capacitance, width, densities):
+    area, edge = densities
+    return (capacitance - 2 * edge * width) / (area * width + 2 * edge)
+
+
+# switch on-resistance
+
+SWITCH_DECK = """* on-resistance of sg13_hv switches, 10 um wide, at a 10 mV drop
+vdda vdda 0 {{vdd}}
+* pmos node switch from VDDA, gate at VSS
+xp pd 0 vdda vdda sg13_hv_pmos w=10u l={length}u ng=1
+vpd vdda pd {probe}
+* nmos node switch to VSS, gate at VDDA
+xn nd vdda 0 0 sg13_hv_nmos w=10u l={length}u ng=1
+vnd nd 0 {probe}
+* transmission gate, both 10 um, over the input range
+xtn tin vdda tout 0 sg13_hv_nmos w=10u l={length}u ng=1
+xtp tin 0 tout vdda sg13_hv_pmos w=10u l={length}u ng=1
+vtin tin 0 0
+vtout tin tout {probe}
+.control
+op
+let r_pmos_ohm = {probe}/abs(i(vpd))
+let r_nmos_ohm = {probe}/abs(i(vnd))
+print r_pmos_ohm
+print r_nmos_ohm
+dc vtin 0 {top} 0.01
+let r_tg = {probe}/abs(i(vtout))
+let r_tg_ohm = vecmax(r_tg)
+print r_tg_ohm
+.endc
+"""
+
+
+def switch_resistance(corner, folder, length=SWITCH_L_UM):
+    """On-resistance of 10 um wide switches (ohm): the PMOS from VDDA, the NMOS to VSS and the transmission gate at
+    its worst input."""
+    values = ngspice.run(SWITCH_DECK.format(length=length, probe=PROBE_V, top=round(corner.vdda - PROBE_V, 6)), corner,
+                         Path(folder) / f"switches_{corner.name}")
+    pmos, nmos, gate = ngspice.need(values, "r_pmos_ohm", "r_nmos_ohm", "r_tg_ohm")
+    for name, value in (("pmos", pmos), ("nmos", nmos), ("transmission gate", gate)):
+        if not 0 < value < 1e9:
+            raise SizingFailed(f"{corner.name}: {name} on-resistance {value:g} ohm")
+    return {"pmos_ohm_10um": pmos, "nmos_ohm_10um": nmos, "tg_ohm_10um": gate}
+
+
+def width_for(product_10um, target):
+    """Width on the width grid whose R C is at most target (s), from the R C of a 10 um device, with fingers of at
+    most 10 um."""
+    width = up(10.0 * product_10um / target, WIDTH_GRID_UM)
+    fingers = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+    return {"w": max(width, WIDTH_GRID_UM), "l": SWITCH_L_UM, "ng": fingers}
+
+
+# comparator inverters from the gm/ID tables
+
+def inverter(tables, corner_name, wn, length, vdda, p_to_n=2.0):
+    """Trip point (V), trip current (A), conductance gm_n + gm_p + gds_n + gds_p (S) and input-referred white and
+    1 kHz flicker densities (V/sqrt(Hz)) of an inverter with its input tied to its output."""
+    wp = p_to_n * wn
+
+    def device(kind, width, vgs):
+        figures = gmid.lookup(tables, gmid.DEVICES[kind], corner_name, length, vgs=vgs)
+        current = width * figures["id_per_w_a_um"]
+        gm = current * figures["gm_id_per_v"]
+        # the tables refer noise to the gate of a device of the table width, and both densities go as 1/sqrt(W)
+        scale = math.sqrt(gmid.WIDTH / width)
+        return (current, gm, gm / figures["gm_gds"], scale * figures["vn_white_v_rthz"],
+                scale * figures["vn_flicker_1k_v_rthz"])
+
+    low, high = 0.5, vdda - 0.5
+    for _ in range(50):
+        middle = (low + high) / 2
+        if device("nmos", wn, middle)[0] > device("pmos", wp, vdda - middle)[0]:
+            high = middle
+        else:
+            low = middle
+    trip = (low + high) / 2
+    current, gm_n, gds_n, white_n, flicker_n = device("nmos", wn, trip)
+    _, gm_p, gds_p, white_p, flicker_p = device("pmos", wp, vdda - trip)
+    gm = gm_n + gm_p
+
+    def referred(density_n, density_p):
+        return math.sqrt((gm_n * density_n) ** 2 + (gm_p * density_p) ** 2) / gm
+
+    return {"trip_v": trip, "current_a": current, "g_s": gm + gds_n + gds_p, "gm_s": gm,
+            "white_v_rthz": referred(white_n, white_p), "flicker_1k_v_rthz": referred(flicker_n, flicker_p)}
+
+
+def settle(tables, corner_name, wn, length, vdda, capacitance, duration, p_to_n=2.0):
+    """Distance of the shorted INV1 from its trip point (V) after duration, starting from VDDA with capacitance on
+    its input. Both devices carry the current of their table at the node voltage, so the slewing and the linear
+    settling come from the same curves."""
+    trip = inverter(tables, corner_name, wn, length, vdda, p_to_n)["trip_v"]
+
+    def pull(_, node):
+        level = min(max(node[0], trip), vdda)
+        sink = wn * gmid.lookup(tables, "sg13_hv_nmos", corner_name, length, vgs=level)["id_per_w_a_um"]
+        source = p_to_n * wn * gmid.lookup(tables, "sg13_hv_pmos", corner_name, length,
+                                            vgs=vdda - level)["id_per_w_a_um"]
+        return [-(sink - source) / capacitance]
+
+    solution = solve_ivp(pull, (0.0, duration), [vdda], method="LSODA", rtol=1e-8, atol=1e-9)
+    if not solution.success:
+        raise SizingFailed(f"{corner_name}: auto-zero model did not integrate ({solution.message})")
+    return float(solution.y[0, -1] - trip)
+
+
+# first-cut inverters, chosen by the transient search of gigcap/firstcut.py on commit c6742cf
+INV1 = (4.0, 8.0)
+INV2 = (0.5, 6.0)
+CC_SIDE_UM = 10.0
+CLOCK_HZ = 500e3
+# With N_az = 2 the first-cut comparator left -0.68 mV of auto-zero residue on the predicted MSB node at
+# ss_wcs_cold, which widened the decision band to 0.277 LSB and slowed decide_down to 418 ns on the schematic.
+# A third cycle brings the residue to -0.001 mV and the band to 0.074 LSB there.
+N_AZ = 3
+RATE_HZ = 800.0
+# cycles from the release of PD to the first EOC: two synchroniser stages, the START sample, then the conversion
+WAKEUP_EXTRA_CYCLES = 3
+DECISION_BAND_HZ = (8e3, 500e3)
+BENCHES = ("noise", "autozero", "decision")
+
+
+def node_capacitances(unit, bridge, par_msb, par_lsb):
+    """MSB node (its own units, its parasitic and the bridge in series with the LSB side) and LSB node, in F."""
+    lsb_side = 32 * unit + par_lsb
+    return 31 * unit + par_msb + bridge * lsb_side / (bridge + lsb_side), lsb_side + bridge
+
+
+def decision_noise(white, flicker, attenuation, band=DECISION_BAND_HZ):
+    """rms over the decision band of a white and a 1/f density at 1 kHz, referred to the bottom plates (V)."""
+    low, high = band
+    power = white ** 2 * (high - low) + flicker ** 2 * 1e3 * math.log(high / low)
+    return math.sqrt(power) / abs(attenuation)
+
+
+def rounded(value, digits=5):
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}")
+    return value
+
+
+def stand_in(capacitance, densities):
+    """Side (um) of one square cap_cmim that stands for the MSB node in the comparator benches."""
+    area, edge = densities
+    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance * 1e15)) / (2 * area)
+    return round(side, 1)
+
+
+def verify(sizing, every, folder, workers, band=BAND_LSB):
+    """The comparator benches on the schematic at every corner, with the stand-in of the predicted MSB node. The
+    bands of the decision bench must stay within the band that the unit was sized for."""
+    results = firstcut.evaluate(sizing, every, Path(folder), workers, BENCHES)
+    misses = firstcut.check(results, firstcut.targets(sizing["clock_hz"], every[0].vdda))
+    for name, figures in results.items():
+        for figure in ("band_lsb", "band9_below_lsb", "band9_above_lsb"):
+            if not figures[figure] <= band:
+                misses.append(f"{name}: {figure} {figures[figure]:.3g} LSB, above the {band:g} LSB of the unit sizing")
+    return results, misses
+
+
+def size(every, fit_folder, work, workers):
+    typical = next(corner for corner in every if corner.name == "tt")
+    slow = next(corner for corner in every if corner.name == "ss_wcs_cold")
+    limit = dnl_limit()
+    a_c, a_c_low, a_c_high = mismatch_coefficient(Path(fit_folder) / "cmim.json")
+    tables = gmid.read_tables(fit_folder)
+
+    # unit capacitor
+    needed = unit_sigma_needed(limit, BAND_LSB)
+    side = unit_side(a_c, needed)
+    with ThreadPoolExecutor(workers) as pool:
+        densities = dict(zip([corner.name for corner in every],
+                             pool.map(lambda corner: cmim_densities(corner, work, side), every)))
+        resistance = dict(zip([corner.name for corner in every],
+                              pool.map(lambda corner: switch_resistance(corner, work), every)))
+    unit = {name: cmim_value(side, side, value) * 1e-15 for name, value in densities.items()}
+    spread = {key: mid_scale_sigma(value / 100 / side) for key, value in (("fit", a_c), ("fit_high", a_c_high))}
+    chance = {key: failure_probability(value, BAND_LSB, limit) for key, value in spread.items()}
+    with_kept = failure_probability(spread["fit"], BAND_LSB + DNL_KEPT_LSB, limit)
+
+    # bridge from its equation with the estimated parasitic of the LSB node
+    par_msb = PAR_MSB_SHARE * 31 * unit["tt"]
+    par_lsb = PAR_LSB_SHARE * 32 * unit["tt"]
+    bridge = equations.bridge_for(unit["tt"], par_lsb)
+    bridge_length = round(cmim_length(bridge * 1e15, side, densities["tt"]), 2)
+    nodes = {}
+    for name, value in densities.items():
+        drawn = cmim_value(side, bridge_length, value) * 1e-15
+        nodes[name] = dict(zip(("msb_f", "lsb_f"), node_capacitances(unit[name], drawn, par_msb, par_lsb)),
+                           unit_f=unit[name], bridge_f=drawn)
+
+    # node switches and input gates, each sized at the corner where its R C is largest
+    rise = PLATE_RISE_SHARE * 0.5 / CLOCK_HZ
+
+    def worst(kind, load):
+        return max(resistance[name][kind] * load(name) for name in resistance)
+
+    hold = width_for(worst("pmos_ohm_10um", lambda name: nodes[name]["msb_f"]), NODE_RC_SHARE * rise)
+    reset = width_for(worst("nmos_ohm_10um", lambda name: nodes[name]["lsb_f"]), NODE_RC_SHARE * rise)
+    gates = {}
+    for index, units in enumerate(equations.UNITS * 2 + (1,)):
+        name = f"b{9 - index}" if index < 10 else "termination"
+        product = worst("tg_ohm_10um", lambda corner: units * unit[corner])
+        gates[name] = {"units": units, **width_for(product, rise / RISE_TIME_CONSTANTS)}
+
+    def ratio(width, per_10um, capacitance):
+        return per_10um * 10.0 / width * capacitance / rise
+
+    switch_checks = {name: {"msb_hold_rc_per_rise": ratio(hold["w"], resistance[name]["pmos_ohm_10um"], nodes[name]["msb_f"]),
+                            "lsb_reset_rc_per_rise": ratio(reset["w"], resistance[name]["nmos_ohm_10um"], nodes[name]["lsb_f"]),
+                            "b9_gate_rise_per_rise": RISE_TIME_CONSTANTS * ratio(gates["b9"]["w"], resistance[name]["tg_ohm_10um"],
+                                                                                 16 * unit[name])}
+                     for name in resistance}
+
+    # comparator, kept from the first cut
+    sizing = {"generator": "written by gigcap/sizing.py (make size), do not edit", "kit": corners.KIT,
+              "design": "sar10", "clock_hz": int(CLOCK_HZ), "n_az": N_AZ,
+              "comparator": {"devices": firstcut.devices(INV1, INV2),
+                             "capacitors": {"cc": {"w": CC_SIDE_UM, "l": CC_SIDE_UM}}},
+              "cdac": {"unit": {"w": side, "l": side}, "bridge": {"w": side, "l": bridge_length},
+                       "par_msb_estimate_f": rounded(par_msb), "par_lsb_estimate_f": rounded(par_lsb)},
+              "switches": {"msb_hold": {"kind": "pmos", **hold}, "lsb_reset": {"kind": "nmos", **reset},
+                           "input_gates": gates},
+              "stand_in": {"w": stand_in(nodes["tt"]["msb_f"], densities["tt"]),
+                           "l": stand_in(nodes["tt"]["msb_f"], densities["tt"])}}
+
+    # predictions of the model
+    array = equations.nominal(unit["tt"], par_msb, par_lsb, bridge=nodes["tt"]["bridge_f"])
+    attenuation = equations.attenuation(array)
+    duration = N_AZ / CLOCK_HZ
+    comparator = {}
+    for corner in every:
+        first = inverter(tables, corner.name, *INV1, corner.vdda)
+        second = inverter(tables, corner.name, *INV2, corner.vdda)
+        held = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / nodes[corner.name]["msb_f"])
+        decision = decision_noise(first["white_v_rthz"], first["flicker_1k_v_rthz"], attenuation)
+        comparator[corner.name] = {
+            "inv1_trip_v": first["trip_v"], "inv1_current_ua": first["current_a"] * 1e6,
+            "inv2_current_ua": second["current_a"] * 1e6, "inv1_g_us": first["g_s"] * 1e6,
+            "sv_white_nv": first["white_v_rthz"] / abs(attenuation) * 1e9,
+            "sv_1k_nv": first["flicker_1k_v_rthz"] / abs(attenuation) * 1e9,
+            "vn_decision_uv": decision * 1e6, "vn_held_uv": held * 1e6,
+            "vn_in_uv": math.hypot(decision, held) * 1e6,
+            "az_residue_mv": settle(tables, corner.name, *INV1, corner.vdda, nodes[corner.name]["msb_f"], duration) * 1e3}
+    cycles = 13 + N_AZ
+    on_share = cycles / CLOCK_HZ * RATE_HZ
+    charge = nodes["tt"]["msb_f"] * (typical.vdda - comparator["tt"]["inv1_trip_v"]) \
+        + (62 * unit["tt"] + unit["tt"]) * typical.vdda
+    current = {"comparator_ua": (comparator["tt"]["inv1_current_ua"] + comparator["tt"]["inv2_current_ua"]) * on_share,
+               "array_ua": charge * RATE_HZ * 1e6}
+    current["total_ua"] = current["comparator_ua"] + current["array_ua"]
+
+    sizing["predictions"] = rounded({
+        "dnl": {"limit_lsb": limit, "kept_lsb": DNL_KEPT_LSB, "band_lsb": BAND_LSB, "band_run": BAND_RUN,
+                "sigmas": DNL_SIGMAS, "sigma_unit_needed_pct": 100 * needed, "a_c_pct_um": a_c,
+                "a_c_ci_pct_um": [a_c_low, a_c_high], "sigma_unit_pct": a_c / side,
+                "mid_scale_sigma_lsb": spread["fit"], "mid_scale_sigma_at_ci_high_lsb": spread["fit_high"],
+                "fail_per_sample": chance["fit"], "fail_per_sample_at_ci_high": chance["fit_high"],
+                "fail_per_sample_with_kept": with_kept,
+                "any_fails": {f"{count}": any_fails(chance["fit"], count) for count in SAMPLES},
+                "any_fails_at_ci_high": {f"{count}": any_fails(chance["fit_high"], count) for count in SAMPLES},
+                "any_fails_with_kept": {f"{count}": any_fails(with_kept, count) for count in SAMPLES}},
+        "nodes": nodes, "attenuation": attenuation,
+        "weights_lsb": list(equations.weights(array, typical.vdda) / (typical.vdda / 1024)),
+        "switch_resistance_ohm_10um": resistance, "switch_checks": switch_checks, "plate_rise_s": rise,
+        "comparator_model": comparator, "average_current": current,
+        "conversion_cycles": cycles, "wakeup_cycles": cycles + WAKEUP_EXTRA_CYCLES,
+        "wakeup_us": (cycles + WAKEUP_EXTRA_CYCLES) / CLOCK_HZ * 1e6})
+    return sizing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="capacitor, switch and inverter sizes of sar10 from the fits")
+    parser.add_argument("--out", default=str(SIZING))
+    parser.add_argument("--fit", default=str(ROOT / "build" / "fit"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "sizing"))
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        every = corners.load()
+        sizing = size(every, args.fit, Path(args.work), args.workers)
+        results, misses = verify(sizing, every, Path(args.work) / "verify", args.workers)
+    except (SizingFailed, ngspice.SimulationError, corners.CornerError, gmid.GmidError,
+            firstcut.SizingFailed) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    sizing["predictions"]["schematic"] = rounded(results)
+    if misses:
+        print("sizing: the comparator misses its first-cut targets on the predicted array:\n  " + "\n  ".join(misses),
+              file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(sizing, indent=2) + "\n")
+    cdac = sizing["cdac"]
+    print(f"wrote {args.out}: unit {cdac['unit']['w']:g} um square, bridge {cdac['bridge']['w']:g} x "
+          f"{cdac['bridge']['l']:g} um, msb hold {sizing['switches']['msb_hold']['w']:g} um, "
+          f"lsb reset {sizing['switches']['lsb_reset']['w']:g} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import pytest
+from scipy.stats import norm
+
+from gigcap import corners, firstcut, gmid, ngspice, sizing, sizing_file
+from gigcap.sizing import SizingFailed
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "design" / "sar10.sizing.json"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return corners.named("tt")
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory, typical):
+    folder = tmp_path_factory.mktemp("gmid")
+    return {(table.device, table.corner): table
+            for table in (gmid.sweep(kind, typical, folder / kind, (8.0,)) for kind in ("nmos", "pmos"))}
+
+
+# dnl budget
+
+def test_unit_sigma_hand_value():
+    assert sizing.unit_sigma_needed(0.7, 0.164) == pytest.approx((0.7 - 0.15 - 0.164) / 4.3 / (32 * math.sqrt(31)))
+
+
+def test_nothing_left_for_mismatch_fails():
+    assert sizing.unit_sigma_needed(0.7, 0.549) > 0
+    with pytest.raises(SizingFailed, match="nothing of the 0.7 LSB"):
+        sizing.unit_sigma_needed(0.7, 0.55)
+
+
+def test_unit_side_rounds_up_to_the_grid():
+    assert sizing.unit_side(1.0, 0.0005) == 20.0
+    assert sizing.unit_side(1.0, 0.000499) == 20.1
+    assert sizing.unit_side(1.0167, 0.00050383) == 20.2
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_failure_probability_counts_both_tails(offset):
+    sigma = 0.7 / 4
+    hand = norm.sf((0.7 - offset) / sigma) + norm.cdf((-0.7 - offset) / sigma)
+    assert sizing.failure_probability(sigma, offset, 0.7) == pytest.approx(hand, rel=1e-12)
+    assert sizing.failure_probability(sigma, 0.0, 0.7) == pytest.approx(2 * norm.sf(4.0), rel=1e-12)
+    assert sizing.failure_probability(sigma, offset, 0.7) > sizing.failure_probability(sigma, 0.0, 0.7)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no dnl_max"),
+    ("[[spec]]\nname = 'dnl_max'\nmax = 0.7\n", "no dnl_max"),
+    ("not toml [", "no dnl_max"),
+])
+def test_garbled_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SizingFailed, match=message):
+        sizing.dnl_limit(path)
+
+
+@pytest.mark.parametrize("high, low, expected", [(0.7, -0.6, 0.6), (0.6, -0.7, 0.6)])
+def test_tighter_dnl_bound_is_taken(tmp_path, high, low, expected):
+    path = tmp_path / "limits.toml"
+    path.write_text(f"[[spec]]\nname = 'dnl_max'\nmax = {high}\n[[spec]]\nname = 'dnl_min'\nmin = {low}\n")
+    assert sizing.dnl_limit(path) == expected
+    assert sizing.dnl_limit() == 0.7
+
+
+# fit
+
+@pytest.mark.parametrize("content, message", [
+    (None, "run make fit first"),
+    ("{", "unreadable"),
+    ('{"a_c_pct_um": 1.0}', "unreadable"),
+    ('{"a_c_pct_um": 1.2, "a_c_ci_pct_um": [0.9, 1.1]}', "not usable"),
+    ('{"a_c_pct_um": NaN, "a_c_ci_pct_um": [0.9, 1.1]}', "not usable"),
+])
+def test_missing_or_garbled_fit_fails(tmp_path, content, message):
+    path = tmp_path / "cmim.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(SizingFailed, match=message):
+        sizing.mismatch_coefficient(path)
+
+
+# capacitors
+
+def test_cmim_densities_from_two_sizes(tmp_path, typical):
+    area, edge = sizing.cmim_densities(typical, tmp_path, 14.0)
+    assert area == pytest.approx(1.5, rel=1e-6) and edge == pytest.approx(0.04, rel=1e-4)
+    assert sizing.cmim_length(sizing.cmim_value(14.0, 21.9, (area, edge)), 14.0, (area, edge)) == pytest.approx(21.9)
+
+
+def test_node_capacitances_hand_value():
+    unit, bridge, par_msb, par_lsb = 600e-15, 650e-15, 1e-12, 1e-12
+    lsb_side = 32 * unit + par_lsb
+    msb, lsb = sizing.node_capacitances(unit, bridge, par_msb, par_lsb)
+    assert msb == pytest.approx(31 * unit + par_msb + 1 / (1 / bridge + 1 / lsb_side))
+    assert lsb == pytest.approx(lsb_side + bridge)
+
+
+def test_stand_in_hand_value():
+    # 117.3 um square at 1.5 fF/um2 and 40 aF/um: 20639.4 + 18.8 fF
+    assert sizing.stand_in(20.658e-12, (1.5, 0.04)) == 117.3
+
+
+# switches
+
+@pytest.mark.parametrize("product, width, fingers", [(1e-8, 10.0, 1), (1.001e-8, 10.5, 2), (2e-10, 0.5, 1)])
+def test_width_on_the_grid_and_fingers(product, width, fingers):
+    found = sizing.width_for(product, 1e-8)
+    assert found == {"w": width, "l": 0.45, "ng": fingers}
+
+
+SMALL_SIGNAL = """* switches at zero drop for their small-signal conductance
+vdda vdda 0 {vdd}
+xp pd 0 vdda vdda sg13_hv_pmos w=10u l=0.45u ng=1
+vpd vdda pd 0
+xn nd vdda 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+vnd nd 0 0
+.control
+op
+let r_pmos_ss = 1/@n.xp.nsg13_hv_pmos[gds]
+let r_nmos_ss = 1/@n.xn.nsg13_hv_nmos[gds]
+print r_pmos_ss
+print r_nmos_ss
+.endc
+"""
+
+
+def test_switch_resistance_against_small_signal(tmp_path, typical):
+    found = sizing.switch_resistance(typical, tmp_path)
+    small = ngspice.run(SMALL_SIGNAL, typical, tmp_path / "small")
+    assert found["pmos_ohm_10um"] == pytest.approx(small["r_pmos_ss"], rel=0.02)
+    assert found["nmos_ohm_10um"] == pytest.approx(small["r_nmos_ss"], rel=0.02)
+    assert found["tg_ohm_10um"] > max(found["pmos_ohm_10um"], found["nmos_ohm_10um"]) / 2
+
+
+# inverters
+
+def test_inverter_model_against_the_sweep(tmp_path, tables, typical):
+    model = sizing.inverter(tables, "tt", 4.0, 8.0, typical.vdda)
+    swept = firstcut.sweep_deck([(4.0, 8.0)])
+    values = ngspice.run(swept, typical, tmp_path / "sweep")
+    assert model["trip_v"] == pytest.approx(values["trip_v_0"], abs=0.015)
+    assert model["current_a"] * 1e6 == pytest.approx(values["itrip_ua_0"], rel=0.03)
+    assert model["g_s"] * 1e6 == pytest.approx(values["g_us_0"], rel=0.03)
+
+
+def test_settling_model_ends_at_the_trip_point(tables, typical):
+    start = sizing.settle(tables, "tt", 4.0, 8.0, typical.vdda, 20e-12, 1e-12)
+    trip = sizing.inverter(tables, "tt", 4.0, 8.0, typical.vdda)["trip_v"]
+    assert start == pytest.approx(typical.vdda - trip, rel=1e-3)
+    late = sizing.settle(tables, "tt", 4.0, 8.0, typical.vdda, 20e-12, 6e-6)
+    early = sizing.settle(tables, "tt", 4.0, 8.0, typical.vdda, 20e-12, 2e-6)
+    assert 0 <= late < early < start
+
+
+def test_decision_noise_hand_value():
+    # 10 nV/rtHz over 492 kHz and 100 nV/rtHz at 1 kHz over 8 kHz to 500 kHz, divided by 0.95
+    hand = math.sqrt(1e-16 * 492e3 + 1e-14 * 1e3 * math.log(500 / 8)) / 0.95
+    assert sizing.decision_noise(10e-9, 100e-9, -0.95) == pytest.approx(hand, rel=1e-12)
+
+
+def test_unknown_device_refused(tables):
+    with pytest.raises(gmid.GmidError):
+        gmid.lookup(tables, "nokit_hv_nmos", "tt", 8.0, vgs=1.45)
+
+
+# committed sizing against the benches
+
+def deck_param(name, key):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    return re.search(rf"^\.param\b.*\b{key}=(\S+)", text, re.M)[1]
+
+
+def test_committed_sizing_loads_and_names_its_generator():
+    committed = sizing_file.load(COMMITTED)
+    assert committed["generator"].startswith("written by gigcap/sizing.py")
+    assert committed["comparator"]["devices"] == firstcut.devices(sizing.INV1, sizing.INV2)
+
+
+@pytest.mark.parametrize("bench", ["autozero", "decision"])
+def test_benches_run_the_committed_timing(bench):
+    committed = json.loads(COMMITTED.read_text())
+    assert int(deck_param(bench, "naz")) == committed["n_az"] == sizing.N_AZ
+    assert deck_param(bench, "tclk") == f"{1e6 / committed['clock_hz']:g}u"
+
+
+@pytest.mark.parametrize("bench", ["noise", "autozero", "decision"])
+def test_benches_load_the_predicted_node(bench):
+    stand_in = json.loads(COMMITTED.read_text())["stand_in"]
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert f"xcarray in plate cap_cmim w={stand_in['w']:g}u l={stand_in['l']:g}u" in text
+
+
+def test_any_fails_hand_values():
+    assert sizing.any_fails(1e-4, 500) == pytest.approx(1 - (1 - 1e-4) ** 500, rel=1e-9)
+    assert sizing.any_fails(1e-12, 500) == pytest.approx(5e-10, rel=1e-6)
+    assert sizing.any_fails(0.0, 40) == 0.0
