@@ -118,7 +118,7 @@ The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` in CI on commit SIZERUN, on the comparator extracted with R and C (parasitics = "rc": 1445 um2, 78 fF and 158 resistors of wiring). The benches load IN with one cap_cmim of 117.3 um by 117.3 um, which stands for the MSB node that the sizing predicts (20.7 pF at typ, design/sar10.sizing.json) and follows cornerCAP, and they run N_az = 3 at 500 kHz. Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
+The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` in CI on commit b6861f1, on the comparator extracted with R and C (parasitics = "rc": 1445 um2, 78 fF and 158 resistors of wiring). The benches load IN with one cap_cmim of 117.3 um by 117.3 um, which stands for the MSB node that the sizing predicts (20.7 pF at typ, design/sar10.sizing.json) and follows cornerCAP, and they run N_az = 3 at 500 kHz. Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
 
 Noise at the input, in uV rms, and the decision-phase spot densities at the input, in nV/sqrt(Hz):
 
@@ -261,7 +261,7 @@ Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py). T
 Crossings
 ~~~~~~~~~
 
-The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that a sign-off run of the working tree of commit SIZERUN extracted, with the stand-in of the predicted MSB node and N_az = 3. Every row of the comparator held.
+The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that a sign-off run of the files of commit b6861f1 extracted, with the stand-in of the predicted MSB node and N_az = 3. Every row of the comparator held.
 
 .. list-table::
    :header-rows: 1

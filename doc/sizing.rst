@@ -118,7 +118,7 @@ The inverters therefore run in strong inversion, where gm/ID is 2 to 3 /V. At L 
 Unit and bridge capacitors
 --------------------------
 
-``make size`` (gigcap/sizing.py) reads both fits and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` in CI on commit SIZERUN rebuilt it.
+``make size`` (gigcap/sizing.py) reads both fits and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` in CI on commit b6861f1 rebuilt it.
 
 The unit is sized for the DNL next to the mid-scale carry. That step sets the 16 units of bit 9 against the 15 units of bits 8 to 5 and the LSB side, each unit weighing 32 LSB, so its spread is 32 sqrt(31) sigma_unit LSB. Of the 0.7 LSB limit, 0.15 LSB is kept for the bridge error, noise and injection, and 0.164 LSB for the decision band of bits 8 to 0, which moves transition 511 against transition 512 (design review DR22; the worst band of the extracted comparator on commit c6742cf, at fs_bcs_cold). The remaining 0.386 LSB must hold at 4.3 sigma.
 
