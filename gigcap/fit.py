@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from gigcap import corners, ngspice
+from gigcap import corners, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNER_FILE = "cornerCAP.lib"
@@ -23,9 +23,6 @@ CONFIDENCE = 0.95
 MIN_SIZES = 2
 MIN_SAMPLES = 2
 ITERATIONS = 100
-# nominal cap_cmim of the typical section, for the hand value of the mean
-AREA_FF_UM2 = 1.5
-EDGE_FF_UM = 0.04
 
 DECK = """* cap_cmim instances, each driven by its own {amplitude:g} V source at {frequency:g} Hz
 {instances}
@@ -194,7 +191,7 @@ def two_term_fit(areas, counts, sigmas, confidence=CONFIDENCE):
 
 
 def nominal_ff(side):
-    return AREA_FF_UM2 * side * side + EDGE_FF_UM * 4 * side
+    return sizing.cmim_value(side, side)
 
 
 def analyse(sides, capacitances, kit_a_c, confidence=CONFIDENCE):
@@ -210,7 +207,7 @@ def analyse(sides, capacitances, kit_a_c, confidence=CONFIDENCE):
     for index, side in enumerate(sides):
         figures = size_statistics(capacitances[:, index], confidence)
         sizes.append({"w_um": float(side), "l_um": float(side), "n": figures["n"], "mean_ff": figures["mean"],
-                      "nominal_ff": nominal_ff(side), "sigma_pct": figures["sigma_pct"], "ci_pct": figures["ci_pct"],
+                      "nominal_ff": sizing.cmim_value(side, side), "sigma_pct": figures["sigma_pct"], "ci_pct": figures["ci_pct"],
                       "hand_sigma_pct": kit_a_c / float(side)})
     areas = sides**2
     counts = [size["n"] for size in sizes]

@@ -85,6 +85,19 @@ def deck(kind, lengths):
                        writes="\n".join(writes))
 
 
+def numbers(fields, count, where):
+    """One row of a sweep file or a table, every field a finite number."""
+    if len(fields) != count:
+        raise GmidError(f"{where}: {len(fields)} fields, not {count}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise GmidError(f"{where}: not a number in {' '.join(fields)!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise GmidError(f"{where}: a value is not finite")
+    return values
+
+
 def read_sweep(path, device, index):
     """The outputs of one instance from a wrdata file, each a vector over the swept vgs."""
     path = Path(path)
@@ -97,16 +110,7 @@ def read_sweep(path, device, index):
         raise GmidError(f"{path}: header is not {' '.join(expected)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise GmidError(f"{path}:{number}: {len(fields)} fields, not {len(expected)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise GmidError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise GmidError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
+        rows.append(numbers(line.split(), len(expected), f"{path}:{number}"))
     if len(rows) != steps():
         raise GmidError(f"{path}: {len(rows)} points, not {steps()}")
     data = np.array(rows)
@@ -192,14 +196,7 @@ def read_table(path, device, corner_name):
         raise GmidError(f"{path}: header is not {','.join(COLUMNS)}")
     blocks = {}
     for number, row in enumerate(reader, 2):
-        if len(row) != len(COLUMNS):
-            raise GmidError(f"{path}:{number}: {len(row)} fields, not {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError:
-            raise GmidError(f"{path}:{number}: not a number in {','.join(row)!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise GmidError(f"{path}:{number}: a value is not finite")
+        values = numbers(row, len(COLUMNS), f"{path}:{number}")
         blocks.setdefault(values[0], []).append(values)
     if not blocks:
         raise GmidError(f"{path}: no rows")

@@ -44,6 +44,21 @@ SWITCH_L_UM = 0.45
 PROBE_V = 0.01
 SAMPLES = (40, 500)
 
+# first-cut inverters, chosen by the transient search of gigcap/firstcut.py on commit c6742cf
+INV1 = (4.0, 8.0)
+INV2 = (0.5, 6.0)
+CC_SIDE_UM = 10.0
+CLOCK_HZ = 500e3
+# With N_az = 2 the first-cut comparator left -0.68 mV of auto-zero residue on the predicted MSB node at
+# ss_wcs_cold, which widened the decision band to 0.277 LSB and slowed decide_down to 418 ns on the schematic.
+# A third cycle brings the residue to -0.001 mV and the band to 0.074 LSB there.
+N_AZ = 3
+RATE_HZ = 800.0
+# cycles from the release of PD to the first EOC: two synchroniser stages, the START sample, then the conversion
+WAKEUP_EXTRA_CYCLES = 3
+DECISION_BAND_HZ = (8e3, 500e3)
+BENCHES = ("noise", "autozero", "decision")
+
 
 class SizingFailed(RuntimeError):
     pass
@@ -140,12 +155,16 @@ def cmim_densities(corner, folder, side):
     return area, edge
 
 
-def cmim_value(width, length, densities):
+# area and edge densities of cap_cmim at typ, fF/um2 and fF/um, for drawing before a corner's run gives them
+TYPICAL_DENSITIES = (1.5, 0.04)
+
+
+def cmim_value(width, length, densities=TYPICAL_DENSITIES):
     area, edge = densities
     return area * width * length + 2 * edge * (width + length)
 
 
-def cmim_length(capacitance, width, densities):
+def cmim_length(capacitance, width, densities=TYPICAL_DENSITIES):
     area, edge = densities
     return (capacitance - 2 * edge * width) / (area * width + 2 * edge)
 
@@ -201,7 +220,7 @@ def width_for(product_10um, target):
 
 # comparator inverters from the gm/ID tables
 
-def inverter(tables, corner_name, wn, length, vdda, p_to_n=2.0):
+def inverter(tables, corner_name, wn, length, vdda, p_to_n=firstcut.P_TO_N):
     """Trip point (V), trip current (A), conductance gm_n + gm_p + gds_n + gds_p (S) and input-referred white and
     1 kHz flicker densities (V/sqrt(Hz)) of an inverter with its input tied to its output."""
     wp = p_to_n * wn
@@ -234,7 +253,7 @@ def inverter(tables, corner_name, wn, length, vdda, p_to_n=2.0):
             "white_v_rthz": referred(white_n, white_p), "flicker_1k_v_rthz": referred(flicker_n, flicker_p)}
 
 
-def settle(tables, corner_name, wn, length, vdda, capacitance, duration, p_to_n=2.0):
+def settle(tables, corner_name, wn, length, vdda, capacitance, duration, p_to_n=firstcut.P_TO_N):
     """Distance of the shorted INV1 from its trip point (V) after duration, starting from VDDA with capacitance on
     its input. Both devices carry the current of their table at the node voltage, so the slewing and the linear
     settling come from the same curves."""
@@ -251,22 +270,6 @@ def settle(tables, corner_name, wn, length, vdda, capacitance, duration, p_to_n=
     if not solution.success:
         raise SizingFailed(f"{corner_name}: auto-zero model did not integrate ({solution.message})")
     return float(solution.y[0, -1] - trip)
-
-
-# first-cut inverters, chosen by the transient search of gigcap/firstcut.py on commit c6742cf
-INV1 = (4.0, 8.0)
-INV2 = (0.5, 6.0)
-CC_SIDE_UM = 10.0
-CLOCK_HZ = 500e3
-# With N_az = 2 the first-cut comparator left -0.68 mV of auto-zero residue on the predicted MSB node at
-# ss_wcs_cold, which widened the decision band to 0.277 LSB and slowed decide_down to 418 ns on the schematic.
-# A third cycle brings the residue to -0.001 mV and the band to 0.074 LSB there.
-N_AZ = 3
-RATE_HZ = 800.0
-# cycles from the release of PD to the first EOC: two synchroniser stages, the START sample, then the conversion
-WAKEUP_EXTRA_CYCLES = 3
-DECISION_BAND_HZ = (8e3, 500e3)
-BENCHES = ("noise", "autozero", "decision")
 
 
 def node_capacitances(unit, bridge, par_msb, par_lsb):

@@ -64,9 +64,11 @@ def test_sequence_follows_the_converter():
 
 def test_bridge_is_drawn_near_its_equation():
     side, length, par_msb, par_lsb = check.drawn()
-    assert par_msb >= 0.1 * 31 * check.estimate(side) and par_lsb >= 0.1 * 32 * check.estimate(side)
-    bridge = check.AREA_F_PER_UM2 * side * length + 2 * check.EDGE_F_PER_UM * (side + length)
-    assert bridge == pytest.approx((32 * check.estimate(side) + par_lsb) / 31, rel=1e-9)
+    # hand values at 1.5 fF/um2 and 40 aF/um: a 14 um unit is 296.24 fF
+    unit = 296.24e-15
+    assert par_msb >= 0.1 * 31 * unit and par_lsb >= 0.1 * 32 * unit
+    bridge = 1.5e-15 * side * length + 2 * 40e-18 * (side + length)
+    assert bridge == pytest.approx((32 * unit + par_lsb) / 31, rel=1e-9)
 
 
 def test_a_missing_figure_fails(monkeypatch, tmp_path):

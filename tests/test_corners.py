@@ -144,15 +144,7 @@ def test_fast_process_draws_more_current_than_slow(tmp_path):
     assert current["ff"] > 1.2 * current["ss"], current
 
 
-CMIM_DECK = """* 10 x 10 um cap_cmim driven by 1 V at 1 MHz
-v1 a 0 dc 0 ac 1
-xc1 a 0 cap_cmim w=10u l=10u
-.control
-ac lin 1 1meg 1meg
-let c_ff = mag(i(v1))/(2*pi*1e6)*1e15
-print c_ff
-.endc
-"""
+CMIM_DECK = ngspice.deck_body(Path(__file__).parent / "cases" / "cmim_10um.sp")
 
 
 def test_cap_cmim_is_larger_at_wcs_than_at_bcs(tmp_path):

@@ -49,13 +49,20 @@ def test_decision_times_against_the_output_delay(tmp_path):
     assert found["wrong_decisions"] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="with the cap_cmim stand-in of the MSB node on IN the first decision of the "
-                                       "stand-in (tau ln 2 = 1.04 us) crosses VDDD / 2 at 757 ns, inside the 0.9 us "
-                                       "low time, so OUT does not start that decision from its rest state; the case no "
-                                       "longer shows a decision past the low time")
 def test_decision_slower_than_the_low_time_is_a_wrong_decision(tmp_path):
     # tau ln 2 = 1.04 us is past the 0.9 us low time: the first decision never crosses VDDD / 2 before the
     # latching edge, so it keeps the sentinel of 1 s and counts as wrong
     found = run(tmp_path, 0.0, 1.5e-6)
     assert found["decide_down_ns"] > 1e8
+    assert found["wrong_decisions"] >= 1
+
+
+@pytest.mark.xfail(strict=True, reason="with OUT resting low the R C of the stand-in keeps part of each earlier "
+                                       "phase, so its slowest decision (up, 823 ns) still lands inside the 0.9 us "
+                                       "window and is not counted wrong; only the 500 ns decide_up row catches it")
+def test_slow_decision_up_from_the_low_rest_state_is_wrong(tmp_path):
+    # 2 uV of offset puts the threshold 1 uV below the trip point, so OUT rests low as the comparator's does; the
+    # decision that must raise OUT from there is the slow one
+    found = run(tmp_path, -2e-6 / LSB, 1.5e-6)
+    assert found["decide_up_ns"] > 1e8
     assert found["wrong_decisions"] >= 1

@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -219,14 +220,7 @@ def test_real_non_zero_exit_fails(typical, tmp_path):
                     tmp_path / "divider")
 
 
-MISMATCH_DECK = """v1 a 0 dc 0 ac 1
-xc1 a 0 cap_cmim w=10u l=10u
-.control
-ac lin 1 1meg 1meg
-let c_ff = mag(i(v1))/(2*pi*1e6)*1e15
-print c_ff
-.endc
-"""
+MISMATCH_DECK = ngspice.deck_body(Path(__file__).parent / "cases" / "cmim_10um.sp")
 
 
 def test_seed_repeats_a_mismatch_draw(typical, tmp_path):

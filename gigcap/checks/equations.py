@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gigcap import corners, equations, ngspice
+from gigcap import corners, equations, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMIT_V = 0.5e-3
@@ -16,9 +16,6 @@ PARASITIC_SHARE = 0.12
 INPUTS = (0.05, VDDA / 2, VDDA - 0.05)
 CODES = (512, 511, 256, 255, 1, 1023)
 
-# typical cap_cmim densities, used only to draw the bridge near its value; the check takes the measured values
-AREA_F_PER_UM2 = 1.5e-15
-EDGE_F_PER_UM = 40e-18
 
 SIZING = json.loads((ROOT / "design" / "sar10.sizing.json").read_text())
 PERIOD = 1 / SIZING["clock_hz"]
@@ -31,20 +28,13 @@ class CheckError(RuntimeError):
     pass
 
 
-def cmim_length(capacitance, width):
-    return (capacitance - 2 * EDGE_F_PER_UM * width) / (AREA_F_PER_UM2 * width + 2 * EDGE_F_PER_UM)
-
-
-def estimate(side):
-    return AREA_F_PER_UM2 * side * side + 4 * EDGE_F_PER_UM * side
-
-
 def drawn(side=UNIT_SIDE_UM, share=PARASITIC_SHARE):
-    """Unit side, bridge length and both parasitics (F) of the array in the deck."""
-    unit = estimate(side)
+    """Unit side, bridge length and both parasitics (F) of the array in the deck. The typical densities only draw
+    the bridge near its value; the check takes the values that the deck measures."""
+    unit = sizing.cmim_value(side, side) * 1e-15
     par_msb = share * sum(equations.UNITS) * unit
     par_lsb = share * (sum(equations.UNITS) + 1) * unit
-    bridge_length = cmim_length(equations.bridge_for(unit, par_lsb), side)
+    bridge_length = sizing.cmim_length(equations.bridge_for(unit, par_lsb) * 1e15, side)
     return side, bridge_length, par_msb, par_lsb
 
 
