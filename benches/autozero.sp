@@ -4,7 +4,7 @@ Comparator auto-zero from VDDA with the array on its input
 * closed, so the residue at t_open is taken against the value that the loop settles to, and small
 * charge kicks into both loops then show whether they ring.
 
-.param tclk=2u naz=3
+.param tclk=1.6u naz=4
 .param t_release={1.5*tclk} t_open={(1.5+naz)*tclk}
 .param t_kick={t_open+6*tclk} t_kick2={t_kick+4*tclk} t_end={t_kick2+4*tclk}
 .csparam t_release={t_release} t_open={t_open} t_kick={t_kick} t_kick2={t_kick2} t_end={t_end}

@@ -1,6 +1,6 @@
 Comparator decisions at small overdrive after the residues of a conversion
 * CLK runs at its shortest low time, 45 % of the period, so a trial bit that rises at a falling edge has
-* 0.9 us until the rising edge that latches it. The bottom plates of the array stand for the DAC, and a plate
+* 0.72 us (at tclk = 1.6 us) until the rising edge that latches it. The bottom plates of the array stand for the DAC, and a plate
 * step moves IN by about 97 % of its size, the rest being lost to the gate of INV1. With the real
 * array, whose attenuation is about 0.9, an input of 0.5 LSB reaches IN as 0.45 LSB.
 * After the auto-zero the plates step as in three carries, one after the other:
@@ -13,7 +13,7 @@ Comparator decisions at small overdrive after the residues of a conversion
 * OUT rests low because INV3's input sits above VDDD, and is searched on both sides (band9_below_lsb and
 * band9_above_lsb). Bit 9 has a whole period in a conversion, so its window here is the short one.
 
-.param tclk=2u naz=3 lsb={vdd/1024} vin=1 thigh={0.55*tclk}
+.param tclk=1.6u naz=4 lsb={vdd/1024} vin=1 thigh={0.55*tclk}
 .param t_release={tclk+thigh} t_open={(1+naz)*tclk+thigh} t_first={(2+naz)*tclk}
 .param carries=1 search9=0 sign9=-1 searchband=0 od=0.5
 .csparam t_first={t_first} t_stop={t_first+7*tclk} t_latch9={t_first+tclk-thigh} t_latch_band={t_first+2*tclk}

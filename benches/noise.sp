@@ -1,12 +1,16 @@
 Comparator input-referred noise, decision phase and the part held on the array
 * The parts add as a root sum of squares, because the held parts change from one conversion to the next.
 * The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and
-* integrated from 8 kHz to 500 kHz. The lower edge is the high-pass corner that the auto-zero sets for the
-* last bit trial, 1/(2 pi 20 us) with ten 2 us cycles between the opening of the shorts and the bit 0
-* decision. The upper edge is the noise bandwidth of a 1 us decision window.
+* integrated from f_low to f_high. The lower edge is the high-pass corner that the auto-zero sets for the
+* last bit trial, 1/(2 pi 10 tclk) with ten cycles between the opening of the shorts and the bit 0
+* decision (8 kHz at a 2 us clock). The upper edge is the noise bandwidth of a half-period decision window,
+* 1/tclk (500 kHz at 2 us).
 * The held part is the closed-loop noise on IN while the INV1 short is closed, integrated from the same
-* 8 kHz to 10 GHz, where the spectrum has long rolled off. Noise below 8 kHz is still the same at the bit 0
+* f_low to 10 GHz, where the spectrum has long rolled off. Noise below f_low is still the same at the bit 0
 * decision and cancels. INV2 holds its own loop noise on cc, which counts divided by the gain of INV1.
+
+.param tclk=1.6u
+.csparam f_low={1/(2*3.14159265358979*10*tclk)} f_high={1/tclk}
 
 xdut in out azn en enn vdda vddd vss comparator
 vdda vdda 0 {vdd}
@@ -33,9 +37,9 @@ let vm_closed_v = v(in)
 let vopen = v(vdda)
 print vm_closed_v
 set vopen = $&vopen
-noise v(in) vsig dec 50 8k 10g
+noise v(in) vsig dec 50 $&f_low 10g
 set held1 = $&onoise_total
-noise v(xdut.in2) vsig dec 50 8k 10g
+noise v(xdut.in2) vsig dec 50 $&f_low 10g
 set held2 = $&onoise_total
 
 * frozen point, shorts off
@@ -47,7 +51,7 @@ print vm_open_v vm2_open_v
 ac lin 1 10k 10k
 let gain = abs(v(xdut.out1))/abs(v(in))
 set gain1 = $&gain
-noise v(xdut.out2) vsig dec 50 8k 500k
+noise v(xdut.out2) vsig dec 50 $&f_low $&f_high
 set decision = $&inoise_total
 
 * spot densities for the noise proof, flicker at 1 kHz and white at 2 MHz

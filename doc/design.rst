@@ -58,7 +58,7 @@ The sequencer must keep AZN high while the MSB node is held at VDDA, because the
 Sizes
 ~~~~~
 
-The sizes are in design/sar10.sizing.json, which ``make size`` (gigcap/firstcut.py) writes. Lengths and widths are in um.
+The sizes are in design/sar10.sizing.json, which ``make size`` (gigcap/sizing.py) writes; the search that chose INV1 and INV2 is described in doc/sizing.rst. Lengths and widths are in um.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +69,8 @@ The sizes are in design/sar10.sizing.json, which ``make size`` (gigcap/firstcut.
      - L
    * - mn1, mp1
      - INV1
-     - 4, 8
-     - 8
+     - 2, 4
+     - 4
    * - mnf1, mph1
      - INV1 footer and header
      - 0.9, 1.8
@@ -104,11 +104,11 @@ The sizes are in design/sar10.sizing.json, which ``make size`` (gigcap/firstcut.
      - 0.3
      - 0.45
 
-The first cut (gigcap/firstcut.py, ``make firstcut``, run outside CI) starts from an operating-point sweep of diode-connected sg13_hv inverters, with the PMOS twice the NMOS width, at six lengths (1, 2, 4, 6, 8 and 16 um) and five widths (0.5, 1, 2, 4 and 8 um) at every corner. Because the trip point sits near 1.46 V on a 3.3 V supply, both devices run in strong inversion, and the sweep gives a gm/ID of only about 4 per volt for the pair. INV1 must pull the 19 pF array from VDDA to its trip point within N_az = 2 cycles (4 us), so the sweep keeps only inverters with at least 28.5 uS, which is six time constants in that time, at every corner. Transients then decide. The auto-zero bench must leave a residue within half an LSB at every corner, and both loops must show no overshoot after a small charge kick. The decision bench runs CLK at its shortest low time, 45 % of the period. It puts the MSB node 32 LSB on one side of the trip point for the high time and then half an LSB on the other side, and those decisions must come within 75 % of a quarter period; it then plays the 255 to 256 carry, 255.5 LSB below the trip point and then 0.45 LSB above it, and that decision must come within 75 % of the low time less 100 ns. The candidates are tried in order of current, with INV1 first. Among inverters of nearly equal current the larger gate is taken for INV1, where it lowers the flicker noise at no cost on the array node, and the smaller gate for INV2, which loads cc. A time-out or a failed simulation stops the first cut; a candidate is rejected only on its figures, and no limit in the sizing is in seconds.
+The search of ``make size`` starts from the first cut, INV1 4/8 um and INV2 0.5/6 um at 500 kHz. The first cut (gigcap/firstcut.py, ``make firstcut``, run outside CI) starts from an operating-point sweep of diode-connected sg13_hv inverters, with the PMOS twice the NMOS width, at six lengths (1, 2, 4, 6, 8 and 16 um) and five widths (0.5, 1, 2, 4 and 8 um) at every corner. Because the trip point sits near 1.46 V on a 3.3 V supply, both devices run in strong inversion, and the sweep gives a gm/ID of only about 4 per volt for the pair. INV1 must pull the 19 pF array from VDDA to its trip point within N_az = 2 cycles (4 us), so the sweep keeps only inverters with at least 28.5 uS, which is six time constants in that time, at every corner. Transients then decide. The auto-zero bench must leave a residue within half an LSB at every corner, and both loops must show no overshoot after a small charge kick. The decision bench runs CLK at its shortest low time, 45 % of the period. It puts the MSB node 32 LSB on one side of the trip point for the high time and then half an LSB on the other side, and those decisions must come within 75 % of a quarter period; it then plays the 255 to 256 carry, 255.5 LSB below the trip point and then 0.45 LSB above it, and that decision must come within 75 % of the low time less 100 ns. The candidates are tried in order of current, with INV1 first. Among inverters of nearly equal current the larger gate is taken for INV1, where it lowers the flicker noise at no cost on the array node, and the smaller gate for INV2, which loads cc. A time-out or a failed simulation stops the first cut; a candidate is rejected only on its figures, and no limit in the sizing is in seconds.
 
 The INV2 switch is 3 um wide. With a 0.5 um switch the INV2 loop overshoots after a kick: the autozero bench on the schematic of the chosen sizes, run once outside CI at the five corners with only mpz2 set to 0.5 um, gave 1.9 % at ss_wcs_cold and 4.0 % at fs_bcs_cold and under 0.002 % at the other three, against at most 0.003 % with the 3 um switch in ``make size``. In ``make size`` itself, INV2 at 0.5/2 um with INV1 at 2/6 um overshot by 24.5 % at ss_wcs_cold and 27.8 % at fs_bcs_cold (the rejected candidates in design/sar10.sizing.json).
 
-At tt the trip currents are 18.3 uA for INV1 and 3.1 uA for INV2, from the first-cut sweep on commit c6742cf. ``make size`` (gigcap/sizing.py) keeps these inverters and checks them on the array that it sizes, which made the auto-zero three cycles long (doc/sizing.rst). With the comparator on for 16 of every 625 clock periods at 0.8 kS/s, that is about 0.55 uA on average, estimated as the trip currents times that fraction and not simulated: the supply bench is not built yet.
+``make size`` keeps the first cut's INV2 and its switches and takes INV1 at 2/4 um, the first cut's width-to-length ratio on a quarter of its gate area, with the clock at 625 kHz and N_az = 4 (doc/sizing.rst). At tt the model of the search gives 21.9 uA for INV1 and INV2 together at their auto-zero points. With the comparator on for 17 of every 781.25 clock periods at 0.8 kS/s, that is about 0.48 uA on average, estimated as the supply current times that fraction and not simulated: the supply bench is not built yet.
 
 Layout
 ~~~~~~
@@ -319,7 +319,7 @@ Any capacitance that couples the MSB wiring to the LSB wiring directly lies in p
 
 The LSB node is released at VSS while the plates are at VSS and the MSB node is held at VDDA, so it keeps -Cs VDDA. Through tracking and the trials it therefore sits Cs VDDA / (C_LSB + Cs + C_par,LSB), which is VDDA / 32 or about 103 mV, below equation (1). The same charge enters equation (3) and equation (4) with opposite signs and cancels in the MSB node voltage (design review DR9). tests/cases/release_charge.toml keeps that case.
 
-``make check-equations`` runs an ngspice transient of the split array at tt and compares the MSB node with the equations. The array in the deck is drawn from cap_cmim units of 14 x 14 um (296.24 fF in the deck's AC measurement) and a bridge of 14 x 16.19 um (342.49 fF), with C_par,MSB of 1.102 pF and C_par,LSB of 1.138 pF as plain capacitors (12 % of each side). Switches are ideal (100 ohm closed, 1e14 ohm open, break before make) and the auto-zero is a switch to a 1.65 V source. The deck runs the converter's reset sequence with the clock and N_az of design/sar10.sizing.json (500 kHz and 3 since the sizing of the array, 2 in the run below). The LSB node is released at the falling edge of the reset cycle and the plates go to VIN at the rising edge of the track cycle. The MSB node leaves VDDA for Vm at the following falling edge, the short opens at the last falling edge of the auto-zero, and half a period later the plates leave VIN for the bit 9 trial. Each later code is set at a rising edge, one per period, and the MSB node is read 0.9 periods after it. The equations take the capacitances that the deck's AC run measures.
+``make check-equations`` runs an ngspice transient of the split array at tt and compares the MSB node with the equations. The array in the deck is drawn from cap_cmim units of 14 x 14 um (296.24 fF in the deck's AC measurement) and a bridge of 14 x 16.19 um (342.49 fF), with C_par,MSB of 1.102 pF and C_par,LSB of 1.138 pF as plain capacitors (12 % of each side). Switches are ideal (100 ohm closed, 1e14 ohm open, break before make) and the auto-zero is a switch to a 1.65 V source. The deck runs the converter's reset sequence with the clock and N_az of design/sar10.sizing.json (625 kHz and 4 since the search of ``make size``, 500 kHz and 2 in the run below). The LSB node is released at the falling edge of the reset cycle and the plates go to VIN at the rising edge of the track cycle. The MSB node leaves VDDA for Vm at the following falling edge, the short opens at the last falling edge of the auto-zero, and half a period later the plates leave VIN for the bit 9 trial. Each later code is set at a rising edge, one per period, and the MSB node is read 0.9 periods after it. The equations take the capacitances that the deck's AC run measures.
 
 The run of ``make check-equations`` in CI on commit 7f7ae0d gave these differences, ngspice less the equations, over codes 512, 511, 256, 255, 1 and 1023 at the end of each trial:
 

@@ -49,7 +49,7 @@ The fit gives A_C = 1.017 % um with a 95 % interval of 0.974 to 1.064 % um. The 
 gm/ID tables
 ------------
 
-gigcap/gmid.py sweeps |VGS| from 0 to 3.3 V in 10 mV steps at |VDS| = 1.65 V and VBS = 0, for sg13_hv_nmos and sg13_hv_pmos 10 um wide at L = 0.45, 0.6, 1, 2, 4, 6, 8 and 10 um, at the five corners of the specification. The PSP model's operating-point outputs give ID, gm, gds, cgg, the drain current noise sid and the flicker noise sfl in every row. The tables hold gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg), the model's own unity-gain frequency with overlaps, and the input-referred white and 1 kHz flicker densities. The pmos flicker slope of the kit is not 1/f (ef = 1.152), so its flicker density is scaled with the table's ef column.
+gigcap/gmid.py sweeps |VGS| from 0 to 3.3 V in 10 mV steps at |VDS| = 1.65 V and VBS = 0, for sg13_hv_nmos and sg13_hv_pmos 10 um wide at L = 0.45, 0.6, 1, 2, 4, 6, 8 and 10 um, at the five corners of the specification. The PSP model's operating-point outputs give ID, gm, gds, cgg, the gate-drain overlap, the drain current noise sid, the flicker noise sfl and the model's saturation voltage vdss in every row. The tables hold gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg), the model's own unity-gain frequency with overlaps, and the input-referred white and 1 kHz flicker densities. The pmos flicker slope of the kit is not 1/f (ef = 1.152), so its flicker density is scaled with the table's ef column.
 
 At tt and |VGS| = 1.45 V, near the trip point of the comparator's inverters:
 
@@ -118,7 +118,7 @@ The inverters therefore run in strong inversion, where gm/ID is 2 to 3 /V. At L 
 Unit and bridge capacitors
 --------------------------
 
-``make size`` (gigcap/sizing.py) reads both fits and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` in CI on commit b6861f1 rebuilt it.
+``make size`` (gigcap/sizing.py) reads both fits and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` in CI on commit @RUN@ rebuilt it.
 
 The unit is sized for the DNL next to the mid-scale carry. That step sets the 16 units of bit 9 against the 15 units of bits 8 to 5 and the LSB side, each unit weighing 32 LSB, so its spread is 32 sqrt(31) sigma_unit LSB. Of the 0.7 LSB limit, 0.15 LSB is kept for the bridge error, noise and injection, and 0.164 LSB for the decision band of bits 8 to 0, which moves transition 511 against transition 512 (design review DR22; the worst band of the extracted comparator on commit c6742cf, at fs_bcs_cold). The remaining 0.386 LSB must hold at 4.3 sigma.
 
@@ -159,7 +159,7 @@ The parasitic estimates stand until the extracted array gives C_par,LSB, which t
 Switches
 --------
 
-The plates must rise within a tenth of the half period, 100 ns at 500 kHz. The MSB hold switch (PMOS only, from VDDA) and the LSB reset switch (NMOS only, to VSS) must then have R C of at most a tenth of that, 10 ns, with their node capacitance (design review DR2), and each input transmission gate must charge its bit's units within the rise time, ln 9 R C at most 100 ns. ngspice gives the on-resistance of 10 um wide devices at L = 0.45 um with VDDA on the gate and a 10 mV drop, and of the gate at its worst input over 0 to VDDA. Each switch is sized at the corner where its R C is largest.
+The plates must rise within a tenth of the half period, 80 ns at the 625 kHz that the search below chose. The MSB hold switch (PMOS only, from VDDA) and the LSB reset switch (NMOS only, to VSS) must then have R C of at most a tenth of that, 8 ns, with their node capacitance (design review DR2), and each input transmission gate must charge its bit's units within the rise time, ln 9 R C at most 80 ns. ngspice gives the on-resistance of 10 um wide devices at L = 0.45 um with VDDA on the gate and a 10 mV drop, and of the gate at its worst input over 0 to VDDA. Each switch is sized at the corner where its R C is largest.
 
 .. list-table::
    :header-rows: 1
@@ -168,14 +168,14 @@ The plates must rise within a tenth of the half period, 100 ns at 500 kHz. The M
      - Size
      - Worst R C against its target
    * - MSB hold, sg13_hv_pmos
-     - 14.5 um / 0.45 um, 2 fingers
-     - 0.097 of the rise time at ss_wcs_cold
+     - 18 um / 0.45 um, 2 fingers
+     - 0.098 of the rise time at ss_wcs_cold
    * - LSB reset, sg13_hv_nmos
-     - 4.5 um / 0.45 um
-     - 0.090 of the rise time at sf_wcs_hot
+     - 5.5 um / 0.45 um
+     - 0.092 of the rise time at sf_wcs_hot
    * - Input gates of bits 9 and 4 (16 units), nmos and pmos each
-     - 2.5 um / 0.45 um
-     - ln 9 R C is 0.95 of the rise time at ss_wcs_cold
+     - 3 um / 0.45 um
+     - ln 9 R C is 0.99 of the rise time at ss_wcs_cold
    * - Bits 8 and 3, bits 7 and 2
      - 1.5 um, 1.0 um
      -
@@ -188,9 +188,52 @@ At 10 um and 0.45 um the on-resistances at tt are 531 ohm (PMOS), 140 ohm (NMOS)
 Comparator
 ----------
 
-The inverters are the first-cut ones (INV1 4/8 um with its PMOS 8/8 um, INV2 0.5/6 um, gigcap/firstcut.py on commit c6742cf). ``make size`` runs the noise, auto-zero and decision benches on their schematic at every corner with the stand-in of the predicted MSB node, and fails unless every first-cut target holds and the decision bands stay within the 0.164 LSB of the unit sizing. With N_az = 2 the INV1 residue at ss_wcs_cold was -0.68 mV and the band there 0.277 LSB, above it, so the auto-zero takes N_az = 3 cycles. The clock stays at the 500 kHz of the CLK pin. An Optuna search over the clock, N_az and the inverter sizes is not written yet, and signoff/pending keeps the sizing row open for it.
+Optuna's TPE sampler (seed 2026, 160 trials, one at a time) searches the clock (400, 500, 625, 800 and 1000 kHz), N_az (2 to 5), the NMOS width of INV1 (1 to 8 um in 0.5 um steps, the PMOS twice as wide) and its length (2, 4, 6, 8 and 10 um), and the length of INV2 (6, 8 and 10 um at 0.5 um), for the least average current at 0.8 kS/s. The first trial is the first cut (gigcap/firstcut.py on commit c6742cf: 500 kHz, N_az = 3, INV1 4/8 um, INV2 0.5/6 um). Each trial is judged on models only (gigcap/inverters.py, and the gm/ID noise below):
 
-The gm/ID tables model each inverter with its input tied to its output. The trip point is where the two table currents are equal, and the noise at the trip point is the two devices' input-referred densities weighted by their gm. At tt the model gives INV1 a trip point of 1.445 V, 18.56 uA and 75.6 uS, against 1.454 V, 18.35 uA and 74.6 uS from the ngspice sweep of the first cut (a test holds them within 15 mV and 3 %). Referred to the bottom plates, its white density is 14.8 nV/sqrt(Hz) and its flicker density at 1 kHz 111.6 nV/sqrt(Hz), against 16.12 and 123.8 nV/sqrt(Hz) in the noise bench of the sign-off run on the extracted comparator, which also holds INV2.
+- current and wake-up within 80 % of the specification's 3 uA and 50 us;
+- comparator noise within the 150 uV goal at every corner;
+- the auto-zero of INV1 alone, from VDDA with the predicted MSB node, within 0.25 LSB of the trip point in half of the N_az cycles, leaving the other half to INV2's loop and the release, which the model does not hold;
+- the decisions of the decision bench (+0.5 LSB after -32 LSB, and 0.45 LSB after the 255 to 256 carry) within the bench targets of the first cut, 75 % of a quarter period and 75 % of the low time less 100 ns, at every corner.
+
+The decision model is a four-node transient of IN, out1, in2 and out2 in which each device carries its table current, with the Early voltage of the table above the kit model's saturation voltage vdss and the square law's triode below it, and with the measured drain capacitances, the table's gate capacitances and overlaps, cc, and Meyer's channel capacitance in triode on each drain. It leaves out the enable switches and the kick of the channel's charge on IN. On the first cut it ran 17 to 25 % faster than the schematic decision bench, so each modelled time is divided by the least ratio of model to schematic at ss_wcs_cold and sf_wcs_hot, which ``make size`` measures on the first cut's schematic before the search: 0.773 for the decision after 32 LSB and 0.754 for the carry.
+
+Because the models hold no part of INV2's auto-zero loop, only INV2s at least as slow as the first cut's are searched. A first search over INV2 widths of 0.5 to 2 um and lengths of 1 to 8 um, run on the work tree of commit e31b771, chose points that the schematic then refused: INV2 at 0.5/4 um overshot by 0.46 % at fs_bcs_cold, and at 800 kHz the INV2 residue reached 26.9 mV at ss_wcs_cold. A test keeps that case as a listed miss.
+
+The points that hold every modelled row are then run on the schematic, least current first, with the noise, auto-zero and decision benches at every corner and the stand-in of the predicted MSB node. The first point without a miss against the first-cut targets, and with decision bands within the 0.164 LSB of the unit sizing, is taken; at most three points are tried and then the first cut. On commit @RUN@, 43 of the 160 trials held every modelled row, and the least current among them, trial 135, held on the schematic at the first try:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Clock
+     - N_az
+     - INV1 (n, W/L um)
+     - INV2 (n, W/L um)
+     - Modelled current (uA)
+   * - 135, chosen
+     - 625 kHz
+     - 4
+     - 2/4
+     - 0.5/6
+     - 0.609
+   * - 112
+     - 1 MHz
+     - 4
+     - 4/4
+     - 0.5/6
+     - 0.686
+   * - 0, the first cut
+     - 500 kHz
+     - 3
+     - 4/8
+     - 0.5/6
+     - 0.688
+
+The chosen INV1 has the first cut's width-to-length ratio, so it draws about the same trip current (21.9 uA at tt in the model), but a quarter of its gate area loads out1 and IN less, so its decisions are faster and the clock can run at 625 kHz, which shortens the time the comparator is on. Its flicker density at 1 kHz doubles with the smaller gate. The clock is the sequencer's CLK; the benches run at tclk = 1.6 us and naz = 4, which a test holds equal to the sizing file.
+
+On the schematic of trial 135 at the five corners in ``make size`` the decisions after 32 LSB took 190 to 253 ns against the 300 ns target, the carry 208 to 298 ns against 465 ns, the INV2 overshoot after a kick was at most 0.003 %, and the bands of bits 8 to 0 were 0.023 to 0.094 LSB. The model gave 150 to 205 ns and 162 to 221 ns for the same decisions before the calibration, 0.80 and 0.76 of the schematic at tt, and a test holds each ratio within 0.6 to 1.0.
+
+The gm/ID tables model each inverter with its input tied to its output. The trip point is where the two table currents are equal, and the noise at the trip point is the two devices' input-referred densities weighted by their gm. Tests hold the trip point and current of the first cut's INV1 within 15 mV and 3 % of the ngspice sweep of diode-connected inverters for this model, and within 10 mV and 3 % for the large-signal model of the search. Referred to the bottom plates, the chosen INV1's white density at tt is 14.8 nV/sqrt(Hz) and its flicker density at 1 kHz 223.8 nV/sqrt(Hz), against 16.35 and 221.2 nV/sqrt(Hz) in the noise bench on its schematic in ``make size``, which also holds INV2.
 
 Predictions
 -----------
@@ -205,22 +248,22 @@ Predictions
      - 512 to 1 LSB, binary within 1e-4 LSB
      - equations (1) to (4) on the sized array
    * - Comparator noise at tt
-     - 18.97 uV rms (decision part 12.62, held part 14.16)
-     - gm/ID densities of INV1 over 8 kHz to 500 kHz, and kT/C of the MSB node
+     - 23.28 uV rms (decision part 18.48, held part 14.16)
+     - gm/ID densities of INV1 over 9.95 kHz to 625 kHz, and kT/C of the MSB node
    * - Decision-phase densities at tt
-     - 14.8 nV/sqrt(Hz) white, 111.6 nV/sqrt(Hz) at 1 kHz
+     - 14.8 nV/sqrt(Hz) white, 223.8 nV/sqrt(Hz) at 1 kHz
      - gm/ID densities of INV1 referred to the bottom plates
    * - Average current at tt and 0.8 kS/s
-     - 0.69 uA (comparator 0.55, array 0.13)
-     - trip currents for 16 of 625 periods, plus the charge of the array and of the MSB node reset from VDDA; the logic is not counted
+     - 0.61 uA (comparator 0.48, array 0.13)
+     - supply current of INV1 and INV2 at their auto-zero points for 17 of 781.25 periods, plus the charge of the array and of the MSB node reset from VDDA; the logic is not counted
    * - Conversion length
-     - 16 cycles (13 + N_az)
+     - 17 cycles (13 + N_az)
      - sequence of the converter
    * - First valid code after power-down
-     - 19 cycles, 38 us at 500 kHz
+     - 20 cycles, 32 us at 625 kHz
      - two synchroniser stages and the START sample before the conversion
    * - Auto-zero residue
-     - below 0.1 uV at every corner
-     - slewing and settling of INV1 on the table currents; the benches read -0.9 to 1.5 uV
+     - below 0.1 uV at every corner after the N_az cycles; 0.053 LSB after half of them at sf_wcs_hot
+     - slewing and settling of INV1 on the table currents; the schematic benches read -0.48 to 0.27 uV
 
 The auto-zero model follows INV1 alone on its table currents, without the hold and feedback switches and INV2, so it reads far below the benches. It bounds the slewing time, and the proof is to compare it with the wake-up bench (design review DR5).

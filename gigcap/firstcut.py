@@ -131,9 +131,9 @@ FIGURES = {"noise": ("vn_in_uv", "vn_decision_uv", "vn_held_uv", "vn_held2_uv", 
                         "band9_below_lsb", "band9_above_lsb")}
 
 
-def bench(name, corner, netlist, folder):
+def bench(name, corner, netlist, folder, params=None):
     return ngspice.run(ngspice.deck_body(BENCHES / f"{name}.sp"), corner, folder / f"{name}_{corner.name}", [netlist],
-                       may_fail=MAY_FAIL.get(name, ()))
+                       params=params, may_fail=MAY_FAIL.get(name, ()))
 
 
 def check(results, targets):
@@ -159,11 +159,11 @@ def check(results, targets):
     return misses
 
 
-def evaluate(sizing, every, folder, workers, benches=("noise", "autozero", "decision")):
+def evaluate(sizing, every, folder, workers, benches=("noise", "autozero", "decision"), params=None):
     netlist = generate(sizing, folder)
     jobs = [(name, corner) for corner in every for name in benches]
     with ThreadPoolExecutor(workers) as pool:
-        done = list(pool.map(lambda job: bench(job[0], job[1], netlist, folder), jobs))
+        done = list(pool.map(lambda job: bench(job[0], job[1], netlist, folder, params), jobs))
     results = {corner.name: {} for corner in every}
     for (name, corner), values in zip(jobs, done):
         results[corner.name].update(zip(FIGURES[name], ngspice.need(values, *FIGURES[name])))

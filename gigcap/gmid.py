@@ -28,13 +28,13 @@ VGS_POINT = 1.45
 BIAS_TOLERANCE = 1e-6
 
 OUTPUTS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "sid", "sfl", "lp_ef", "sfledge", "lp_efedge",
-           "sqrtsfw", "sqrtsff", "vgs", "vds", "vsb")
+           "sqrtsfw", "sqrtsff", "vgs", "vds", "vsb", "vdss")
 COLUMNS = ("l_um", "vgs_v", "id_a", "gm_s", "gds_s", "cgg_f", "cgsol_f", "cgdol_f", "sid_a2_hz", "sfl_a2_hz", "ef",
            "sfl_1k_a2_hz", "sqrtsfw_v_rthz", "sqrtsff_v_rthz", "id_per_w_a_um", "gm_id_per_v", "gm_gds", "ft_hz",
-           "ft_overlap_hz", "vn_white_v_rthz", "vn_flicker_1k_v_rthz")
+           "ft_overlap_hz", "vn_white_v_rthz", "vn_flicker_1k_v_rthz", "vdss_v")
 FIGURES = ("vgs_v", "gm_id_per_v", "id_per_w_a_um", "gm_gds", "ft_hz", "ft_overlap_hz", "vn_white_v_rthz",
            "vn_flicker_1k_v_rthz")
-POSITIVE = ("id_a", "gm_s", "gds_s", "cgg_f", "sid_a2_hz", "sfl_1k_a2_hz")
+POSITIVE = ("id_a", "gm_s", "gds_s", "cgg_f", "sid_a2_hz", "sfl_1k_a2_hz", "vdss_v")
 
 # the pmos is mirrored about ground, with its source and bulk at 0 and the swept source giving vsg
 DECK = """* sg13_hv {kind} at vds {vds:g} V and vbs 0, w {width:g} um
@@ -136,7 +136,7 @@ def tabulate(length, sweep, outputs, where="sweep"):
                "gds_s": outputs["gds"], "cgg_f": outputs["cgg"], "cgsol_f": outputs["cgsol"],
                "cgdol_f": outputs["cgdol"], "sid_a2_hz": outputs["sid"], "sfl_a2_hz": outputs["sfl"],
                "ef": outputs["lp_ef"], "sfl_1k_a2_hz": sfl_1k, "sqrtsfw_v_rthz": outputs["sqrtsfw"],
-               "sqrtsff_v_rthz": outputs["sqrtsff"]}
+               "sqrtsff_v_rthz": outputs["sqrtsff"], "vdss_v": outputs["vdss"]}
     for name in POSITIVE:
         if not np.all(columns[name] > 0):
             raise GmidError(f"{where}: {name} is not positive at every point of L {length:g} um")

@@ -4,12 +4,14 @@ import math
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from scipy.integrate import solve_ivp
 from scipy.stats import norm
 
-from gigcap import corners, equations, firstcut, gmid, ngspice
+import optuna
+
+from gigcap import corners, equations, firstcut, gmid, inverters, ngspice
 from gigcap.noise import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,21 +46,45 @@ SWITCH_L_UM = 0.45
 PROBE_V = 0.01
 SAMPLES = (40, 500)
 
-# first-cut inverters, chosen by the transient search of gigcap/firstcut.py on commit c6742cf
+# first-cut inverters, chosen by the transient search of gigcap/firstcut.py on commit c6742cf; the search starts
+# from them and calibrates its decision model on them
 INV1 = (4.0, 8.0)
 INV2 = (0.5, 6.0)
+FIRST_CLOCK_HZ = 500e3
+FIRST_N_AZ = 3
 CC_SIDE_UM = 10.0
-CLOCK_HZ = 500e3
-# With N_az = 2 the first-cut comparator left -0.68 mV of auto-zero residue on the predicted MSB node at
-# ss_wcs_cold, which widened the decision band to 0.277 LSB and slowed decide_down to 418 ns on the schematic.
-# A third cycle brings the residue to -0.001 mV and the band to 0.074 LSB there.
-N_AZ = 3
 RATE_HZ = 800.0
 # cycles from the release of PD to the first EOC: two synchroniser stages, the START sample, then the conversion
 WAKEUP_EXTRA_CYCLES = 3
-DECISION_BAND_HZ = (8e3, 500e3)
 BENCHES = ("noise", "autozero", "decision")
+# the band of the noise bench, written for 500 kHz
+DECISION_BAND_HZ = (8e3, 500e3)
 
+# Optuna search over the clock, N_az and the two inverters (n width and length, the pmos twice as wide)
+CLOCKS_HZ = (400e3, 500e3, 625e3, 800e3, 1000e3)
+N_AZ_CHOICES = (2, 3, 4, 5)
+INV1_WN = tuple(0.5 * step for step in range(2, 17))
+INV1_L = (2.0, 4.0, 6.0, 8.0, 10.0)
+# The models hold no part of INV2's auto-zero loop, whose overshoot rises as INV2 gets faster: on the schematic
+# with the 3 um switch, INV2 at 0.5/2 um overshot by 24.5 % at ss_wcs_cold and 0.5/4 um by 0.46 % at fs_bcs_cold
+# (make size on the work tree of e31b771), against 0.003 % at 0.5/6 um. Only INV2s at least as slow as 0.5/6 um
+# are searched.
+INV2_WN = (0.5,)
+INV2_L = (6.0, 8.0, 10.0)
+SEED = 2026
+TRIALS = 160
+# the models must keep this share of each limit that they predict (current and wake-up)
+ROW_SHARE = 0.8
+NOISE_GOAL_UV = 150.0
+# decisions are modelled at every corner; the calibration is taken at the slow-capacitor corners, where the
+# schematic of the first cut is slowest
+DECISION_CORNERS = ("ss_wcs_cold", "sf_wcs_hot")
+DECISIONS = ("decide_down_ns", "decide_carry_ns")
+# The auto-zero model holds INV1 alone; it must bring IN within this of the trip point in half the auto-zero,
+# leaving the other half to INV2's loop and the release. On the schematic with the predicted MSB node, N_az = 2 at
+# 500 kHz left -0.68 mV at ss_wcs_cold, while this model gave 1.7 LSB at sf_wcs_hot after 2 us.
+AZ_SETTLED_LSB = 0.25
+VERIFY_TRIES = 3
 
 class SizingFailed(RuntimeError):
     pass
@@ -253,25 +279,6 @@ def inverter(tables, corner_name, wn, length, vdda, p_to_n=firstcut.P_TO_N):
             "white_v_rthz": referred(white_n, white_p), "flicker_1k_v_rthz": referred(flicker_n, flicker_p)}
 
 
-def settle(tables, corner_name, wn, length, vdda, capacitance, duration, p_to_n=firstcut.P_TO_N):
-    """Distance of the shorted INV1 from its trip point (V) after duration, starting from VDDA with capacitance on
-    its input. Both devices carry the current of their table at the node voltage, so the slewing and the linear
-    settling come from the same curves."""
-    trip = inverter(tables, corner_name, wn, length, vdda, p_to_n)["trip_v"]
-
-    def pull(_, node):
-        level = min(max(node[0], trip), vdda)
-        sink = wn * gmid.lookup(tables, "sg13_hv_nmos", corner_name, length, vgs=level)["id_per_w_a_um"]
-        source = p_to_n * wn * gmid.lookup(tables, "sg13_hv_pmos", corner_name, length,
-                                            vgs=vdda - level)["id_per_w_a_um"]
-        return [-(sink - source) / capacitance]
-
-    solution = solve_ivp(pull, (0.0, duration), [vdda], method="LSODA", rtol=1e-8, atol=1e-9)
-    if not solution.success:
-        raise SizingFailed(f"{corner_name}: auto-zero model did not integrate ({solution.message})")
-    return float(solution.y[0, -1] - trip)
-
-
 def node_capacitances(unit, bridge, par_msb, par_lsb):
     """MSB node (its own units, its parasitic and the bridge in series with the LSB side) and LSB node, in F."""
     lsb_side = 32 * unit + par_lsb
@@ -302,10 +309,204 @@ def stand_in(capacitance, densities):
     return round(side, 1)
 
 
+# search over the clock, N_az and the inverters
+
+def row_limit(name, path=corners.LIMITS):
+    """The upper bound of a row of the specification."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+        return float(rows[name]["max"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SizingFailed(f"{path}: no upper bound of {name} ({error})") from None
+
+
+def noise_band(clock_hz):
+    """The band of the noise bench: from the high-pass corner of ten periods between the opening of the shorts and
+    the bit 0 decision, 1 / (2 pi 10 T), to the noise bandwidth of a half-period decision window, f."""
+    return clock_hz / (20 * math.pi), clock_hz
+
+
+@dataclass
+class Context:
+    """What the search holds fixed: the tables, the corners, the capacitances of the array and of cc, the
+    drain capacitances of the devices, the bounds of the rows it predicts and the calibration of its decision
+    model."""
+    tables: dict
+    every: list
+    nodes: dict
+    unit_f: float
+    attenuation: float
+    drains: dict
+    coupling: dict
+    current_limit_ua: float
+    wakeup_limit_us: float
+    calibration: dict = field(default_factory=lambda: {name: 1.0 for name in DECISIONS})
+    cache: dict = field(default_factory=dict)
+
+
+def chains(context, point):
+    return {corner.name: inverters.comparator(context.tables, corner.name, point["inv1"], point["inv2"], corner.vdda,
+                                              corner.vddd, context.drains[corner.name], context.coupling[corner.name])
+            for corner in context.every}
+
+
+def decisions(context, point, chain, corner):
+    """Modelled decide_down and decide_carry (ns) of the decision bench at a corner, None where no decision
+    comes within the low time."""
+    period = 1 / point["clock_hz"]
+    high = inverters.HIGH_SHARE * period
+    array, lsb = context.nodes[corner.name]["msb_f"], corner.vdda / 1024
+
+    def ns(value):
+        return None if value is None else value * 1e9
+    return (ns(inverters.decide(chain, inverters.DOWN, (high,), array, lsb, period - high)),
+            ns(inverters.decide(chain, inverters.CARRY, (period, high), array, lsb, period - high)))
+
+
+def evaluate(context, point):
+    """Figures of a point from the models, and its violations: each figure over its bound less one, so that a
+    point holds every row where none is above zero. The decisions are modelled only once the rest holds."""
+    key = (point["clock_hz"], point["n_az"], point["inv1"], point["inv2"])
+    if key in context.cache:
+        return context.cache[key]
+    clock, n_az = point["clock_hz"], point["n_az"]
+    typical = next(corner for corner in context.every if corner.name == "tt")
+    every = chains(context, point)
+    cycles = 13 + n_az
+    on_share = cycles / clock * RATE_HZ
+    node = context.nodes["tt"]["msb_f"]
+    charge = node * (typical.vdda - every["tt"].trip1) + 63 * context.unit_f * typical.vdda
+    current = {"comparator_ua": every["tt"].current * on_share * 1e6, "array_ua": charge * RATE_HZ * 1e6}
+    current["total_ua"] = current["comparator_ua"] + current["array_ua"]
+    noise, residue = {}, {}
+    for corner in context.every:
+        first = inverter(context.tables, corner.name, *point["inv1"], corner.vdda)
+        held = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / context.nodes[corner.name]["msb_f"])
+        decision = decision_noise(first["white_v_rthz"], first["flicker_1k_v_rthz"], context.attenuation,
+                                  noise_band(clock))
+        noise[corner.name] = math.hypot(decision, held) * 1e6
+        settled = inverters.settle(every[corner.name], context.nodes[corner.name]["msb_f"], 0.5 * n_az / clock)
+        residue[corner.name] = abs(settled) / (corner.vdda / 1024)
+    figures = {"current": current, "wakeup_us": (cycles + WAKEUP_EXTRA_CYCLES) / clock * 1e6,
+               "noise_uv": noise, "az_half_residue_lsb": residue}
+    violations = {"current": current["total_ua"] / (ROW_SHARE * context.current_limit_ua) - 1,
+                  "wakeup": figures["wakeup_us"] / (ROW_SHARE * context.wakeup_limit_us) - 1,
+                  "noise": max(noise.values()) / NOISE_GOAL_UV - 1,
+                  "autozero": max(residue.values()) / AZ_SETTLED_LSB - 1}
+    if max(violations.values()) <= 0:
+        goals = firstcut.targets(clock, typical.vdda)
+        modelled = {}
+        for corner in context.every:
+            modelled[corner.name] = dict(zip(DECISIONS, decisions(context, point, every[corner.name], corner)))
+        figures["decisions_model_ns"] = modelled
+
+        def worst(figure, goal):
+            values = [entry[figure] for entry in modelled.values()]
+            if any(value is None for value in values):
+                return 1.0
+            return max(values) / context.calibration[figure] / goals[goal] - 1
+        violations["decide_down"] = worst("decide_down_ns", "decide_ns")
+        violations["decide_carry"] = worst("decide_carry_ns", "decide_carry_ns")
+    else:
+        # not modelled: the point already misses a row
+        violations["decide_down"] = violations["decide_carry"] = 1.0
+    context.cache[key] = figures, violations
+    return figures, violations
+
+
+def suggest(trial):
+    return {"clock_hz": trial.suggest_categorical("clock_hz", CLOCKS_HZ),
+            "n_az": trial.suggest_categorical("n_az", N_AZ_CHOICES),
+            "inv1": (trial.suggest_categorical("inv1_wn", INV1_WN), trial.suggest_categorical("inv1_l", INV1_L)),
+            "inv2": (trial.suggest_categorical("inv2_wn", INV2_WN), trial.suggest_categorical("inv2_l", INV2_L))}
+
+
+def first_point():
+    return {"clock_hz": FIRST_CLOCK_HZ, "n_az": FIRST_N_AZ, "inv1": INV1, "inv2": INV2}
+
+
+def search(context, trials=TRIALS, seed=SEED):
+    """Optuna's TPE sampler with a fixed seed, one trial at a time, from the first cut. Returns the points that
+    hold every modelled row, least current first, each once, and the number of trials."""
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+
+    def objective(trial):
+        figures, violations = evaluate(context, suggest(trial))
+        for name in sorted(violations):
+            trial.set_constraint(name, float(violations[name]))
+        trial.set_user_attr("violations", [float(violations[name]) for name in sorted(violations)])
+        return figures["current"]["total_ua"]
+
+    sampler = optuna.samplers.TPESampler(seed=seed)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    start = first_point()
+    study.enqueue_trial({"clock_hz": start["clock_hz"], "n_az": start["n_az"], "inv1_wn": start["inv1"][0],
+                         "inv1_l": start["inv1"][1], "inv2_wn": start["inv2"][0], "inv2_l": start["inv2"][1]})
+    study.optimize(objective, n_trials=trials, n_jobs=1)
+    held, seen = [], set()
+    for trial in study.trials:
+        if trial.state != optuna.trial.TrialState.COMPLETE or max(trial.user_attrs["violations"]) > 0:
+            continue
+        point = {"clock_hz": trial.params["clock_hz"], "n_az": trial.params["n_az"],
+                 "inv1": (trial.params["inv1_wn"], trial.params["inv1_l"]),
+                 "inv2": (trial.params["inv2_wn"], trial.params["inv2_l"])}
+        key = (point["clock_hz"], point["n_az"], point["inv1"], point["inv2"])
+        if key not in seen:
+            seen.add(key)
+            held.append((trial.value, trial.number, point))
+    held.sort(key=lambda entry: (entry[0], entry[1]))
+    return held, len(study.trials)
+
+
+def calibrate(context, sizing, folder, workers):
+    """Ratio of modelled to schematic time of each decision of the first cut, the least over the decision
+    corners, so that a modelled time divided by it is not below the schematic's there. Returns the ratios by
+    figure and the figures."""
+    every = [corner for corner in context.every if corner.name in DECISION_CORNERS]
+    results = firstcut.evaluate(sizing, every, Path(folder), workers, ("decision",),
+                                params=bench_params(sizing))
+    point = first_point()
+    chain = chains(context, point)
+    ratios, figures = {}, {}
+    for corner in every:
+        modelled = dict(zip(DECISIONS, decisions(context, point, chain[corner.name], corner)))
+        figures[corner.name] = {"model": modelled, "schematic": {name: results[corner.name][name] for name in modelled}}
+        for name, value in modelled.items():
+            measured = results[corner.name][name]
+            if value is None or not 0 < measured < 1e6:
+                raise SizingFailed(f"{corner.name}: no {name} to calibrate the decision model on "
+                                   f"(model {value}, schematic {measured})")
+            ratios[name] = min(ratios.get(name, math.inf), value / measured)
+    return ratios, figures
+
+
+def choose(held, check, tries=VERIFY_TRIES):
+    """The first of the held points, least current first, whose schematic check (number, point) -> (results,
+    misses) finds no miss. At most tries points are checked, and then the first cut, which the search starts
+    from, if it was not among them. Returns the point, its results and every point checked."""
+    candidates = held[:tries]
+    start = next((entry for entry in held if entry[2] == first_point()), None)
+    if start is not None and start not in candidates:
+        candidates.append(start)
+    tried = []
+    for current_ua, number, point in candidates:
+        results, misses = check(number, point)
+        tried.append({"trial": number, "point": point, "model_total_ua": current_ua, "misses": misses})
+        if not misses:
+            return point, results, tried
+    raise SizingFailed("the comparator misses its targets on the predicted array at every point tried:\n  "
+                       + "\n  ".join(f"trial {entry['trial']}: {'; '.join(entry['misses'])}" for entry in tried))
+
+
+def bench_params(sizing):
+    """Parameters of the comparator benches that follow the sizing: the clock period and N_az."""
+    return {"tclk": 1 / sizing["clock_hz"], "naz": sizing["n_az"]}
+
+
 def verify(sizing, every, folder, workers, band=BAND_LSB):
     """The comparator benches on the schematic at every corner, with the stand-in of the predicted MSB node. The
     bands of the decision bench must stay within the band that the unit was sized for."""
-    results = firstcut.evaluate(sizing, every, Path(folder), workers, BENCHES)
+    results = firstcut.evaluate(sizing, every, Path(folder), workers, BENCHES, params=bench_params(sizing))
     misses = firstcut.check(results, firstcut.targets(sizing["clock_hz"], every[0].vdda))
     for name, figures in results.items():
         for figure in ("band_lsb", "band9_below_lsb", "band9_above_lsb"):
@@ -316,10 +517,10 @@ def verify(sizing, every, folder, workers, band=BAND_LSB):
 
 def size(every, fit_folder, work, workers):
     typical = next(corner for corner in every if corner.name == "tt")
-    slow = next(corner for corner in every if corner.name == "ss_wcs_cold")
     limit = dnl_limit()
     a_c, a_c_low, a_c_high = mismatch_coefficient(Path(fit_folder) / "cmim.json")
     tables = gmid.read_tables(fit_folder)
+    work = Path(work)
 
     # unit capacitor
     needed = unit_sigma_needed(limit, BAND_LSB)
@@ -329,6 +530,8 @@ def size(every, fit_folder, work, workers):
                              pool.map(lambda corner: cmim_densities(corner, work, side), every)))
         resistance = dict(zip([corner.name for corner in every],
                               pool.map(lambda corner: switch_resistance(corner, work), every)))
+        drains = dict(zip([corner.name for corner in every],
+                          pool.map(lambda corner: inverters.drain_capacitance(corner, work), every)))
     unit = {name: cmim_value(side, side, value) * 1e-15 for name, value in densities.items()}
     spread = {key: mid_scale_sigma(value / 100 / side) for key, value in (("fit", a_c), ("fit_high", a_c_high))}
     chance = {key: failure_probability(value, BAND_LSB, limit) for key, value in spread.items()}
@@ -344,9 +547,32 @@ def size(every, fit_folder, work, workers):
         drawn = cmim_value(side, bridge_length, value) * 1e-15
         nodes[name] = dict(zip(("msb_f", "lsb_f"), node_capacitances(unit[name], drawn, par_msb, par_lsb)),
                            unit_f=unit[name], bridge_f=drawn)
+    array = equations.nominal(unit["tt"], par_msb, par_lsb, bridge=nodes["tt"]["bridge_f"])
+    attenuation = equations.attenuation(array)
+    stand = {"w": stand_in(nodes["tt"]["msb_f"], densities["tt"]), "l": stand_in(nodes["tt"]["msb_f"], densities["tt"])}
+
+    def sized(point):
+        return {"generator": "written by gigcap/sizing.py (make size), do not edit", "kit": corners.KIT,
+                "design": "sar10", "clock_hz": int(point["clock_hz"]), "n_az": point["n_az"],
+                "comparator": {"devices": firstcut.devices(point["inv1"], point["inv2"]),
+                               "capacitors": {"cc": {"w": CC_SIDE_UM, "l": CC_SIDE_UM}}},
+                "stand_in": stand}
+
+    # clock, N_az and inverters: the models calibrated on the first cut, searched, then the schematic benches
+    context = Context(tables, every, nodes, unit["tt"], attenuation, drains,
+                      {name: cmim_value(CC_SIDE_UM, CC_SIDE_UM, value) * 1e-15 for name, value in densities.items()},
+                      row_limit("current"), row_limit("wakeup"))
+    context.calibration, calibration = calibrate(context, sized(first_point()), work / "calibrate", workers)
+    held, count = search(context)
+    if not held:
+        raise SizingFailed(f"no point of {count} trials holds every modelled row")
+    point, results, tried = choose(held, lambda number, point: verify(sized(point), every, work / f"verify_{number}",
+                                                                   workers))
+    clock, n_az = point["clock_hz"], point["n_az"]
+    figures, _ = evaluate(context, point)
 
     # node switches and input gates, each sized at the corner where its R C is largest
-    rise = PLATE_RISE_SHARE * 0.5 / CLOCK_HZ
+    rise = PLATE_RISE_SHARE * 0.5 / clock
 
     def worst(kind, load):
         return max(resistance[name][kind] * load(name) for name in resistance)
@@ -368,43 +594,31 @@ def size(every, fit_folder, work, workers):
                                                                                  16 * unit[name])}
                      for name in resistance}
 
-    # comparator, kept from the first cut
-    sizing = {"generator": "written by gigcap/sizing.py (make size), do not edit", "kit": corners.KIT,
-              "design": "sar10", "clock_hz": int(CLOCK_HZ), "n_az": N_AZ,
-              "comparator": {"devices": firstcut.devices(INV1, INV2),
-                             "capacitors": {"cc": {"w": CC_SIDE_UM, "l": CC_SIDE_UM}}},
-              "cdac": {"unit": {"w": side, "l": side}, "bridge": {"w": side, "l": bridge_length},
-                       "par_msb_estimate_f": rounded(par_msb), "par_lsb_estimate_f": rounded(par_lsb)},
-              "switches": {"msb_hold": {"kind": "pmos", **hold}, "lsb_reset": {"kind": "nmos", **reset},
-                           "input_gates": gates},
-              "stand_in": {"w": stand_in(nodes["tt"]["msb_f"], densities["tt"]),
-                           "l": stand_in(nodes["tt"]["msb_f"], densities["tt"])}}
+    sizing = sized(point)
+    sizing.update({"cdac": {"unit": {"w": side, "l": side}, "bridge": {"w": side, "l": bridge_length},
+                            "par_msb_estimate_f": rounded(par_msb), "par_lsb_estimate_f": rounded(par_lsb)},
+                   "switches": {"msb_hold": {"kind": "pmos", **hold}, "lsb_reset": {"kind": "nmos", **reset},
+                                "input_gates": gates}})
+    sizing["stand_in"] = sizing.pop("stand_in")
 
     # predictions of the model
-    array = equations.nominal(unit["tt"], par_msb, par_lsb, bridge=nodes["tt"]["bridge_f"])
-    attenuation = equations.attenuation(array)
-    duration = N_AZ / CLOCK_HZ
+    duration = n_az / clock
     comparator = {}
     for corner in every:
-        first = inverter(tables, corner.name, *INV1, corner.vdda)
-        second = inverter(tables, corner.name, *INV2, corner.vdda)
-        held = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / nodes[corner.name]["msb_f"])
-        decision = decision_noise(first["white_v_rthz"], first["flicker_1k_v_rthz"], attenuation)
+        first = inverter(tables, corner.name, *point["inv1"], corner.vdda)
+        held_noise = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / nodes[corner.name]["msb_f"])
+        decision = decision_noise(first["white_v_rthz"], first["flicker_1k_v_rthz"], attenuation, noise_band(clock))
+        chain = chains(context, point)[corner.name]
         comparator[corner.name] = {
-            "inv1_trip_v": first["trip_v"], "inv1_current_ua": first["current_a"] * 1e6,
-            "inv2_current_ua": second["current_a"] * 1e6, "inv1_g_us": first["g_s"] * 1e6,
+            "inv1_trip_v": chain.trip1, "inv2_trip_v": chain.trip2, "supply_ua": chain.current * 1e6,
+            "inv1_g_us": first["g_s"] * 1e6,
             "sv_white_nv": first["white_v_rthz"] / abs(attenuation) * 1e9,
             "sv_1k_nv": first["flicker_1k_v_rthz"] / abs(attenuation) * 1e9,
-            "vn_decision_uv": decision * 1e6, "vn_held_uv": held * 1e6,
-            "vn_in_uv": math.hypot(decision, held) * 1e6,
-            "az_residue_mv": settle(tables, corner.name, *INV1, corner.vdda, nodes[corner.name]["msb_f"], duration) * 1e3}
-    cycles = 13 + N_AZ
-    on_share = cycles / CLOCK_HZ * RATE_HZ
-    charge = nodes["tt"]["msb_f"] * (typical.vdda - comparator["tt"]["inv1_trip_v"]) \
-        + (62 * unit["tt"] + unit["tt"]) * typical.vdda
-    current = {"comparator_ua": (comparator["tt"]["inv1_current_ua"] + comparator["tt"]["inv2_current_ua"]) * on_share,
-               "array_ua": charge * RATE_HZ * 1e6}
-    current["total_ua"] = current["comparator_ua"] + current["array_ua"]
+            "vn_decision_uv": decision * 1e6, "vn_held_uv": held_noise * 1e6,
+            "vn_in_uv": math.hypot(decision, held_noise) * 1e6,
+            "az_residue_mv": inverters.settle(chain, nodes[corner.name]["msb_f"], duration) * 1e3,
+            "az_half_residue_lsb": figures["az_half_residue_lsb"][corner.name]}
+    cycles = 13 + n_az
 
     sizing["predictions"] = rounded({
         "dnl": {"limit_lsb": limit, "kept_lsb": DNL_KEPT_LSB, "band_lsb": BAND_LSB, "band_run": BAND_RUN,
@@ -419,9 +633,19 @@ def size(every, fit_folder, work, workers):
         "nodes": nodes, "attenuation": attenuation,
         "weights_lsb": list(equations.weights(array, typical.vdda) / (typical.vdda / 1024)),
         "switch_resistance_ohm_10um": resistance, "switch_checks": switch_checks, "plate_rise_s": rise,
-        "comparator_model": comparator, "average_current": current,
+        "drain_f_per_um": drains, "comparator_model": comparator, "average_current": figures["current"],
         "conversion_cycles": cycles, "wakeup_cycles": cycles + WAKEUP_EXTRA_CYCLES,
-        "wakeup_us": (cycles + WAKEUP_EXTRA_CYCLES) / CLOCK_HZ * 1e6})
+        "wakeup_us": (cycles + WAKEUP_EXTRA_CYCLES) / clock * 1e6,
+        "search": {"sampler": "optuna TPESampler", "optuna": optuna.__version__, "seed": SEED, "trials": count,
+                   "space": {"clock_hz": list(CLOCKS_HZ), "n_az": list(N_AZ_CHOICES), "inv1_wn_um": list(INV1_WN),
+                             "inv1_l_um": list(INV1_L), "inv2_wn_um": list(INV2_WN), "inv2_l_um": list(INV2_L)},
+                   "row_share": ROW_SHARE, "noise_goal_uv": NOISE_GOAL_UV, "az_settled_lsb": AZ_SETTLED_LSB,
+                   "decision_corners": list(DECISION_CORNERS),
+                   "calibration": {"model_per_schematic": context.calibration, "first_cut": calibration},
+                   "held": len(held), "best": [{"trial": number, "model_total_ua": value, "point": entry}
+                                               for value, number, entry in held[:5]],
+                   "tried": tried, "decisions_model_ns": figures["decisions_model_ns"]},
+        "schematic": results})
     return sizing
 
 
@@ -435,22 +659,17 @@ def main(argv=None):
     try:
         every = corners.load()
         sizing = size(every, args.fit, Path(args.work), args.workers)
-        results, misses = verify(sizing, every, Path(args.work) / "verify", args.workers)
-    except (SizingFailed, ngspice.SimulationError, corners.CornerError, gmid.GmidError,
+    except (SizingFailed, ngspice.SimulationError, corners.CornerError, gmid.GmidError, inverters.ModelError,
             firstcut.SizingFailed) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    sizing["predictions"]["schematic"] = rounded(results)
-    if misses:
-        print("sizing: the comparator misses its first-cut targets on the predicted array:\n  " + "\n  ".join(misses),
-              file=sys.stderr)
-        return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(json.dumps(sizing, indent=2) + "\n")
-    cdac = sizing["cdac"]
-    print(f"wrote {args.out}: unit {cdac['unit']['w']:g} um square, bridge {cdac['bridge']['w']:g} x "
-          f"{cdac['bridge']['l']:g} um, msb hold {sizing['switches']['msb_hold']['w']:g} um, "
-          f"lsb reset {sizing['switches']['lsb_reset']['w']:g} um")
+    cdac, devices = sizing["cdac"], sizing["comparator"]["devices"]
+    print(f"wrote {args.out}: clock {sizing['clock_hz'] / 1e3:g} kHz, N_az {sizing['n_az']}, inv1 "
+          f"{devices['mn1']['w']:g}/{devices['mn1']['l']:g} um, inv2 {devices['mn2']['w']:g}/{devices['mn2']['l']:g} um, "
+          f"unit {cdac['unit']['w']:g} um square, bridge {cdac['bridge']['w']:g} x {cdac['bridge']['l']:g} um, "
+          f"msb hold {sizing['switches']['msb_hold']['w']:g} um, lsb reset {sizing['switches']['lsb_reset']['w']:g} um")
     return 0
 
 

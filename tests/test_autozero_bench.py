@@ -16,11 +16,16 @@ def overshoot_pct(zeta):
     return 0.0 if zeta >= 1 else 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
 
 
+# the stand-in loops ring at 1 MHz, drawn for the windows of a 2 us clock and three auto-zero cycles, so the
+# bench runs them there whatever clock make size chose
+CLOCK = {"tclk": 2e-6, "naz": 3}
+
+
 def run(tmp_path, zeta1, zeta2):
     netlist = tmp_path / f"standin_{zeta1:g}_{zeta2:g}.sp"
     netlist.write_text(STANDIN.replace("ZETA1", f"{zeta1:g}").replace("ZETA2", f"{zeta2:g}"))
     values = ngspice.run(ngspice.deck_body(ROOT / "benches" / "autozero.sp"), corners.named("tt"),
-                         tmp_path / f"run_{zeta1:g}_{zeta2:g}", [netlist])
+                         tmp_path / f"run_{zeta1:g}_{zeta2:g}", [netlist], params=CLOCK)
     return dict(zip(("az", "az2", "res", "under"),
                     ngspice.need(values, "az_overshoot_pct", "az2_overshoot_pct", "az_residue_mv", "az_undershoot_mv")))
 
@@ -51,7 +56,7 @@ def test_overdamped_loops_read_zero_and_the_residue_of_the_slow_pole(tmp_path):
     scale = math.sqrt(20.758 / 20.658)
     omega, zeta = 2 * math.pi * 1e6 / scale, 2.0 * scale
     s1, s2 = omega * (-zeta + math.sqrt(zeta ** 2 - 1)), omega * (-zeta - math.sqrt(zeta ** 2 - 1))
-    t = 6e-6
+    t = CLOCK["naz"] * CLOCK["tclk"]
     hand_mv = 1.85e3 * (s2 * math.exp(s1 * t) - s1 * math.exp(s2 * t)) / (s2 - s1)
     assert found["res"] == pytest.approx(hand_mv, rel=0.05)
     assert found["res"] > 0

@@ -21,7 +21,7 @@ def test_rows_of_the_configuration():
     found = {name: (bench, figure, low, high) for name, bench, figure, low, high in crossings.rows()}
     assert found["noise"] == ("noise", "vn_in_uv", -math.inf, 300)
     assert found["az_residue"] == ("autozero", "az_residue_mv", -1.6, 1.6)
-    assert found["decide_up"][1:] == ("decide_up_ns", 0, 500)
+    assert found["decide_up"][1:] == ("decide_up_ns", 0, 400)
     assert "dnl_max" not in found
 
 

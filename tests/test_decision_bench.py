@@ -57,10 +57,9 @@ def test_decision_slower_than_the_low_time_is_a_wrong_decision(tmp_path):
     assert found["wrong_decisions"] >= 1
 
 
-@pytest.mark.xfail(strict=True, reason="with OUT resting low the R C of the stand-in keeps part of each earlier "
-                                       "phase, so its slowest decision (up, 823 ns) still lands inside the 0.9 us "
-                                       "window and is not counted wrong; only the 500 ns decide_up row catches it")
 def test_slow_decision_up_from_the_low_rest_state_is_wrong(tmp_path):
+    # a listed miss at the 2 us clock, where the decision up came at 823 ns inside the 0.9 us window; at the
+    # 1.6 us clock of make size the window is 0.72 us and the decision is counted wrong
     # 2 uV of offset puts the threshold 1 uV below the trip point, so OUT rests low as the comparator's does; the
     # decision that must raise OUT from there is the slow one
     found = run(tmp_path, -2e-6 / LSB, 1.5e-6)

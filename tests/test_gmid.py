@@ -21,7 +21,8 @@ op
 let gm = @n.xm.n{device}[gm]
 let ids = @n.xm.n{device}[ids]
 let gds = @n.xm.n{device}[gds]
-print gm ids gds
+let vdss = @n.xm.n{device}[vdss]
+print gm ids gds vdss
 .endc
 """
 LONE_AC = """{sources}
@@ -71,10 +72,11 @@ def test_row_matches_lone_operating_point(swept, kind, length, tmp_path):
     tables, _ = swept
     point = row(tables[kind], length)
     assert point["vgs_v"] == pytest.approx(gmid.VGS_POINT, abs=1e-9)
-    gm, ids, gds = ngspice.need(lone(LONE_OP, kind, length, tmp_path), "gm", "ids", "gds")
+    gm, ids, gds, vdss = ngspice.need(lone(LONE_OP, kind, length, tmp_path), "gm", "ids", "gds", "vdss")
     assert point["gm_s"] == pytest.approx(gm, rel=1e-3)
     assert point["id_a"] == pytest.approx(ids, rel=1e-3)
     assert point["gds_s"] == pytest.approx(gds, rel=1e-3)
+    assert point["vdss_v"] == pytest.approx(vdss, rel=1e-3)
     assert point["id_per_w_a_um"] == pytest.approx(ids / gmid.WIDTH, rel=1e-3)
     assert point["gm_id_per_v"] == pytest.approx(gm / ids, rel=1e-3)
     assert point["gm_gds"] == pytest.approx(gm / gds, rel=1e-3)

@@ -1,10 +1,11 @@
+import json
 import math
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from gigcap import corners, ngspice
+from gigcap import corners, ngspice, sizing
 from gigcap.noise import BOLTZMANN, thermal_vn
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,14 +57,18 @@ def typical_runs(tmp_path_factory):
     return corner, point, bench
 
 
-def test_decision_noise_against_thermal_hand_calculation(typical_runs):
+def test_decision_noise_against_thermal_and_flicker_hand_calculation(typical_runs):
     corner, point, bench = typical_runs
     gm_n, gm_p, n_n, n_p = ngspice.need(point, "gm_n", "gm_p", "n_n", "n_p")
-    hand = thermal_vn(gm_n, gm_p, n_n, n_p, 8e3, 500e3, corner.temp)
+    low, high = sizing.noise_band(json.loads((ROOT / "design" / "sar10.sizing.json").read_text())["clock_hz"])
+    thermal = thermal_vn(gm_n, gm_p, n_n, n_p, low, high, corner.temp)
+    # the bench's 1 kHz spot density integrated as a 1/f slope over the band
+    flicker = ngspice.need(bench, "sv_1k_nv")[0] * 1e-9 * math.sqrt(1e3 * math.log(high / low))
+    hand = math.hypot(thermal, flicker)
     simulated = ngspice.need(bench, "vn_decision_uv")[0] * 1e-6
 
-    # the bench adds flicker noise and inv2, so it lies somewhat above the channel noise of inv1 alone
-    assert 1.0 <= simulated / hand <= 1.5, f"bench {simulated * 1e6:.2f} uV, hand {hand * 1e6:.2f} uV"
+    # the pmos flicker falls a little faster than 1/f (slope 1.15) and inv2 adds a little
+    assert 0.85 <= simulated / hand <= 1.3, f"bench {simulated * 1e6:.2f} uV, hand {hand * 1e6:.2f} uV"
 
 
 def test_white_density_against_thermal_hand_calculation(typical_runs):

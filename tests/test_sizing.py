@@ -153,15 +153,6 @@ def test_inverter_model_against_the_sweep(tmp_path, tables, typical):
     assert model["g_s"] * 1e6 == pytest.approx(values["g_us_0"], rel=0.03)
 
 
-def test_settling_model_ends_at_the_trip_point(tables, typical):
-    start = sizing.settle(tables, "tt", 4.0, 8.0, typical.vdda, 20e-12, 1e-12)
-    trip = sizing.inverter(tables, "tt", 4.0, 8.0, typical.vdda)["trip_v"]
-    assert start == pytest.approx(typical.vdda - trip, rel=1e-3)
-    late = sizing.settle(tables, "tt", 4.0, 8.0, typical.vdda, 20e-12, 6e-6)
-    early = sizing.settle(tables, "tt", 4.0, 8.0, typical.vdda, 20e-12, 2e-6)
-    assert 0 <= late < early < start
-
-
 def test_decision_noise_hand_value():
     # 10 nV/rtHz over 492 kHz and 100 nV/rtHz at 1 kHz over 8 kHz to 500 kHz, divided by 0.95
     hand = math.sqrt(1e-16 * 492e3 + 1e-14 * 1e3 * math.log(500 / 8)) / 0.95
@@ -180,17 +171,31 @@ def deck_param(name, key):
     return re.search(rf"^\.param\b.*\b{key}=(\S+)", text, re.M)[1]
 
 
+def chosen(committed):
+    """The point that the search chose and the schematic passed: the last one tried."""
+    return committed["predictions"]["search"]["tried"][-1]
+
+
 def test_committed_sizing_loads_and_names_its_generator():
     committed = sizing_file.load(COMMITTED)
     assert committed["generator"].startswith("written by gigcap/sizing.py")
-    assert committed["comparator"]["devices"] == firstcut.devices(sizing.INV1, sizing.INV2)
+    point = chosen(committed)
+    assert point["misses"] == []
+    assert committed["comparator"]["devices"] == firstcut.devices(tuple(point["point"]["inv1"]),
+                                                                  tuple(point["point"]["inv2"]))
+    assert committed["clock_hz"] == point["point"]["clock_hz"] and committed["n_az"] == point["point"]["n_az"]
 
 
 @pytest.mark.parametrize("bench", ["autozero", "decision"])
 def test_benches_run_the_committed_timing(bench):
     committed = json.loads(COMMITTED.read_text())
-    assert int(deck_param(bench, "naz")) == committed["n_az"] == sizing.N_AZ
+    assert int(deck_param(bench, "naz")) == committed["n_az"]
     assert deck_param(bench, "tclk") == f"{1e6 / committed['clock_hz']:g}u"
+
+
+def test_noise_bench_runs_the_committed_clock():
+    committed = json.loads(COMMITTED.read_text())
+    assert deck_param("noise", "tclk") == f"{1e6 / committed['clock_hz']:g}u"
 
 
 @pytest.mark.parametrize("bench", ["noise", "autozero", "decision"])

@@ -27,7 +27,7 @@ On a fresh machine two commands do all the set-up:
 
 The machine must provide Python 3.11 (`python3.11`), ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. Each goes into pyproject.toml with the step that first imports it. The equations (sympy 1.14.0), the behavioural model (numpy 2.4.6) and the fits (scipy 1.17.1) are in, and .venv also holds matplotlib 3.11.2, which the requirements do not name, for the plots of the studies. spicelib, optuna and gdstk follow with the sizing search and the layouts that use them. .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
+The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. Each goes into pyproject.toml with the step that first imports it. The equations (sympy 1.14.0), the behavioural model (numpy 2.4.6), the fits (scipy 1.17.1) and the search of `make size` (optuna 5.1.0) are in, and .venv also holds matplotlib 3.11.2, which the requirements do not name, for the plots of the studies. spicelib and gdstk follow with the steps that use them. .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
 
 ## Repository
 
