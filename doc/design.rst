@@ -118,7 +118,7 @@ The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` in CI on commit b6861f1, on the comparator extracted with R and C (parasitics = "rc": 1445 um2, 78 fF and 158 resistors of wiring). The benches load IN with one cap_cmim of 117.3 um by 117.3 um, which stands for the MSB node that the sizing predicts (20.7 pF at typ, design/sar10.sizing.json) and follows cornerCAP, and they run N_az = 3 at 500 kHz. Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
+The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` in CI on commit 1ac899b, on the comparator extracted with R and C (parasitics = "rc": 1013 um2, 66 fF and 130 resistors of wiring). The benches load IN with one cap_cmim of 117.3 um by 117.3 um, which stands for the MSB node that the sizing predicts (20.7 pF at typ, design/sar10.sizing.json) and follows cornerCAP, and they run N_az = 4 at 625 kHz. Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
 
 Noise at the input, in uV rms, and the decision-phase spot densities at the input, in nV/sqrt(Hz):
 
@@ -133,42 +133,42 @@ Noise at the input, in uV rms, and the decision-phase spot densities at the inpu
      - White, 2 MHz
      - Flicker, 1 kHz
    * - tt
-     - 13.15
-     - 15.60
-     - 0.95
-     - 20.42
-     - 16.12
-     - 123.76
+     - 17.73
+     - 18.61
+     - 1.63
+     - 25.76
+     - 16.42
+     - 221.08
    * - ss_wcs_cold
-     - 11.14
-     - 13.09
-     - 0.83
-     - 17.21
-     - 13.47
-     - 108.89
+     - 15.10
+     - 15.75
+     - 1.43
+     - 21.87
+     - 13.73
+     - 190.52
    * - ff_bcs_hot
-     - 14.83
-     - 17.91
-     - 1.12
-     - 23.28
-     - 18.36
-     - 137.13
+     - 19.85
+     - 21.13
+     - 1.91
+     - 29.05
+     - 18.65
+     - 246.13
    * - sf_wcs_hot
-     - 15.52
-     - 16.55
-     - 1.03
-     - 22.72
-     - 19.35
-     - 138.48
+     - 20.68
+     - 19.93
+     - 1.75
+     - 28.77
+     - 19.67
+     - 249.91
    * - fs_bcs_cold
-     - 10.56
-     - 14.10
-     - 0.89
-     - 17.64
-     - 12.66
-     - 106.36
+     - 14.43
+     - 16.63
+     - 1.54
+     - 22.07
+     - 12.91
+     - 186.56
 
-Auto-zero, in mV from the settled value after N_az = 3 cycles, and the overshoot after a charge kick, in %:
+Auto-zero, in mV from the settled value after N_az = 4 cycles, and the overshoot after a charge kick, in %:
 
 .. list-table::
    :header-rows: 1
@@ -182,14 +182,14 @@ Auto-zero, in mV from the settled value after N_az = 3 cycles, and the overshoot
      - 0.000
      - 0.000
      - 0.0000
-     - 0.0012
+     - 0.0011
    * - ss_wcs_cold
-     - -0.001
+     - 0.000
      - 0.000
      - 0.0000
-     - 0.0021
+     - 0.0019
    * - ff_bcs_hot
-     - 0.000
+     - 0.001
      - 0.000
      - 0.0000
      - 0.0007
@@ -202,9 +202,9 @@ Auto-zero, in mV from the settled value after N_az = 3 cycles, and the overshoot
      - 0.000
      - 0.000
      - 0.0000
-     - 0.0033
+     - 0.0030
 
-Decisions at CLK's shortest low time (0.9 us), in ns from the falling edge, and the smallest overdrive decided by the latching edge, in LSB at the plates (a plate step reaches IN as about 97 % of its size). The searches resolve 1/256 LSB, so 0.004 is the least value they can report:
+Decisions at CLK's shortest low time (0.72 us), in ns from the falling edge, and the smallest overdrive decided by the latching edge, in LSB at the plates (a plate step reaches IN as about 97 % of its size). The searches resolve 1/256 LSB, so 0.004 is the least value they can report:
 
 .. list-table::
    :header-rows: 1
@@ -217,51 +217,51 @@ Decisions at CLK's shortest low time (0.9 us), in ns from the falling edge, and 
      - Bit 9 from below
      - Bit 9 from above
    * - tt
-     - 400
-     - 411
-     - 443
-     - 0.105
-     - 0.035
+     - 301
+     - 323
+     - 328
+     - 0.066
+     - 0.031
      - 0.004
    * - ss_wcs_cold
-     - 403
-     - 436
-     - 439
-     - 0.109
+     - 304
+     - 340
+     - 327
+     - 0.070
      - 0.039
      - 0.004
    * - ff_bcs_hot
-     - 392
-     - 389
-     - 445
-     - 0.105
-     - 0.039
-     - 0.004
-   * - sf_wcs_hot
-     - 450
-     - 470
-     - 509
-     - 0.152
+     - 294
+     - 307
+     - 331
+     - 0.078
      - 0.035
      - 0.004
-   * - fs_bcs_cold
-     - 341
-     - 358
+   * - sf_wcs_hot
+     - 340
      - 372
-     - 0.059
-     - 0.039
+     - 381
+     - 0.117
+     - 0.031
+     - 0.004
+   * - fs_bcs_cold
+     - 257
+     - 276
+     - 276
+     - 0.027
+     - 0.031
      - 0.004
 
-No decision had the wrong sign at any corner. The hardest decision, the 255 to 256 carry at 0.45 LSB after 255.5 LSB, takes 509 ns at sf_wcs_hot against the 800 ns of the own row. The band of bits 8 to 0 is 0.06 to 0.15 LSB, above the 0.05 LSB that design review DR22 sets as the comparator's goal, so the unit capacitor is sized with 0.164 LSB of band taken out of the DNL limit (doc/sizing.rst); bit 9, which starts from the balanced auto-zero point, is decided at 0.004 to 0.04 LSB. With N_az = 2 on the same node the INV1 residue at ss_wcs_cold was -0.68 mV on the schematic and the band there 0.28 LSB, which is why the auto-zero now takes three cycles. Bit 9 has a whole period in a conversion, so its window in the bench is the short one and its figures are upper bounds.
+No decision had the wrong sign at any corner. The slowest decision is the one at -0.5 LSB after +32 LSB, 372 ns at sf_wcs_hot against the 400 ns of the own row, a quarter period. Extraction slowed the decisions by 25 to 40 % against the schematic in ``make size`` (223 ns and 301 ns at tt for the decision after -32 LSB), mostly more than the 29 % that the first-cut targets allow for, so this row has the least margin of the comparator. The band of bits 8 to 0 is 0.03 to 0.12 LSB, within the 0.164 LSB taken out of the DNL limit for the unit (doc/sizing.rst) but above the 0.05 LSB that design review DR22 sets as the comparator's goal; bit 9, which starts from the balanced auto-zero point, is decided at 0.004 to 0.04 LSB. Bit 9 has a whole period in a conversion, so its window in the bench is the short one and its figures are upper bounds.
 
-The noise has three parts, added as a root sum of squares because the held parts change from one conversion to the next. The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and integrated from 8 kHz to 500 kHz. The lower edge is the high-pass corner that the auto-zero sets for the last bit trial, 20 us after the shorts open; the upper edge is the noise bandwidth of a 1 us decision window. The operating point is the auto-zero point, which the noise bench keeps by DC-only shorts across the open switches. The held parts are the closed-loop noise on IN while the INV1 short is closed, and the noise on in2 while the INV2 short is closed divided by the gain of INV1, each integrated from 8 kHz to 10 GHz, where the spectrum has long rolled off; noise below 8 kHz is still the same at the bit 0 decision and cancels. The bench also prints the decision-phase spot densities at the input at 1 kHz (flicker) and 2 MHz (white), which the noise proof is to compare with the gm/ID model (design review DR20).
+The noise has three parts, added as a root sum of squares because the held parts change from one conversion to the next. The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and integrated from 1/(2 pi 10 T) to 1/T, 9.95 kHz to 625 kHz at the 1.6 us clock. The lower edge is the high-pass corner that the auto-zero sets for the last bit trial, ten periods after the shorts open; the upper edge is the noise bandwidth of a half-period decision window. The operating point is the auto-zero point, which the noise bench keeps by DC-only shorts across the open switches. The held parts are the closed-loop noise on IN while the INV1 short is closed, and the noise on in2 while the INV2 short is closed divided by the gain of INV1, each integrated from the same lower edge to 10 GHz, where the spectrum has long rolled off; noise below it is still the same at the bit 0 decision and cancels. The bench also prints the decision-phase spot densities at the input at 1 kHz (flicker) and 2 MHz (white), which the noise proof is to compare with the gm/ID model (design review DR20). INV1's gate is a quarter of the first cut's, so flicker noise makes up about two thirds of the power of the decision part at tt.
 
-Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py). The bench's decision part must lie within 1.0 to 1.5 times the channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from the auto-zero point, with flicker noise and INV2 making up the rest; the bench's density at 2 MHz must lie within 1.0 to 1.25 times that of INV1 alone; and the held part must lie within 0.85 to 1.35 times kT/C of the stand-in, 14.16 uV for 20.658 pF at 27 C. On commit c6742cf, with 19 pF on IN, those decks gave 10.33 against 13.08 uV, 14.73 against 16.06 nV/sqrt(Hz), and 14.77 against 15.85 uV.
+Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py). The bench's decision part must lie within 0.85 to 1.3 times the root sum of squares of the channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from the auto-zero point, and of the bench's own 1 kHz density integrated as 1/f over the band, with INV2 and the pmos flicker slope (1.15) making up the difference; the bench's density at 2 MHz must lie within 1.0 to 1.25 times that of INV1 alone; and the held part must lie within 0.85 to 1.35 times kT/C of the stand-in, 14.16 uV for 20.658 pF at 27 C.
 
 Crossings
 ~~~~~~~~~
 
-The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that a sign-off run of the files of commit b6861f1 extracted, with the stand-in of the predicted MSB node and N_az = 3. Every row of the comparator held.
+The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that a sign-off run of the files of commit 1ac899b extracted, with the stand-in of the predicted MSB node, N_az = 4 and the 1.6 us clock. Every row of the comparator held.
 
 .. list-table::
    :header-rows: 1
@@ -275,36 +275,36 @@ The comparator benches were also run once outside CI at the crossings that the r
      - Carry (ns)
    * - ss_bcs_cold_low
      - ss, bcs, -40 C, 1.08 V
-     - 18.09
+     - 22.63
      - 0.000
-     - 389
-     - 424
-     - 424
+     - 294
+     - 329
+     - 316
    * - ff_wcs_hot_low
      - ff, wcs, 85 C, 1.08 V
-     - 22.17
-     - 0.000
-     - 392
-     - 409
-     - 445
+     - 28.09
+     - 0.001
+     - 292
+     - 326
+     - 327
    * - sf_wcs_cold
      - sf, wcs, -40 C, 1.2 V
-     - 16.76
+     - 21.43
      - 0.000
-     - 342
-     - 381
-     - 376
+     - 259
+     - 294
+     - 280
    * - fs_bcs_hot
      - fs, bcs, 85 C, 1.2 V
-     - 23.81
-     - 0.000
-     - 448
-     - 436
-     - 498
+     - 29.60
+     - -0.000
+     - 334
+     - 345
+     - 366
 
-Both auto-zero loops showed no overshoot above 0.003 %, no decision had the wrong sign at any crossing, and the slowest decision was the carry at fs_bcs_hot, 498 ns. The first run of the crossings on this comparator, before the auto-zero bench counted the end of each window in its lows, read an INV1 overshoot of -2e-11 % at fs_bcs_hot and failed the row's lower bound of 0; that was the measurement, which took the lowest time point against an interpolated final value, and the bench was corrected.
+Both auto-zero loops showed no overshoot above 0.003 %, no decision had the wrong sign at any crossing, and the slowest decision was the carry at fs_bcs_hot, 366 ns.
 
-Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 20.42 to 22.29 uV in the same sign-off run (the decision part from 13.15 to 13.32 uV, the part held on IN from 15.60 to 17.78 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.12 to 12.62 nV/sqrt(Hz) and the flicker density from 123.8 to 186.5 nV/sqrt(Hz), -22 % and +51 %, which the noise proof of design review DR20 is to see.
+Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 25.76 to 31.34 uV in the sign-off run on commit 1ac899b (the decision part from 17.73 to 20.48 uV, the part held on IN from 18.61 to 23.48 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.42 to 13.53 nV/sqrt(Hz) and the flicker density from 221.1 to 319.1 nV/sqrt(Hz), -18 % and +44 %, which the noise proof of design review DR20 is to see.
 
 Split array equations
 ---------------------

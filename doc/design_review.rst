@@ -44,7 +44,7 @@ First review
      - A 100 um2 unit gives no DNL margin, and 500 seeds fail about 6 % of the time.
      - medium
      - 0.15 LSB kept for systematic error and noise, 4.3 sigma on the rest, a unit near 200 um2 and a 19 pF array. N_az and the INV1 current are sized for the slewing of the auto-zero.
-     - make size sizes the unit from the fitted A_C (1.017 % um) with 0.15 LSB kept and the 0.164 LSB band of DR22 also taken out: 20.2 um square, 615 fF, a 20.7 pF MSB node at typ, and 5.7e-7 for the chance that one of 500 samples fails (4.2e-3 with the 0.15 LSB also as offset). The auto-zero part: the search of make size holds the modelled slewing of INV1 within 0.25 LSB in half the auto-zero, and the schematic benches in make size and the autozero bench of the sign-off run settle that node in the N_az = 4 cycles of 1.6 us that the search chose, at every corner. Not built yet: the array and the mismatch rows.
+     - make size sizes the unit from the fitted A_C (1.017 % um) with 0.15 LSB kept and the 0.164 LSB band of DR22 also taken out: 20.2 um square, 615 fF, a 20.7 pF MSB node at typ, and 5.7e-7 for the chance that one of 500 samples fails (4.2e-3 with the 0.15 LSB also as offset). The auto-zero part: the search of make size holds the modelled slewing of INV1 within 0.25 LSB in half the auto-zero, and the schematic benches in make size and the autozero bench of the sign-off run settle that node in the N_az = 4 cycles of 1.6 us that the search chose, at every corner (CI run on commit 1ac899b). Not built yet: the array and the mismatch rows.
    * - DR7
      - START asserted 4 us before PD falls lets the auto-zero start from the clamped state and gives a wrong code with EOC.
      - medium

@@ -118,7 +118,7 @@ The inverters therefore run in strong inversion, where gm/ID is 2 to 3 /V. At L 
 Unit and bridge capacitors
 --------------------------
 
-``make size`` (gigcap/sizing.py) reads both fits and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` in CI on commit @RUN@ rebuilt it.
+``make size`` (gigcap/sizing.py) reads both fits and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` in CI on commit 1ac899b rebuilt it.
 
 The unit is sized for the DNL next to the mid-scale carry. That step sets the 16 units of bit 9 against the 15 units of bits 8 to 5 and the LSB side, each unit weighing 32 LSB, so its spread is 32 sqrt(31) sigma_unit LSB. Of the 0.7 LSB limit, 0.15 LSB is kept for the bridge error, noise and injection, and 0.164 LSB for the decision band of bits 8 to 0, which moves transition 511 against transition 512 (design review DR22; the worst band of the extracted comparator on commit c6742cf, at fs_bcs_cold). The remaining 0.386 LSB must hold at 4.3 sigma.
 
@@ -199,7 +199,7 @@ The decision model is a four-node transient of IN, out1, in2 and out2 in which e
 
 Because the models hold no part of INV2's auto-zero loop, only INV2s at least as slow as the first cut's are searched. A first search over INV2 widths of 0.5 to 2 um and lengths of 1 to 8 um, run on the work tree of commit e31b771, chose points that the schematic then refused: INV2 at 0.5/4 um overshot by 0.46 % at fs_bcs_cold, and at 800 kHz the INV2 residue reached 26.9 mV at ss_wcs_cold. A test keeps that case as a listed miss.
 
-The points that hold every modelled row are then run on the schematic, least current first, with the noise, auto-zero and decision benches at every corner and the stand-in of the predicted MSB node. The first point without a miss against the first-cut targets, and with decision bands within the 0.164 LSB of the unit sizing, is taken; at most three points are tried and then the first cut. On commit @RUN@, 43 of the 160 trials held every modelled row, and the least current among them, trial 135, held on the schematic at the first try:
+The points that hold every modelled row are then run on the schematic, least current first, with the noise, auto-zero and decision benches at every corner and the stand-in of the predicted MSB node. The first point without a miss against the first-cut targets, and with decision bands within the 0.164 LSB of the unit sizing, is taken; at most three points are tried and then the first cut. On commit 1ac899b, 43 of the 160 trials held every modelled row, and the least current among them, trial 135, held on the schematic at the first try:
 
 .. list-table::
    :header-rows: 1
