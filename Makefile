@@ -12,7 +12,7 @@ CELLS := comparator
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup fit size firstcut netlists layouts signoff crossings check-equations studies test clean
+.PHONY: all setup fit size firstcut netlists layouts signoff crossings check-equations check-layout parasitics studies test clean
 
 all: setup netlists layouts signoff
 
@@ -56,6 +56,12 @@ signoff: netlists layouts
 
 crossings: setup
 	$(PY) -m gigcap.studies.crossings
+
+check-layout: build/gds/cdac.gds
+	$(KLAYOUT) -zz -r gigcap/checks/layout.py -rd gds=build/gds/cdac.gds
+
+parasitics: setup build/netlists/cdac.spice build/gds/cdac.gds
+	$(PY) -m gigcap.parasitics
 
 check-equations: setup
 	$(PY) -m gigcap.checks.equations --out build/equations

@@ -15,7 +15,8 @@ Comparator decisions at small overdrive after the residues of a conversion
 
 .param tclk=1.6u naz=4 lsb={vdd/1024} vin=1 thigh={0.55*tclk}
 .param t_release={tclk+thigh} t_open={(1+naz)*tclk+thigh} t_first={(2+naz)*tclk}
-.param carries=1 search9=0 sign9=-1 searchband=0 od=0.5
+.param carries=1 search9=0 sign9=-1 searchband=0 od=0.5 searches=1
+.csparam searches={searches}
 .csparam t_first={t_first} t_stop={t_first+7*tclk} t_latch9={t_first+tclk-thigh} t_latch_band={t_first+2*tclk}
 .csparam t_fall1={t_first+thigh} t_fall2={t_first+tclk+thigh} t_fall3={t_first+3*tclk+thigh}
 .csparam t_latch1={t_first+tclk-10n} t_latch2={t_first+2*tclk-10n} t_latch3={t_first+4*tclk-10n}
@@ -78,71 +79,74 @@ print decide_down_ns decide_up_ns decide_carry_ns wrong_decisions
 * searches by bisection over [0, 1] LSB in eight steps (1/256 LSB), each a transient of its own; the state
 * is kept in the const plot, because every transient opens a new plot. A band of 1 means that even 1 LSB
 * was not decided; a band of 1/256 means that the least overdrive tried was decided
-setplot const
-let vhalf = half_vddd
-let side = 0
-while side < 3
-  alterparam carries = 0
-  if side = 0
-    alterparam searchband = 1
-    alterparam search9 = 0
-    let t_end = t_latch_band
-  else
-    alterparam searchband = 0
-    alterparam search9 = 1
-    let t_end = t_latch9
-  end
-  if side = 1
-    alterparam sign9 = -1
-  end
-  if side = 2
-    alterparam sign9 = 1
-  end
-  let low = 0
-  let high = 1
-  let step = 0
-  while step < 9
-    if step = 0
-      let trial = high
+* searches = 0 leaves them out, for a run that needs the decision times alone
+if searches > 0
+  setplot const
+  let vhalf = half_vddd
+  let side = 0
+  while side < 3
+    alterparam carries = 0
+    if side = 0
+      alterparam searchband = 1
+      alterparam search9 = 0
+      let t_end = t_latch_band
     else
-      let trial = (low + high)/2
+      alterparam searchband = 0
+      alterparam search9 = 1
+      let t_end = t_latch9
     end
-    alterparam od = $&trial
-    reset
-    tran 5n $&t_end 0 10n
-    let last = v(out)[length(v(out)) - 1]
-    set last_v = $&last
-    setplot const
-    let last = $last_v
     if side = 1
-      let decided = last gt vhalf
-    else
-      let decided = last lt vhalf
+      alterparam sign9 = -1
     end
-    if step = 0
-      if decided = 0
-        break
-      end
-    else
-      if decided
-        let high = trial
+    if side = 2
+      alterparam sign9 = 1
+    end
+    let low = 0
+    let high = 1
+    let step = 0
+    while step < 9
+      if step = 0
+        let trial = high
       else
-        let low = trial
+        let trial = (low + high)/2
       end
+      alterparam od = $&trial
+      reset
+      tran 5n $&t_end 0 10n
+      let last = v(out)[length(v(out)) - 1]
+      set last_v = $&last
+      setplot const
+      let last = $last_v
+      if side = 1
+        let decided = last gt vhalf
+      else
+        let decided = last lt vhalf
+      end
+      if step = 0
+        if decided = 0
+          break
+        end
+      else
+        if decided
+          let high = trial
+        else
+          let low = trial
+        end
+      end
+      let step = step + 1
     end
-    let step = step + 1
+    if side = 0
+      let band_lsb = high
+    end
+    if side = 1
+      let band9_below_lsb = high
+    end
+    if side = 2
+      let band9_above_lsb = high
+    end
+    let side = side + 1
   end
-  if side = 0
-    let band_lsb = high
-  end
-  if side = 1
-    let band9_below_lsb = high
-  end
-  if side = 2
-    let band9_above_lsb = high
-  end
-  let side = side + 1
+  print band_lsb band9_below_lsb band9_above_lsb
 end
-print band_lsb band9_below_lsb band9_above_lsb
 .endc
 .end

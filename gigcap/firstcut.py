@@ -114,14 +114,18 @@ def devices(inv1, inv2):
 
 
 def generate(sizing, folder):
+    """The comparator and the capacitor array of a sizing, as netlists in folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sizing.json").write_text(json.dumps(sizing, indent=2))
     python = ROOT / ".venv-hdl21" / "bin" / "python"
-    done = subprocess.run([str(python), "-m", "gigcap.generators.comparator", "--sizing", str(folder / "sizing.json"),
-                           "--out", str(folder / "comparator.spice")], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SizingFailed(f"generator failed: {done.stderr.strip() or done.stdout.strip()}")
-    return folder / "comparator.spice"
+    netlists = []
+    for cell in ("comparator", "cdac"):
+        done = subprocess.run([str(python), "-m", f"gigcap.generators.{cell}", "--sizing", str(folder / "sizing.json"),
+                               "--out", str(folder / f"{cell}.spice")], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SizingFailed(f"{cell} generator failed: {done.stderr.strip() or done.stdout.strip()}")
+        netlists.append(folder / f"{cell}.spice")
+    return netlists
 
 
 MAY_FAIL = {"decision": ("fall_at", "rise_at", "carry_at")}
@@ -131,9 +135,9 @@ FIGURES = {"noise": ("vn_in_uv", "vn_decision_uv", "vn_held_uv", "vn_held2_uv", 
                         "band9_below_lsb", "band9_above_lsb")}
 
 
-def bench(name, corner, netlist, folder, params=None):
-    return ngspice.run(ngspice.deck_body(BENCHES / f"{name}.sp"), corner, folder / f"{name}_{corner.name}", [netlist],
-                       params=params, may_fail=MAY_FAIL.get(name, ()))
+def bench(name, corner, netlists, folder, params=None):
+    return ngspice.run(ngspice.deck_body(BENCHES / f"{name}.sp"), corner, folder / f"{name}_{corner.name}",
+                       list(netlists), params=params, may_fail=MAY_FAIL.get(name, ()))
 
 
 def check(results, targets):
@@ -160,10 +164,10 @@ def check(results, targets):
 
 
 def evaluate(sizing, every, folder, workers, benches=("noise", "autozero", "decision"), params=None):
-    netlist = generate(sizing, folder)
+    netlists = generate(sizing, folder)
     jobs = [(name, corner) for corner in every for name in benches]
     with ThreadPoolExecutor(workers) as pool:
-        done = list(pool.map(lambda job: bench(job[0], job[1], netlist, folder, params), jobs))
+        done = list(pool.map(lambda job: bench(job[0], job[1], netlists, folder, params), jobs))
     results = {corner.name: {} for corner in every}
     for (name, corner), values in zip(jobs, done):
         results[corner.name].update(zip(FIGURES[name], ngspice.need(values, *FIGURES[name])))
@@ -202,15 +206,20 @@ def main(argv=None):
     firsts, seconds = pick(tables, need1, True), pick(tables, need2, False)
     point = lambda index: (tables["tt"][index]["wn"], tables["tt"][index]["l"])
 
+    # the benches load IN with the committed capacitor array
+    committed = json.loads((ROOT / "design" / "sar10.sizing.json").read_text())
+
     def sizing_of(inv1, inv2):
-        return {"generator": "written by gigcap/firstcut.py (make size), do not edit", "kit": corners.KIT,
+        return {"generator": "written by gigcap/firstcut.py (make firstcut), do not edit", "kit": corners.KIT,
                 "design": "sar10", "clock_hz": int(clock_hz), "n_az": n_az,
-                "comparator": {"devices": devices(inv1, inv2), "capacitors": {"cc": {"w": 10.0, "l": 10.0}}}}
+                "comparator": {"devices": devices(inv1, inv2), "capacitors": {"cc": {"w": 10.0, "l": 10.0}}},
+                "cdac": committed["cdac"], "switches": committed["switches"]}
 
     # a failed simulation stops the search, so that the choice never depends on the machine
     def trial(inv1, inv2, benches):
         place = folder / f"inv1_{inv1[0]:g}_{inv1[1]:g}_inv2_{inv2[0]:g}_{inv2[1]:g}"
-        return evaluate(sizing_of(inv1, inv2), every, place, args.workers, benches)
+        return evaluate(sizing_of(inv1, inv2), every, place, args.workers, benches,
+                        params={"tclk": 1 / clock_hz, "naz": n_az})
 
     # inv1 first, on its auto-zero residue alone, then inv2 on every target
     tried, chosen = [], None

@@ -17,6 +17,7 @@ from gigcap.noise import BOLTZMANN
 ROOT = Path(__file__).resolve().parent.parent
 FIT = ROOT / "build" / "fit" / "cmim.json"
 SIZING = ROOT / "design" / "sar10.sizing.json"
+PARASITICS = ROOT / "design" / "cdac.parasitics.json"
 
 # dnl budget next to the mid-scale carry
 DNL_KEPT_LSB = 0.15
@@ -103,6 +104,30 @@ def dnl_limit(path=corners.LIMITS):
         return min(float(rows["dnl_max"]["max"]), -float(rows["dnl_min"]["min"]))
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise SizingFailed(f"{path}: no dnl_max and dnl_min bounds ({error})") from None
+
+
+# extracted array
+
+def extracted(path=PARASITICS):
+    """The capacitances of the extracted cdac at tt from make parasitics (F), or None where it was never run."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    try:
+        record = json.loads(path.read_text())
+        values = {name: float(record[name]) * 1e-15 for name in ("cu_ff", "cu_lsb_side_ff", "cs_ff", "cpar_msb_ff",
+                                                                "cpar_lsb_ff")}
+        values["bridge_w"], values["bridge_l"] = (float(record["bridge_drawn_um"][key]) for key in ("w", "l"))
+    except (OSError, KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
+        raise SizingFailed(f"{path}: unreadable parasitics of the extracted array ({error})") from None
+    if not all(math.isfinite(value) and value >= 0 for value in values.values()) or values["cu_ff"] <= 0:
+        raise SizingFailed(f"{path}: a capacitance is not a positive number")
+    return values
+
+
+def bridge_for_extracted(unit_msb, unit_lsb, par_lsb):
+    """Bridge that makes the 32 units of the LSB side weigh one MSB unit, with the two sides' units apart (F)."""
+    return unit_msb * (32 * unit_lsb + par_lsb) / (32 * unit_lsb - unit_msb)
 
 
 # fit
@@ -463,8 +488,12 @@ def calibrate(context, sizing, folder, workers):
     corners, so that a modelled time divided by it is not below the schematic's there. Returns the ratios by
     figure and the figures."""
     every = [corner for corner in context.every if corner.name in DECISION_CORNERS]
-    results = firstcut.evaluate(sizing, every, Path(folder), workers, ("decision",),
-                                params=bench_params(sizing))
+    netlists = firstcut.generate(sizing, Path(folder))
+    # the decision times alone, without the band searches
+    params = {**bench_params(sizing), "searches": 0}
+    with ThreadPoolExecutor(workers) as pool:
+        done = list(pool.map(lambda corner: firstcut.bench("decision", corner, netlists, Path(folder), params), every))
+    results = {corner.name: dict(zip(DECISIONS, ngspice.need(values, *DECISIONS))) for corner, values in zip(every, done)}
     point = first_point()
     chain = chains(context, point)
     ratios, figures = {}, {}
@@ -515,7 +544,7 @@ def verify(sizing, every, folder, workers, band=BAND_LSB):
     return results, misses
 
 
-def size(every, fit_folder, work, workers):
+def size(every, fit_folder, work, workers, parasitics=PARASITICS):
     typical = next(corner for corner in every if corner.name == "tt")
     limit = dnl_limit()
     a_c, a_c_low, a_c_high = mismatch_coefficient(Path(fit_folder) / "cmim.json")
@@ -537,25 +566,53 @@ def size(every, fit_folder, work, workers):
     chance = {key: failure_probability(value, BAND_LSB, limit) for key, value in spread.items()}
     with_kept = failure_probability(spread["fit"], BAND_LSB + DNL_KEPT_LSB, limit)
 
-    # bridge from its equation with the estimated parasitic of the LSB node
-    par_msb = PAR_MSB_SHARE * 31 * unit["tt"]
-    par_lsb = PAR_LSB_SHARE * 32 * unit["tt"]
-    bridge = equations.bridge_for(unit["tt"], par_lsb)
+    # bridge from its equation with the parasitics of the extracted array, or their estimate before it exists; the
+    # extracted bridge holds the direct coupling of the MSB and LSB wiring too, which the drawn bridge gives back
+    found = extracted(parasitics)
+    if found is None:
+        par_msb = PAR_MSB_SHARE * 31 * unit["tt"]
+        par_lsb = PAR_LSB_SHARE * 32 * unit["tt"]
+        bridge = equations.bridge_for(unit["tt"], par_lsb)
+        coupling = 0.0
+    else:
+        par_msb, par_lsb = found["cpar_msb_ff"], found["cpar_lsb_ff"]
+        coupling = found["cs_ff"] - cmim_value(found["bridge_w"], found["bridge_l"], densities["tt"]) * 1e-15
+        bridge = bridge_for_extracted(found["cu_ff"], found["cu_lsb_side_ff"], par_lsb) - coupling
     bridge_length = round(cmim_length(bridge * 1e15, side, densities["tt"]), 2)
     nodes = {}
     for name, value in densities.items():
-        drawn = cmim_value(side, bridge_length, value) * 1e-15
+        drawn = cmim_value(side, bridge_length, value) * 1e-15 + coupling
         nodes[name] = dict(zip(("msb_f", "lsb_f"), node_capacitances(unit[name], drawn, par_msb, par_lsb)),
                            unit_f=unit[name], bridge_f=drawn)
     array = equations.nominal(unit["tt"], par_msb, par_lsb, bridge=nodes["tt"]["bridge_f"])
     attenuation = equations.attenuation(array)
     stand = {"w": stand_in(nodes["tt"]["msb_f"], densities["tt"]), "l": stand_in(nodes["tt"]["msb_f"], densities["tt"])}
 
+    # node switches and input gates for a clock, each sized at the corner where its R C is largest
+    def worst(kind, load):
+        return max(resistance[name][kind] * load(name) for name in resistance)
+
+    def switch_sizes(clock):
+        rise = PLATE_RISE_SHARE * 0.5 / clock
+        hold = width_for(worst("pmos_ohm_10um", lambda name: nodes[name]["msb_f"]), NODE_RC_SHARE * rise)
+        reset = width_for(worst("nmos_ohm_10um", lambda name: nodes[name]["lsb_f"]), NODE_RC_SHARE * rise)
+        gates = {}
+        for index, units in enumerate(equations.UNITS * 2 + (1,)):
+            name = f"b{9 - index}" if index < 10 else "termination"
+            product = worst("tg_ohm_10um", lambda corner: units * unit[corner])
+            gates[name] = {"units": units, **width_for(product, rise / RISE_TIME_CONSTANTS)}
+        return rise, {"msb_hold": {"kind": "pmos", **hold}, "lsb_reset": {"kind": "nmos", **reset},
+                      "input_gates": gates}
+
     def sized(point):
         return {"generator": "written by gigcap/sizing.py (make size), do not edit", "kit": corners.KIT,
                 "design": "sar10", "clock_hz": int(point["clock_hz"]), "n_az": point["n_az"],
                 "comparator": {"devices": firstcut.devices(point["inv1"], point["inv2"]),
                                "capacitors": {"cc": {"w": CC_SIDE_UM, "l": CC_SIDE_UM}}},
+                "cdac": {"unit": {"w": side, "l": side}, "bridge": {"w": side, "l": bridge_length},
+                         "par_msb_f": rounded(par_msb), "par_lsb_f": rounded(par_lsb), "coupling_f": rounded(coupling),
+                         "parasitics": "5 % estimate" if found is None else "extracted, design/cdac.parasitics.json"},
+                "switches": switch_sizes(point["clock_hz"])[1],
                 "stand_in": stand}
 
     # clock, N_az and inverters: the models calibrated on the first cut, searched, then the schematic benches
@@ -571,19 +628,9 @@ def size(every, fit_folder, work, workers):
     clock, n_az = point["clock_hz"], point["n_az"]
     figures, _ = evaluate(context, point)
 
-    # node switches and input gates, each sized at the corner where its R C is largest
-    rise = PLATE_RISE_SHARE * 0.5 / clock
-
-    def worst(kind, load):
-        return max(resistance[name][kind] * load(name) for name in resistance)
-
-    hold = width_for(worst("pmos_ohm_10um", lambda name: nodes[name]["msb_f"]), NODE_RC_SHARE * rise)
-    reset = width_for(worst("nmos_ohm_10um", lambda name: nodes[name]["lsb_f"]), NODE_RC_SHARE * rise)
-    gates = {}
-    for index, units in enumerate(equations.UNITS * 2 + (1,)):
-        name = f"b{9 - index}" if index < 10 else "termination"
-        product = worst("tg_ohm_10um", lambda corner: units * unit[corner])
-        gates[name] = {"units": units, **width_for(product, rise / RISE_TIME_CONSTANTS)}
+    sizing = sized(point)
+    rise, switches = switch_sizes(clock)
+    hold, reset, gates = switches["msb_hold"], switches["lsb_reset"], switches["input_gates"]
 
     def ratio(width, per_10um, capacitance):
         return per_10um * 10.0 / width * capacitance / rise
@@ -593,13 +640,6 @@ def size(every, fit_folder, work, workers):
                             "b9_gate_rise_per_rise": RISE_TIME_CONSTANTS * ratio(gates["b9"]["w"], resistance[name]["tg_ohm_10um"],
                                                                                  16 * unit[name])}
                      for name in resistance}
-
-    sizing = sized(point)
-    sizing.update({"cdac": {"unit": {"w": side, "l": side}, "bridge": {"w": side, "l": bridge_length},
-                            "par_msb_estimate_f": rounded(par_msb), "par_lsb_estimate_f": rounded(par_lsb)},
-                   "switches": {"msb_hold": {"kind": "pmos", **hold}, "lsb_reset": {"kind": "nmos", **reset},
-                                "input_gates": gates}})
-    sizing["stand_in"] = sizing.pop("stand_in")
 
     # predictions of the model
     duration = n_az / clock

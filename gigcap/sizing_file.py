@@ -15,13 +15,15 @@ COMPARATOR_DEVICES = {
     "mni2": "nmos", "mp3": "pmos", "mn3": "nmos",
 }
 COMPARATOR_CAPACITORS = ("cc",)
+CDAC_SWITCHES = {"msb_hold": "pmos", "lsb_reset": "nmos"}
 
 
 class SizingError(Exception):
     pass
 
 
-def load(path):
+def load(path, parts=("comparator",)):
+    """The sizing file, with the sections of each part checked: the comparator, the cdac or both."""
     path = Path(path)
     try:
         sizing = json.loads(path.read_text())
@@ -56,6 +58,31 @@ def load(path):
     if sizing.get("kit") != KIT:
         fail(f"kit is {sizing.get('kit')!r}, only {KIT!r} is supported")
 
+    def cmim(record, where):
+        width, length = number(record, "w", where), number(record, "l", where)
+        if min(width, length) < CMIM_MIN_SIDE:
+            fail(f"{where} w and l must each be at least {CMIM_MIN_SIDE} um for cap_cmim")
+        if width * length < CMIM_MIN_AREA:
+            fail(f"{where} area {width * length:.3g} um2 is below the cap_cmim minimum of {CMIM_MIN_AREA} um2")
+
+    def mos(record, where, kind):
+        if record.get("kind") != kind:
+            fail(f"{where} kind is {record.get('kind')!r}, expected {kind!r}")
+        number(record, "w", where)
+        number(record, "ng", where, whole=True)
+        if number(record, "l", where) < HV_MIN_L:
+            fail(f"{where} l = {record['l']} um is below the sg13_hv minimum of {HV_MIN_L} um")
+
+    if "cdac" in parts:
+        cdac = section(sizing, "cdac", "")
+        for name in ("unit", "bridge"):
+            cmim(section(cdac, name, "cdac."), f"cdac.{name}")
+        switches = section(sizing, "switches", "")
+        for name, kind in CDAC_SWITCHES.items():
+            mos(section(switches, name, "switches."), f"switches.{name}", kind)
+    if "comparator" not in parts:
+        return sizing
+
     comparator = section(sizing, "comparator", "")
     devices = section(comparator, "devices", "comparator.")
     capacitors = section(comparator, "capacitors", "comparator.")
@@ -64,25 +91,12 @@ def load(path):
     for name in devices.keys() - COMPARATOR_DEVICES.keys():
         fail(f"comparator.devices.{name} is not a device of the comparator")
     for name, kind in COMPARATOR_DEVICES.items():
-        where = f"comparator.devices.{name}"
-        record = section(devices, name, "comparator.devices.")
-        if record.get("kind") != kind:
-            fail(f"{where} kind is {record.get('kind')!r}, expected {kind!r}")
-        number(record, "w", where)
-        number(record, "ng", where, whole=True)
-        if number(record, "l", where) < HV_MIN_L:
-            fail(f"{where} l = {record['l']} um is below the sg13_hv minimum of {HV_MIN_L} um")
+        mos(section(devices, name, "comparator.devices."), f"comparator.devices.{name}", kind)
 
     # capacitors
     for name in capacitors.keys() - set(COMPARATOR_CAPACITORS):
         fail(f"comparator.capacitors.{name} is not a capacitor of the comparator")
     for name in COMPARATOR_CAPACITORS:
-        where = f"comparator.capacitors.{name}"
-        record = section(capacitors, name, "comparator.capacitors.")
-        width, length = number(record, "w", where), number(record, "l", where)
-        if min(width, length) < CMIM_MIN_SIDE:
-            fail(f"{where} w and l must each be at least {CMIM_MIN_SIDE} um for cap_cmim")
-        if width * length < CMIM_MIN_AREA:
-            fail(f"{where} area {width * length:.3g} um2 is below the cap_cmim minimum of {CMIM_MIN_AREA} um2")
+        cmim(section(capacitors, name, "comparator.capacitors."), f"comparator.capacitors.{name}")
 
     return sizing

@@ -148,7 +148,8 @@ def test_calibration_takes_the_least_ratio_of_each_decision_in_both_orders(conte
     # the least ratio of each decision is at ss_wcs_cold in the first set and at sf_wcs_hot in the second
     for modelled in ({"ss_wcs_cold": (210.0, 300.0), "sf_wcs_hot": (315.0, 330.0)},
                      {"ss_wcs_cold": (270.0, 328.0), "sf_wcs_hot": (245.0, 300.0)}):
-        monkeypatch.setattr(firstcut, "evaluate", lambda *args, **kwargs: measured)
+        monkeypatch.setattr(firstcut, "generate", lambda sizing, folder: [])
+        monkeypatch.setattr(firstcut, "bench", lambda name, corner, netlists, folder, params: measured[corner.name])
         monkeypatch.setattr(sizing, "decisions", lambda context, point, chain, corner: modelled[corner.name])
         monkeypatch.setattr(sizing, "chains", lambda context, point: {"ss_wcs_cold": None, "sf_wcs_hot": None})
         everywhere = make_context(context.tables, [corners.named("ss_wcs_cold"), corners.named("sf_wcs_hot")],
@@ -160,9 +161,10 @@ def test_calibration_takes_the_least_ratio_of_each_decision_in_both_orders(conte
 
 
 def test_calibration_without_a_decision_fails(context, monkeypatch, tmp_path):
-    monkeypatch.setattr(firstcut, "evaluate", lambda *args, **kwargs: {
-        "ss_wcs_cold": {"decide_down_ns": 1e9, "decide_carry_ns": 400.0},
-        "sf_wcs_hot": {"decide_down_ns": 350.0, "decide_carry_ns": 410.0}})
+    measured = {"ss_wcs_cold": {"decide_down_ns": 1e9, "decide_carry_ns": 400.0},
+                "sf_wcs_hot": {"decide_down_ns": 350.0, "decide_carry_ns": 410.0}}
+    monkeypatch.setattr(firstcut, "generate", lambda sizing, folder: [])
+    monkeypatch.setattr(firstcut, "bench", lambda name, corner, netlists, folder, params: measured[corner.name])
     monkeypatch.setattr(sizing, "decisions", lambda context, point, chain, corner: (250.0, 300.0))
     monkeypatch.setattr(sizing, "chains", lambda context, point: {"ss_wcs_cold": None, "sf_wcs_hot": None})
     everywhere = make_context(context.tables, [corners.named("ss_wcs_cold"), corners.named("sf_wcs_hot")],

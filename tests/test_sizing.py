@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from scipy.stats import norm
 
-from gigcap import corners, firstcut, gmid, ngspice, sizing, sizing_file
+from gigcap import corners, equations, firstcut, gmid, ngspice, sizing, sizing_file
 from gigcap.sizing import SizingFailed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -209,3 +209,32 @@ def test_any_fails_hand_values():
     assert sizing.any_fails(1e-4, 500) == pytest.approx(1 - (1 - 1e-4) ** 500, rel=1e-9)
     assert sizing.any_fails(1e-12, 500) == pytest.approx(5e-10, rel=1e-6)
     assert sizing.any_fails(0.0, 40) == 0.0
+
+
+# parasitics of the extracted array
+
+def test_bridge_with_equal_units_is_the_bridge_equation():
+    assert sizing.bridge_for_extracted(615e-15, 615e-15, 0.5e-12) == pytest.approx(
+        equations.bridge_for(615e-15, 0.5e-12), rel=1e-12)
+
+
+def test_bridge_makes_the_lsb_side_weigh_one_msb_unit():
+    # with the units of the two sides apart, 32 LSB-side units seen through the bridge weigh one MSB unit
+    unit_msb, unit_lsb, par_lsb = 616e-15, 612e-15, 0.7e-12
+    bridge = sizing.bridge_for_extracted(unit_msb, unit_lsb, par_lsb)
+    lsb_side = 32 * unit_lsb
+    assert bridge * lsb_side / (lsb_side + par_lsb + bridge) == pytest.approx(unit_msb, rel=1e-12)
+
+
+def test_missing_parasitics_are_the_estimate(tmp_path):
+    assert sizing.extracted(tmp_path / "absent.json") is None
+
+
+@pytest.mark.parametrize("text", ["{", "{}", '{"cu_ff": "x"}',
+                                  '{"cu_ff": 0, "cu_lsb_side_ff": 1, "cs_ff": 1, "cpar_msb_ff": 1, "cpar_lsb_ff": 1, '
+                                  '"bridge_drawn_um": {"w": 20.2, "l": 21.9}}'])
+def test_garbled_parasitics_fail(tmp_path, text):
+    path = tmp_path / "parasitics.json"
+    path.write_text(text)
+    with pytest.raises(SizingFailed):
+        sizing.extracted(path)

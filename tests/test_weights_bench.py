@@ -1,0 +1,80 @@
+import json
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gigcap import corners, equations, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+BITS = ("w9_lsb", "w8_lsb", "w7_lsb", "w6_lsb", "w5_lsb", "w4_lsb", "w3_lsb", "w2_lsb", "w1_lsb", "w0_lsb")
+FIGURES = (*BITS, "wt_lsb", "attenuation", "carry_dnl_max_lsb", "carry_dnl_min_lsb", "cu_ff", "cu_lsb_side_ff",
+           "cs_ff", "cpar_msb_ff", "cpar_lsb_ff")
+
+
+UNIT_AND_BRIDGE = """* one unit and the bridge of the committed sizing, for their capacitance at 1 MHz
+va a 0 dc 0 ac 1
+xa a 0 cap_cmim w={unit[w]}u l={unit[l]}u
+vb b 0 dc 0 ac 1
+xb b 0 cap_cmim w={bridge[w]}u l={bridge[l]}u
+.control
+ac lin 1 1meg 1meg
+let unit_ff = mag(i(va))/(2*pi*1e6)*1e15
+let bridge_ff = mag(i(vb))/(2*pi*1e6)*1e15
+print unit_ff bridge_ff
+.endc
+"""
+
+
+def run(netlist, folder):
+    values = ngspice.run(ngspice.deck_body(ROOT / "benches" / "weights.sp"), corners.named("tt"), folder, [netlist])
+    return dict(zip(FIGURES, ngspice.need(values, *FIGURES)))
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("weights")
+    netlist = folder / "cdac.spice"
+    subprocess.run([str(HDL21_PYTHON), "-m", "gigcap.generators.cdac", "--sizing", str(ROOT / "design" / "sar10.sizing.json"),
+                    "--out", str(netlist)], cwd=ROOT, check=True)
+    return run(netlist, folder / "run")
+
+
+def test_weights_against_the_equations_with_the_measured_capacitances(schematic):
+    found = schematic
+    array = equations.nominal(found["cu_ff"] * 1e-15, found["cpar_msb_ff"] * 1e-15, found["cpar_lsb_ff"] * 1e-15,
+                              bridge=found["cs_ff"] * 1e-15)
+    vdda = corners.named("tt").vdda
+    expected = equations.weights(array, vdda) / (vdda / 1024)
+    for name, weight in zip(BITS, expected):
+        assert found[name] == pytest.approx(weight, rel=0.01), name
+    assert found["attenuation"] == pytest.approx(abs(equations.attenuation(array)), rel=0.01)
+
+
+def test_capacitances_against_the_drawn_units(schematic, tmp_path):
+    # the schematic has no wiring, so the units are the model's cap_cmim and the parasitics are the switches'
+    found = schematic
+    cdac = json.loads((ROOT / "design" / "sar10.sizing.json").read_text())["cdac"]
+    values = ngspice.run(UNIT_AND_BRIDGE.format(unit=cdac["unit"], bridge=cdac["bridge"]), corners.named("tt"),
+                         tmp_path / "unit_and_bridge")
+    assert found["cu_ff"] == pytest.approx(values["unit_ff"], rel=1e-3)
+    assert found["cu_lsb_side_ff"] == pytest.approx(values["unit_ff"], rel=1e-3)
+    assert found["cs_ff"] == pytest.approx(values["bridge_ff"], rel=1e-3)
+    assert 0 < found["cpar_msb_ff"] < 50 and 0 < found["cpar_lsb_ff"] < 50
+
+
+def test_carry_dnl_hand_value(schematic):
+    # without the 5 % of C_par,LSB that the bridge was sized for, the LSB side is heavy by about 5 %, so the
+    # carry from code 31 to 32 (bit 5 against bits 4 to 0) is short by about 32 x 0.05 = 1.5 LSB
+    found = schematic
+    widths = [found[BITS[9 - bit]] - sum(found[BITS[9 - lower]] for lower in range(bit)) - 1 for bit in range(1, 10)]
+    assert found["carry_dnl_min_lsb"] == pytest.approx(min(widths), abs=1e-6)
+    assert found["carry_dnl_max_lsb"] == pytest.approx(max(widths), abs=1e-6)
+    assert widths[4] == pytest.approx(found["carry_dnl_min_lsb"], abs=1e-6)
+    assert -1.7 < widths[4] < -1.3
+
+
+def test_missing_array_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run(tmp_path / "nothing.spice", tmp_path / "run")
