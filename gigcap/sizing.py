@@ -643,12 +643,13 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
 
     # predictions of the model
     duration = n_az / clock
+    chosen = chains(context, point)
     comparator = {}
     for corner in every:
         first = inverter(tables, corner.name, *point["inv1"], corner.vdda)
         held_noise = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / nodes[corner.name]["msb_f"])
         decision = decision_noise(first["white_v_rthz"], first["flicker_1k_v_rthz"], attenuation, noise_band(clock))
-        chain = chains(context, point)[corner.name]
+        chain = chosen[corner.name]
         comparator[corner.name] = {
             "inv1_trip_v": chain.trip1, "inv2_trip_v": chain.trip2, "supply_ua": chain.current * 1e6,
             "inv1_g_us": first["g_s"] * 1e6,

@@ -4,27 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from gigcap import corners, equations, ngspice
+from gigcap import corners, equations, ngspice, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
 BITS = ("w9_lsb", "w8_lsb", "w7_lsb", "w6_lsb", "w5_lsb", "w4_lsb", "w3_lsb", "w2_lsb", "w1_lsb", "w0_lsb")
 FIGURES = (*BITS, "wt_lsb", "attenuation", "carry_dnl_max_lsb", "carry_dnl_min_lsb", "cu_ff", "cu_lsb_side_ff",
            "cs_ff", "cpar_msb_ff", "cpar_lsb_ff")
-
-
-UNIT_AND_BRIDGE = """* one unit and the bridge of the committed sizing, for their capacitance at 1 MHz
-va a 0 dc 0 ac 1
-xa a 0 cap_cmim w={unit[w]}u l={unit[l]}u
-vb b 0 dc 0 ac 1
-xb b 0 cap_cmim w={bridge[w]}u l={bridge[l]}u
-.control
-ac lin 1 1meg 1meg
-let unit_ff = mag(i(va))/(2*pi*1e6)*1e15
-let bridge_ff = mag(i(vb))/(2*pi*1e6)*1e15
-print unit_ff bridge_ff
-.endc
-"""
 
 
 def run(netlist, folder):
@@ -56,11 +42,13 @@ def test_capacitances_against_the_drawn_units(schematic, tmp_path):
     # the schematic has no wiring, so the units are the model's cap_cmim and the parasitics are the switches'
     found = schematic
     cdac = json.loads((ROOT / "design" / "sar10.sizing.json").read_text())["cdac"]
-    values = ngspice.run(UNIT_AND_BRIDGE.format(unit=cdac["unit"], bridge=cdac["bridge"]), corners.named("tt"),
-                         tmp_path / "unit_and_bridge")
-    assert found["cu_ff"] == pytest.approx(values["unit_ff"], rel=1e-3)
-    assert found["cu_lsb_side_ff"] == pytest.approx(values["unit_ff"], rel=1e-3)
-    assert found["cs_ff"] == pytest.approx(values["bridge_ff"], rel=1e-3)
+    side = cdac["unit"]["w"]
+    densities = sizing.cmim_densities(corners.named("tt"), tmp_path, side)
+    unit_ff = sizing.cmim_value(side, cdac["unit"]["l"], densities)
+    bridge_ff = sizing.cmim_value(cdac["bridge"]["w"], cdac["bridge"]["l"], densities)
+    assert found["cu_ff"] == pytest.approx(unit_ff, rel=1e-3)
+    assert found["cu_lsb_side_ff"] == pytest.approx(unit_ff, rel=1e-3)
+    assert found["cs_ff"] == pytest.approx(bridge_ff, rel=1e-3)
     assert 0 < found["cpar_msb_ff"] < 50 and 0 < found["cpar_lsb_ff"] < 50
 
 

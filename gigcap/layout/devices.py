@@ -24,9 +24,6 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
-    "Vmim": (129, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
 }
 LABEL_DATATYPE = 25
 
@@ -88,9 +85,6 @@ class Canvas:
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def fill(self, layer, region):
-        self.top.shapes(self.index(layer)).insert(region)
 
     def label(self, layer, text, x, y):
         shapes = self.top.shapes(self.index(layer, LABEL_DATATYPE))
