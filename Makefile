@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/sar10.sizing.json
 SIZED ?= $(SIZING)
-CELLS := comparator
+CELLS := comparator cdac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
