@@ -58,6 +58,8 @@ FAILING = {
     "label_in_subcell": ({"layers"}, "102 labels on 67/25 (P0, P1, P2) sit in subcell cdac_array, not in cdac"),
     "no_mim": (set(RULES) - {"nets", "rule 5 guard lines", "rule 5 shield", "rule 6 port labels"},
                "no MIM (36/0) shapes in cdac"),
+    "slit_over_msb": ({"rule 5 shield"}, "2.800 um2 of MSB and LSB TopMetal1 not under grounded TopMetal2"),
+    "wire_cut": ({"rule 2 centroid", "counts", "rule 3 bottom plates"}, "P9 15 (netlist 16)"),
     "unknown_label": ({"layers", "rule 2 centroid", "counts", "rule 3 bottom plates", "nets"},
                       "label P10 on 67/25"),
 }
@@ -74,6 +76,8 @@ PASSING = {
     "other_net_5.01": ("rule 5 guard lines", "MSB nearest other net 5.010 um"),
     "shield_flush": ("rule 5 shield", "under 1 grounded TopMetal2 plate"),
     "hierarchical": ("layers", "103 MIM rectangles"),
+    "slit_over_ground": ("rule 5 shield", "under 1 grounded TopMetal2 plate"),
+    "wire_bridged_on_metal4": ("counts", "P9 16, P8 8"),
     "offsets_p6_0.180_p9_0.100": ("rule 1 matrix", "largest offset from the grid 0.180 um"),
 }
 

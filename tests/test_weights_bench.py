@@ -1,4 +1,5 @@
 import json
+import os
 import subprocess
 from pathlib import Path
 
@@ -66,3 +67,35 @@ def test_carry_dnl_hand_value(schematic):
 def test_missing_array_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         run(tmp_path / "nothing.spice", tmp_path / "run")
+
+
+EXTRACTED = ROOT / "build" / "extracted" / "cdac.spice"
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    # signoff extract writes this netlist once the array is laid out; CI runs it and this test after the build
+    if not EXTRACTED.exists():
+        if os.environ.get("GIGCAP_LAYOUT") == "1":
+            pytest.fail(f"{EXTRACTED} is missing although GIGCAP_LAYOUT=1")
+        pytest.skip(f"{EXTRACTED} is not built (signoff extract signoff/sar10.toml cdac; GIGCAP_LAYOUT=1 makes its "
+                    "absence a failure)")
+    return run(EXTRACTED, tmp_path_factory.mktemp("extracted"))
+
+
+def test_extracted_weights_against_the_equations(extracted):
+    found = extracted
+    array = equations.nominal(found["cu_ff"] * 1e-15, found["cpar_msb_ff"] * 1e-15, found["cpar_lsb_ff"] * 1e-15,
+                              bridge=found["cs_ff"] * 1e-15)
+    vdda = corners.named("tt").vdda
+    expected = equations.weights(array, vdda) / (vdda / 1024)
+    for name, weight in zip(BITS, expected):
+        assert found[name] == pytest.approx(weight, rel=0.01, abs=0), name
+    assert found["attenuation"] == pytest.approx(abs(equations.attenuation(array)), rel=0.01, abs=0)
+
+
+def test_extracted_array_carries_its_wiring(extracted):
+    # the drawn units keep their cap_cmim value, and each node gains the wiring that the schematic lacks
+    found = extracted
+    assert found["cu_ff"] == pytest.approx(found["cu_lsb_side_ff"], rel=2e-3, abs=0)
+    assert 100 < found["cpar_msb_ff"] < 2000 and 100 < found["cpar_lsb_ff"] < 2000

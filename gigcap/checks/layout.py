@@ -15,11 +15,15 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 
 MIM = (36, 0)
 VMIM = (129, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOP_VIA1 = (125, 0)
 TOP_METAL1 = (126, 0)
 TOP_VIA2 = (133, 0)
 TOP_METAL2 = (134, 0)
+# the kit's slit layer, whose shapes are cut out of TopMetal2
+TOP_METAL2_SLIT = (134, 24)
 LABEL_DATATYPE = 25
 PORT_METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126,
                "TopMetal2": 134}
@@ -260,7 +264,8 @@ class Nets:
     def __init__(self, planes, vias):
         self.parent = {}
         self.links = defaultdict(set)
-        for lower, cut, upper in (("Metal5", "TopVia1", "TopMetal1"), ("TopMetal1", "TopVia2", "TopMetal2")):
+        for lower, cut, upper in (("Metal4", "Via4", "Metal5"), ("Metal5", "TopVia1", "TopMetal1"),
+                                  ("TopMetal1", "TopVia2", "TopMetal2")):
             self.connect(planes[lower], vias[cut], planes[upper])
         self.names = defaultdict(set)
         for plane in planes.values():
@@ -359,19 +364,22 @@ class Check:
         self.scan_subcells(layout, cell)
         cell.flatten(-1, True)
         self.bbox = cell.bbox()
-        layers = {spec: Shapes(layout, cell, spec) for spec in (MIM, VMIM, METAL5, TOP_VIA1, TOP_METAL1,
-                                                                 TOP_VIA2, TOP_METAL2)}
+        layers = {spec: Shapes(layout, cell, spec) for spec in (MIM, VMIM, METAL4, VIA4, METAL5, TOP_VIA1, TOP_METAL1,
+                                                                 TOP_VIA2, TOP_METAL2, TOP_METAL2_SLIT)}
         self.labels = {name: Shapes(layout, cell, (number, LABEL_DATATYPE)) for name, number in PORT_METALS.items()}
         self.metals = {name: layers[(number, 0)].region if (number, 0) in layers
                        else Shapes(layout, cell, (number, 0)).region for name, number in PORT_METALS.items()}
         self.scan_content(layers)
 
-        self.planes = {name: Plane(name, layers[spec].region, self.labels[name].texts)
-                       for name, spec in (("Metal5", METAL5), ("TopMetal1", TOP_METAL1), ("TopMetal2", TOP_METAL2))}
+        shield = layers[TOP_METAL2].region - layers[TOP_METAL2_SLIT].region
+        regions = {"Metal4": layers[METAL4].region, "Metal5": layers[METAL5].region,
+                   "TopMetal1": layers[TOP_METAL1].region, "TopMetal2": shield}
+        self.planes = {name: Plane(name, region, self.labels[name].texts) for name, region in regions.items()}
         for plane in self.planes.values():
             for string, x, y in plane.floating:
                 self.issues.append(f"label {string} at {at(x, y)} um lies on no {plane.name}")
-        self.nets = Nets(self.planes, {"TopVia1": layers[TOP_VIA1].region.merged(),
+        self.nets = Nets(self.planes, {"Via4": layers[VIA4].region.merged(),
+                                       "TopVia1": layers[TOP_VIA1].region.merged(),
                                        "TopVia2": layers[TOP_VIA2].region.merged()})
         self.vmim = layers[VMIM].region
         self.capacitors = self.find_capacitors(layers[MIM].region)
@@ -441,7 +449,8 @@ class Check:
             under = metal5.covering(box)
             if len(under) == 1:
                 capacitor.bottom_plate = under[0]
-                capacitor.bottom = metal5.labels[under[0]]
+                # the bottom plate takes the names of its net, which may reach its label through Metal4
+                capacitor.bottom = self.nets.net(("Metal5", under[0]))
             plate = box.enlarged(-round(PLATE_INSET / DBU), -round(PLATE_INSET / DBU))
             over = metal1.overlapping(box)
             if not over:
@@ -649,8 +658,8 @@ class Check:
         if problems:
             self.add("rule 3 bottom plates", False, listing(problems))
         else:
-            self.add("rule 3 bottom plates", True, f"{len(self.capacitors)} capacitors, each on Metal5 with one "
-                                                   f"label, port labels south of y = {um(south)} um")
+            self.add("rule 3 bottom plates", True, f"{len(self.capacitors)} capacitors, each on Metal5 of one "
+                                                   f"labelled net, port labels south of y = {um(south)} um")
 
     def top_plates(self):
         if not self.capacitors:

@@ -36,10 +36,16 @@ BLOCK_GAP = 2.0
 PLATE_INSET = 0.02
 RIM = 0.6
 
-# bottom-plate wires on Metal5, one a unit, in the column gap to its left and joined on Metal4 south of the array
-WIRE = 0.5
-WIRE_PITCH = 1.0
-WIRE_MARGIN = 0.8
+# Bottom-plate wires run on Metal4, one a unit, in the column gap to the left of the unit and under a grounded
+# Metal5 strip, down to a Metal5 bus for each bit south of the array. On Metal5 they crossed the TopMetal1 lines of
+# the other node, which coupled about 0.33 fF a unit and made the LSB side 1.7 % heavy.
+WIRE = 0.3
+WIRE_PITCH = 0.6
+TAB_REACH = 0.7
+TAB_HEIGHT = 0.6
+VIA4_X = 0.35
+STRIP_TO_TAB = 0.6
+STRIP_TO_PLATE = 0.6
 BUS = 1.0
 BUS_PITCH = 2.0
 BUS_MARGIN = 3.0
@@ -318,23 +324,44 @@ class Array:
     # bottom plates
 
     def draw_wires(self, wires):
+        unit_w = self.unit["w"]
         south_plate = -PITCH - self.unit["l"] / 2 - RIM
         bus_y = {bit: snap(south_plate - BUS_MARGIN - BUS / 2 - number * BUS_PITCH)
                  for number, bit in enumerate(BOTTOM_PLATE_ORDER)}
+        gap = PITCH - unit_w - 2 * RIM
+        strip_width = gap - TAB_REACH - STRIP_TO_TAB - STRIP_TO_PLATE
+        group = (MATRIX - 1) * WIRE_PITCH + WIRE
+        if group > strip_width - 1.0:
+            raise ValueError(f"{MATRIX} wires of {group:.2f} um do not fit under a {strip_width:.2f} um strip")
         xs = []
         for i, j, role in wires:
             x, y = i * PITCH, j * PITCH
-            plate_left = x - self.unit["w"] / 2 - RIM
-            wire = snap(plate_left - WIRE_MARGIN - WIRE / 2 - j * WIRE_PITCH)
-            bottom = bus_y[role] - VIA4 / 2 - VIA4_END
-            self.canvas.box("Metal5", wire - WIRE / 2, y - WIRE / 2, plate_left + 0.1, y + WIRE / 2)
-            self.canvas.box("Metal5", wire - WIRE / 2, bottom, wire + WIRE / 2, y + WIRE / 2)
-            self.canvas.square("Via4", wire, bus_y[role], VIA4)
-            self.canvas.label("Metal5", role, wire, bottom + WIRE / 2)
+            plate_left = x - unit_w / 2 - RIM
+            strip_right = plate_left - TAB_REACH - STRIP_TO_TAB
+            wire = snap(strip_right - (strip_width - group) / 2 - WIRE / 2 - j * WIRE_PITCH)
+            via = snap(plate_left - VIA4_X)
+            self.canvas.box("Metal5", plate_left - TAB_REACH, y - TAB_HEIGHT / 2, plate_left + 0.1, y + TAB_HEIGHT / 2)
+            devices.via(self.canvas, "Via4", via, y)
+            self.canvas.box("Metal4", wire - WIRE / 2, y - WIRE / 2, via + VIA4 / 2 + VIA4_END, y + WIRE / 2)
+            self.canvas.box("Metal4", wire - WIRE / 2, bus_y[role] - VIA4 / 2 - VIA4_END, wire + WIRE / 2,
+                            y + WIRE / 2)
+            devices.via(self.canvas, "Via4", wire, bus_y[role])
             xs.append(wire)
+
+        # grounded strips over the wires, tied to the rungs above them
+        for i in range(MATRIX):
+            plate_left = i * PITCH - unit_w / 2 - RIM
+            strip_right = plate_left - TAB_REACH - STRIP_TO_TAB
+            top = max(j for column, j, _ in wires if column == i) * PITCH + TAB_HEIGHT
+            self.canvas.box("Metal5", strip_right - strip_width, -PITCH, strip_right, top)
+            for j in range(MATRIX):
+                if j * PITCH < top:
+                    self.canvas.square("TopVia1", i * PITCH - PITCH / 2, j * PITCH, TOP_VIA1)
+
         left, right = min(xs) - WIRE, max(xs) + WIRE
         for bit, y in bus_y.items():
-            self.canvas.box("Metal4", left, y - BUS / 2, right, y + BUS / 2)
+            self.canvas.box("Metal5", left, y - BUS / 2, right, y + BUS / 2)
+            self.canvas.label("Metal5", bit, left + BUS / 2, y)
         return min(bus_y.values()) - BUS / 2
 
     # ground and shield

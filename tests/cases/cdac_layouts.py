@@ -22,8 +22,9 @@ SOUTH = 5.0
 SPINE, SPINE_GAP, GUARD_GAP, GUARD = 1.0, 5.0, 2.0, 1.0
 CUT1, CUT2 = 0.42, 0.9
 
-LAYERS = {"MIM": (36, 0), "Vmim": (129, 0), "Metal1": (8, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-          "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
+LAYERS = {"MIM": (36, 0), "Vmim": (129, 0), "Metal1": (8, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+          "TopMetal2 slit": (134, 24)}
 BITS = [("P9", "MSB", 16), ("P8", "MSB", 8), ("P7", "MSB", 4), ("P6", "MSB", 2), ("P5", "MSB", 1),
         ("P4", "LSB", 16), ("P3", "LSB", 8), ("P2", "LSB", 4), ("P1", "LSB", 2), ("P0", "LSB", 1),
         ("PT", "LSB", 1)]
@@ -82,7 +83,7 @@ class Drawing:
 def draw(roles=None, moves=None, ring=True, missing=(), guard_gap=GUARD_GAP, guard_start=None, guard_cuts=(),
          others=(),
          shield=True, shield_west=None, shield_label=True, shield_vias=True, top_on_msb=None, strap=None,
-         dropped=(), extra=None):
+         dropped=(), extra=None, cut_wire=None):
     roles = dict(placement() if roles is None else roles)
     moves = moves or {}
     cells = dict(roles)
@@ -116,7 +117,17 @@ def draw(roles=None, moves=None, ring=True, missing=(), guard_gap=GUARD_GAP, gua
             wire = i * PITCH - UNIT / 2 - RIM - WIRE_MARGIN - WIRE / 2 - j * WIRE_PITCH
             south = -PITCH - UNIT / 2 - RIM - SOUTH
             drawing.box("Metal5", wire - WIRE / 2, y - WIRE / 2, x - UNIT / 2, y + WIRE / 2, tag=tag)
-            drawing.box("Metal5", wire - WIRE / 2, south, wire + WIRE / 2, y + WIRE / 2, tag=tag)
+            if cut_wire is not None and cut_wire[0] == (i, j):
+                # the wire is broken 2 um above its label, and bridged on Metal4 when cut_wire says so
+                low, high = south + 3.0, south + 5.0
+                drawing.box("Metal5", wire - WIRE / 2, south, wire + WIRE / 2, low, tag=tag)
+                drawing.box("Metal5", wire - WIRE / 2, high, wire + WIRE / 2, y + WIRE / 2, tag=tag)
+                if cut_wire[1]:
+                    drawing.box("Metal4", wire - WIRE / 2, low - 1.0, wire + WIRE / 2, high + 1.0, tag=tag)
+                    for middle in (low - 0.5, high + 0.5):
+                        drawing.box("Via4", wire - 0.095, middle - 0.095, wire + 0.095, middle + 0.095, tag=tag)
+            else:
+                drawing.box("Metal5", wire - WIRE / 2, south, wire + WIRE / 2, y + WIRE / 2, tag=tag)
             drawing.text("Metal5", role, wire, south + WIRE / 2, tag=f"label {i} {j}")
         else:
             drawing.text("Metal5", "VSS", x, y - UNIT / 4, tag=f"label {i} {j}")
@@ -348,6 +359,17 @@ def via_on_msb(drawing):
     drawing.box("TopVia2", SPINE_MSB_EAST - 0.95, top - 40, SPINE_MSB_EAST - 0.05, top - 39.1)
 
 
+def slit_over_msb(drawing):
+    # across the MSB spine beside ring row 8, where no line joins it
+    drawing.box("TopMetal2 slit", SPINE_MSB_EAST - SPINE - 0.4, 8 * PITCH - 1.4, SPINE_MSB_EAST + 0.4, 8 * PITCH + 1.4)
+
+
+def slit_over_ground(drawing):
+    # a slit over a rung between two plate columns, where only ground lies below
+    middle = 3.5 * PITCH
+    drawing.box("TopMetal2 slit", middle - 1.4, 2 * PITCH - 9.0, middle + 1.4, 2 * PITCH + 9.0)
+
+
 def no_mim(drawing):
     drawing.boxes["MIM"] = []
 
@@ -401,6 +423,10 @@ def variants():
         "odd_mim": {"extra": odd_mim},
         "unknown_label": {"extra": unknown_label},
         "no_mim": {"extra": no_mim},
+        "slit_over_msb": {"extra": slit_over_msb},
+        "slit_over_ground": {"extra": slit_over_ground},
+        "wire_bridged_on_metal4": {"cut_wire": (first(roles, "P9"), True)},
+        "wire_cut": {"cut_wire": (first(roles, "P9"), False)},
         "hierarchical": {"nested_boxes": ("MIM", "Vmim", "Metal5", "TopMetal1")},
         "label_in_subcell": {"nested_texts": ("Metal5",)},
     }
