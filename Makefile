@@ -12,7 +12,7 @@ CELLS := comparator cdac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup fit size firstcut netlists layouts signoff crossings check-equations check-layout parasitics studies test clean
+.PHONY: all setup fit size firstcut netlists layouts figures signoff crossings check-equations check-layout parasitics studies test clean
 
 all: setup netlists layouts signoff
 
@@ -50,6 +50,10 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: gigcap/layout/%.py gigcap/layout/devices.py build/netlists/%.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r gigcap/layout/$*.py -rd netlist=build/netlists/$*.spice -rd out=$@
+
+# floor plan of the array for doc/design.rst
+figures: build/gds/cdac.gds
+	$(KLAYOUT) -zz -r gigcap/layout/figure.py -rd gds=build/gds/cdac.gds -rd out=doc/figures/cdac_floorplan.png
 
 signoff: netlists layouts
 	signoff run signoff/sar10.toml

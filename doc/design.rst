@@ -306,6 +306,167 @@ Both auto-zero loops showed no overshoot above 0.003 %, no decision had the wron
 
 Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 25.76 to 31.34 uV in the sign-off run on commit 1ac899b (the decision part from 17.73 to 20.48 uV, the part held on IN from 18.61 to 23.48 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.42 to 13.53 nV/sqrt(Hz) and the flicker density from 221.1 to 319.1 nV/sqrt(Hz), -18 % and +44 %, which the noise proof of design review DR20 is to see.
 
+Capacitor array
+---------------
+
+The array ``cdac`` holds the two halves of the split array, the bridge between them and the two node switches. The MSB array of 16, 8, 4, 2 and 1 units (bits 9 to 5) has its top plates on the MSB node, and the LSB array of 16, 8, 4, 2 and 1 units (bits 4 to 0) and the termination unit on the LSB node. The bridge runs from the MSB node to the LSB node, with its bottom plate on the LSB node, whose parasitic the bridge equation takes in. Every unit is a cap_cmim of its own, top plate (TopMetal1) on the node and bottom plate (Metal5) on the bit, and no instance carries m=. The MSB node is held at VDDA by a PMOS-only switch whose drain sits in an n-well at VDDA, because the node comes down to about VSS in the bit 9 trial at a high input. The LSB node is reset to VSS by an NMOS-only switch.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - MSB
+     - inout
+     - VSS to VDDA
+     - MSB node, the comparator's input
+   * - LSB
+     - inout
+     - VSS - 0.3 V to VDDA
+     - LSB node
+   * - P9 to P5
+     - input
+     - VSS, VIN or VDDA
+     - bottom plates of bits 9 to 5 (16, 8, 4, 2 and 1 units on the MSB node)
+   * - P4 to P0
+     - input
+     - VSS, VIN or VDDA
+     - bottom plates of bits 4 to 0 (16, 8, 4, 2 and 1 units on the LSB node)
+   * - PT
+     - input
+     - VSS or VIN
+     - bottom plate of the termination unit, which samples VIN and then stays at VSS
+   * - MSBINITN
+     - input
+     - VDDA
+     - MSB node held at VDDA while low
+   * - LSBINIT
+     - input
+     - VDDA
+     - LSB node held at VSS while high
+   * - VDDA
+     - supply
+     - 3.3 V
+     - source and n-well of the MSB hold switch
+   * - VSS
+     - ground
+     - 0 V
+     - dummies, guard lines, shield and substrate
+
+Sizes
+~~~~~
+
+The sizes are those of design/sar10.sizing.json.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Value at tt
+   * - unit
+     - cap_cmim 20.2 x 20.2 um
+     - 617.1 fF
+   * - bridge
+     - cap_cmim 20.2 x 21.9 um
+     - 668.8 fF
+   * - MSB hold switch (mmsb_init)
+     - sg13_hv_pmos 18 um / 0.45 um, 2 fingers
+     -
+   * - LSB reset switch (mlsb_init)
+     - sg13_hv_nmos 5.5 um / 0.45 um
+     -
+
+The bridge was sized from C_par,LSB estimated at 5 % of the LSB side (984 fF). The extracted array has 781.6 fF, so the LSB side is heavy and the nominal carries of 32 codes are 0.26 to 0.48 LSB narrow (below). The bridge is to be sized again from the extracted C_par,LSB, as design review DR27 asks.
+
+Layout
+~~~~~~
+
+.. figure:: figures/cdac_floorplan.png
+   :width: 100 %
+
+   Floor plan of the array, rendered from build/gds/cdac.gds by gigcap/layout/figure.py (``make figures``). MIM in brown, TopMetal1 in orange, Metal5 in yellow, Metal4 in purple and the TopMetal2 shield in grey.
+
+The layout (gigcap/layout/cdac.py, run with ``klayout -zz``) takes every size from the generated netlist. It is 336.1 um by 379.9 um (0.128 mm2), as ``make layouts`` prints. The 63 units and one spare stand in an 8 by 8 matrix at a pitch of 32.2 um, in common centroid: the single units (bit 5, bit 0 and the termination) and the spare fill the four central cells, and every other bit takes pairs of cells mirrored through the centre, handed out from the centre outwards so that each bit spreads over every radius. A ring of 36 dummy units on the same pitch surrounds the matrix, and the bridge sits above the ring between two dummies of its own size. Every dummy has both plates on VSS.
+
+The top plates reach their nodes on TopMetal1. A channel between two rows of plates holds one line of the MSB or LSB node between two VSS rails, and the channels alternate between the nodes, so every row has an MSB line on one side and an LSB line on the other. A plate joins the line of its own node with a short stub through a gap in the rail. The lines end on a vertical spine of each node at the side of the array, with VSS bars between the spine and the ring and a VSS guard line outside it. VSS rungs stand between the plates of every row. So every edge of the MSB and LSB metal faces VSS within 4.1 um, apart from stretches of at most 1.8 um beside the stubs, and metal of the other node is at least 5.2 um away. A TopMetal2 plate on VSS covers all of it. The plate is wider than the 30 um that TopMetal2 may have without slits, so slits are cut over the VSS rails only, where they open no MSB or LSB metal.
+
+The bottom plates are wired on Metal4, one wire for each unit in the column gap to its left, down to a Metal5 bus for each bit below the array, where the ports are labelled. The wires run under a grounded Metal5 strip, tied to the rungs above it, which keeps them away from the lines of the other node. With the wires on Metal5 instead, each LSB unit coupled about 0.33 fF straight to the MSB node, which made the LSB side 1.7 % heavy and left the extracted weights 1.6 % from the equations. The strips brought that coupling to 0.04 to 0.05 fF a unit (extraction of commit 8f064f8).
+
+The MSB hold switch sits below the MSB spine and the LSB reset switch below the LSB spine, each in a tap ring of its own. The drain of each reaches its spine through a via stack, and the reset switch's ring reaches the VSS guard above it.
+
+``make check-layout`` (gigcap/checks/layout.py) reads build/gds/cdac.gds and checks what extraction cannot see: the matrix and its complete ring of dummies on VSS, the centroid of every bit of two or more units within 0.1 um of the centre, the single units and the spare in the four central cells, every plate on one labelled net, and the MSB and LSB wiring between VSS guards within 5 um and under the grounded TopMetal2 with its slits taken out. The planted faults no_dummy_ring and no_shield leave out the ring and the shield, and sign-off applies each to a copy and expects ``make check-layout`` to fail.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array is clean in the kit's DRC deck and matches its schematic in LVS (105 devices and 17 ports), and Magic extracts 4210 fF of wiring and 6629 resistors (``signoff run --only drc,lvs,pex`` on commit 8f064f8). The weights bench (benches/weights.sp) drives each bottom plate alone with both nodes floating and reads the MSB node, and then reads the capacitance of each node with the other plates at AC ground. C_par of a node is its whole capacitance less its own units and the bridge, so it holds the wiring to ground and to the plates of the other side. The figures below come from ``signoff sim signoff/sar10.toml weights`` at each corner on the array of commit 8f064f8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit (fF)
+     - Bridge (fF)
+     - C_par,MSB (fF)
+     - C_par,LSB (fF)
+     - Attenuation
+     - Bit 9, 8, 5 (LSB)
+     - Bit 4, 3, 0 (LSB)
+     - Carry DNL (LSB)
+   * - tt
+     - 617.1
+     - 668.8
+     - 840.5
+     - 781.6
+     - 0.958
+     - 511.81, 255.91, 31.988
+     - 16.180, 8.096, 1.011
+     - -0.376 to 0.015
+   * - ss_wcs_cold
+     - 678.1
+     - 735.0
+     - 840.6
+     - 781.6
+     - 0.962
+     - 511.75, 255.88, 31.985
+     - 16.230, 8.120, 1.014
+     - -0.476 to 0.018
+   * - ff_bcs_hot
+     - 556.0
+     - 602.6
+     - 840.4
+     - 781.5
+     - 0.954
+     - 511.87, 255.94, 31.992
+     - 16.120, 8.066, 1.007
+     - -0.258 to 0.012
+   * - sf_wcs_hot
+     - 678.4
+     - 735.3
+     - 840.5
+     - 781.7
+     - 0.962
+     - 511.75, 255.88, 31.985
+     - 16.230, 8.120, 1.014
+     - -0.476 to 0.018
+   * - fs_bcs_cold
+     - 555.8
+     - 602.3
+     - 840.6
+     - 781.5
+     - 0.954
+     - 511.87, 255.94, 31.992
+     - 16.120, 8.066, 1.007
+     - -0.257 to 0.011
+
+The carry DNL is the width of code 2^k - 1 less 1 LSB from the nominal weights, without mismatch or the comparator. Its low end is the carry from code 31 to 32, where the heavy LSB side shows. At tt the weights agree with equations (1) to (4) fed with the extracted unit, bridge and C_par within 0.01 % on the MSB side and 0.26 % on the LSB side (bit 3), the rest being the coupling of the LSB-side wires to the MSB node. A test compares each weight within 1 % once the array is built (tests/test_weights_bench.py, run in CI after the layout).
+
 Split array equations
 ---------------------
 

@@ -54,12 +54,12 @@ First review
      - The single units can never sit at the array centre, so the centroid rule fails a correct array.
      - medium
      - Single units fill the four central cells, and multi-unit bits are centred within 0.1 um.
-     - Not built yet: make check-layout and its faults.
+     - make check-layout on the built array, in CI and on the layout of commit 8f064f8 (worst centroid 0.000 um, PT, P5, spare and P0 in the central cells), and tests/test_check_layout.py, where synthetic arrays with a centroid 0.09 um off pass and 0.11 um off fail. The faults no_dummy_ring and no_shield were caught in a sign-off faults run on the same layout.
    * - DR9
      - The LSB node keeps -Cs VDDA from its release, so equation (1) misses its voltage by about 0.1 V.
      - medium
      - The equation check compares the MSB node voltage, where that charge cancels, with the converter's own reset sequence.
-     - make check-equations (ngspice transient of the split array at tt, in CI and in the cpar_lsb_sign fault of the sign-off run) and tests/test_equations.py with the case in tests/cases/release_charge.toml, where the release charge leaves the MSB node unchanged and moves the LSB node by -Cs VDDA / (C_LSB + Cs + C_par,LSB).
+     - make check-equations (ngspice transient of the split array at tt, in CI and in the cpar_lsb_sign fault of the sign-off run, caught again in the faults run on commit 8f064f8) and tests/test_equations.py with the case in tests/cases/release_charge.toml, where the release charge leaves the MSB node unchanged and moves the LSB node by -Cs VDDA / (C_LSB + Cs + C_par,LSB).
 
 Second review
 -------------
