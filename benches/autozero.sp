@@ -4,12 +4,14 @@ Comparator auto-zero from VDDA with the array on its input
 * closed, so the residue at t_open is taken against the value that the loop settles to, and small
 * charge kicks into both loops then show whether they ring.
 
-.param tclk=1.6u naz=4
-.param t_release={1.5*tclk} t_open={(1.5+naz)*tclk}
+.param tclk=1.6u naz=4 vin=1
+.param t_reset={0.5*tclk} t_track={tclk} t_release={1.5*tclk} t_open={(1.5+naz)*tclk}
 .param t_kick={t_open+6*tclk} t_kick2={t_kick+4*tclk} t_end={t_kick2+4*tclk}
 .csparam t_release={t_release} t_open={t_open} t_kick={t_kick} t_kick2={t_kick2} t_end={t_end}
 .csparam t_settled={t_kick-10n} t_ring={t_kick+0.2*tclk} t_ring2={t_kick2+0.2*tclk} t_before2={t_kick2-10n} t_last={t_end-10n}
-.options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear
+* abstol stays at the default 1 pA. At 1 fA the operating point does not converge against the 55 mohm series
+* resistors of the array's cap_cmim, and the transient op that ngspice falls back to takes longer than the run.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
 
 xdut in out azn en enn vdda vddd vss comparator
 vdda vdda 0 {vdd}
@@ -20,15 +22,28 @@ ven en 0 pwl(0 0 100n 0 105n {vdd})
 venn enn 0 pwl(0 {vdd} 100n {vdd} 105n 0)
 vazn azn 0 pwl(0 {vdd} {t_release} {vdd} {t_release+5n} 0)
 
-* array on the input, with its bottom plates at a steady VIN
-* one cap_cmim stands for the MSB node that the sizing predicts (20.7 pF at typ), so it follows cornerCAP
-xcarray in plate cap_cmim w=117.3u l=117.3u
-vplate plate 0 1
+* array on the input
+xcdac in lsb p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt msbinitn lsbinit vdda vss cdac
 
-* msb hold switch, 5 kohm, released at the falling edge of cycle 1
-shold in vdda hold 0 holdswitch
-vhold hold 0 pwl(0 1 {t_release} 1 {t_release+5n} 0)
-.model holdswitch sw vt=0.5 vh=0 ron=5k roff=1e15
+* node switches as in the conversion: lsb reset released at the falling edge of cycle 0, msb hold at that of cycle 1
+vlsbinit lsbinit 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+5n} 0)
+vmsbinitn msbinitn 0 pwl(0 0 {t_release} 0 {t_release+5n} {vdd})
+
+* every plate from VSS to VIN at the rising edge of cycle 1
+* The 100 ns ramp keeps the charging current through the hold switch small, so that the MSB node stays within
+* about 0.1 V of VDDA and settles there well before the release.
+vplate plate 0 pwl(0 0 {t_track} 0 {t_track+100n} {vin})
+vp9 p9 plate 0
+vp8 p8 plate 0
+vp7 p7 plate 0
+vp6 p6 plate 0
+vp5 p5 plate 0
+vp4 p4 plate 0
+vp3 p3 plate 0
+vp2 p2 plate 0
+vp1 p1 plate 0
+vp0 p0 plate 0
+vpt pt plate 0
 
 * small charge kicks into the two loops once they have settled
 ckick1 in kick1 100f

@@ -1,8 +1,8 @@
 Comparator decisions at small overdrive after the residues of a conversion
 * CLK runs at its shortest low time, 45 % of the period, so a trial bit that rises at a falling edge has
-* 0.72 us (at tclk = 1.6 us) until the rising edge that latches it. The bottom plates of the array stand for the DAC, and a plate
-* step moves IN by about 97 % of its size, the rest being lost to the gate of INV1. With the real
-* array, whose attenuation is about 0.9, an input of 0.5 LSB reaches IN as 0.45 LSB.
+* 0.72 us (at tclk = 1.6 us) until the rising edge that latches it. Every bottom plate of the array carries the
+* same level, so a plate step moves IN as an equal step of VIN would, scaled by the array's attenuation, and the
+* steps and bands below are in LSB of VIN.
 * After the auto-zero the plates step as in three carries, one after the other:
 *   31 to 32, IN 32 LSB below the trip point for the high time, then 0.5 LSB above it (decide_down)
 *   its mirror, 32 LSB above, then 0.5 LSB below (decide_up)
@@ -14,7 +14,7 @@ Comparator decisions at small overdrive after the residues of a conversion
 * band9_above_lsb). Bit 9 has a whole period in a conversion, so its window here is the short one.
 
 .param tclk=1.6u naz=4 lsb={vdd/1024} vin=1 thigh={0.55*tclk}
-.param t_release={tclk+thigh} t_open={(1+naz)*tclk+thigh} t_first={(2+naz)*tclk}
+.param t_reset={thigh} t_track={tclk} t_release={tclk+thigh} t_open={(1+naz)*tclk+thigh} t_first={(2+naz)*tclk}
 .param carries=1 search9=0 sign9=-1 searchband=0 od=0.5 searches=1
 .csparam searches={searches}
 .csparam t_first={t_first} t_stop={t_first+7*tclk} t_latch9={t_first+tclk-thigh} t_latch_band={t_first+2*tclk}
@@ -22,7 +22,9 @@ Comparator decisions at small overdrive after the residues of a conversion
 .csparam t_latch1={t_first+tclk-10n} t_latch2={t_first+2*tclk-10n} t_latch3={t_first+4*tclk-10n}
 .csparam t_before1={t_first+thigh-10n} t_before2={t_first+tclk+thigh-10n} t_before3={t_first+3*tclk+thigh-10n}
 .csparam half_vddd={vddd/2}
-.options reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear
+* abstol stays at the default 1 pA. At 1 fA the operating point does not converge against the 55 mohm series
+* resistors of the array's cap_cmim, and the transient op that ngspice falls back to takes longer than the run.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-12 method=gear
 
 xdut in out azn en enn vdda vddd vss comparator
 vdda vdda 0 {vdd}
@@ -33,25 +35,40 @@ ven en 0 pwl(0 0 100n 0 105n {vdd})
 venn enn 0 pwl(0 {vdd} 100n {vdd} 105n 0)
 vazn azn 0 pwl(0 {vdd} {t_release} {vdd} {t_release+5n} 0 {t_open} 0 {t_open+5n} {vdd})
 
-* the plates are the sum of the carries and of the two searches, which alterparam turns on and off
-* one cap_cmim stands for the MSB node that the sizing predicts (20.7 pF at typ), so it follows cornerCAP
-xcarray in plate cap_cmim w=117.3u l=117.3u
-vplate plate p1 pwl(0 0 {t_first} 0 {t_first+5n} {-32*carries*lsb}
+* array on the input
+xcdac in lsb p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt msbinitn lsbinit vdda vss cdac
+
+* node switches as in the conversion: lsb reset released at the falling edge of cycle 0, msb hold at that of cycle 1
+vlsbinit lsbinit 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+5n} 0)
+vmsbinitn msbinitn 0 pwl(0 0 {t_release} 0 {t_release+5n} {vdd})
+
+* plate level: VIN from the rising edge of cycle 1, plus the carries and the two searches, which alterparam
+* turns on and off
+* The 100 ns ramp to VIN keeps the charging current through the hold switch small, so that the MSB node stays
+* near VDDA and settles there well before the release.
+vplate plate s1 pwl(0 0 {t_first} 0 {t_first+5n} {-32*carries*lsb}
 + {t_first+thigh} {-32*carries*lsb} {t_first+thigh+5n} {0.5*carries*lsb}
 + {t_first+tclk} {0.5*carries*lsb} {t_first+tclk+5n} {32*carries*lsb}
 + {t_first+tclk+thigh} {32*carries*lsb} {t_first+tclk+thigh+5n} {-0.5*carries*lsb}
 + {t_first+2*tclk} {-0.5*carries*lsb} {t_first+2*tclk+5n} {256.5*carries*lsb}
 + {t_first+3*tclk} {256.5*carries*lsb} {t_first+3*tclk+5n} {-255.5*carries*lsb}
 + {t_first+3*tclk+thigh} {-255.5*carries*lsb} {t_first+3*tclk+thigh+5n} {0.45*carries*lsb})
-vplate9 p1 p2 pwl(0 0 {t_first} 0 {t_first+5n} {search9*sign9*od*lsb})
-vplateband p2 p3 pwl(0 0 {t_first} 0 {t_first+5n} {256.5*searchband*lsb}
+vplate9 s1 s2 pwl(0 0 {t_first} 0 {t_first+5n} {search9*sign9*od*lsb})
+vplateband s2 s3 pwl(0 0 {t_first} 0 {t_first+5n} {256.5*searchband*lsb}
 + {t_first+tclk} {256.5*searchband*lsb} {t_first+tclk+5n} {-255.5*searchband*lsb}
 + {t_first+tclk+thigh} {-255.5*searchband*lsb} {t_first+tclk+thigh+5n} {searchband*od*lsb})
-vin p3 0 {vin}
-
-shold in vdda hold 0 holdswitch
-vhold hold 0 pwl(0 1 {t_release} 1 {t_release+5n} 0)
-.model holdswitch sw vt=0.5 vh=0 ron=5k roff=1e15
+vin s3 0 pwl(0 0 {t_track} 0 {t_track+100n} {vin})
+vp9 p9 plate 0
+vp8 p8 plate 0
+vp7 p7 plate 0
+vp6 p6 plate 0
+vp5 p5 plate 0
+vp4 p4 plate 0
+vp3 p3 plate 0
+vp2 p2 plate 0
+vp1 p1 plate 0
+vp0 p0 plate 0
+vpt pt plate 0
 
 .control
 * carries

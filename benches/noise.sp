@@ -20,10 +20,22 @@ ven en 0 {vdd}
 venn enn 0 0
 vazn azn 0 0
 
-* array on the input, referred to its bottom plates
-* one cap_cmim stands for the MSB node that the sizing predicts (20.7 pF at typ), so it follows cornerCAP
-xcarray in plate cap_cmim w=117.3u l=117.3u
+* array on the input with both node switches open, every plate on one source, so that the noise is referred to VIN
+xcdac in lsb p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 pt msbinitn lsbinit vdda vss cdac
+vmsbinitn msbinitn 0 {vdd}
+vlsbinit lsbinit 0 0
 vsig plate 0 dc {vdd/2} ac 1
+vp9 p9 plate 0
+vp8 p8 plate 0
+vp7 p7 plate 0
+vp6 p6 plate 0
+vp5 p5 plate 0
+vp4 p4 plate 0
+vp3 p3 plate 0
+vp2 p2 plate 0
+vp1 p1 plate 0
+vp0 p0 plate 0
+vpt pt plate 0
 
 * dc-only shorts, so the auto-zero point stays frozen once the switches open; 1e12 H keeps their
 * resonance with the array and cc below 1 Hz

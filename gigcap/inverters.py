@@ -20,7 +20,7 @@ CLAMP = (0.3, 0.45)
 AZ2 = (3.0, 0.45)
 INV3 = ((0.5, 0.45), (2.0, 0.45))
 CC_SIDE_UM = 10.0
-# the decision bench steps the plates of the stand-in array by these residues (LSB): the preceding trial for the
+# the decision bench steps the plates of the array by these residues (LSB): the preceding trial for the
 # high time, then the small overdrive until the latching edge
 DOWN = (-32.0, 0.5)
 CARRY = (256.5, -255.5, 0.45)

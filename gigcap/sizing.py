@@ -327,13 +327,6 @@ def rounded(value, digits=5):
     return value
 
 
-def stand_in(capacitance, densities):
-    """Side (um) of one square cap_cmim that stands for the MSB node in the comparator benches."""
-    area, edge = densities
-    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance * 1e15)) / (2 * area)
-    return round(side, 1)
-
-
 # search over the clock, N_az and the inverters
 
 def row_limit(name, path=corners.LIMITS):
@@ -533,7 +526,7 @@ def bench_params(sizing):
 
 
 def verify(sizing, every, folder, workers, band=BAND_LSB):
-    """The comparator benches on the schematic at every corner, with the stand-in of the predicted MSB node. The
+    """The comparator benches on the schematic at every corner, loaded by the schematic array of the sizing. The
     bands of the decision bench must stay within the band that the unit was sized for."""
     results = firstcut.evaluate(sizing, every, Path(folder), workers, BENCHES, params=bench_params(sizing))
     misses = firstcut.check(results, firstcut.targets(sizing["clock_hz"], every[0].vdda))
@@ -586,7 +579,6 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
                            unit_f=unit[name], bridge_f=drawn)
     array = equations.nominal(unit["tt"], par_msb, par_lsb, bridge=nodes["tt"]["bridge_f"])
     attenuation = equations.attenuation(array)
-    stand = {"w": stand_in(nodes["tt"]["msb_f"], densities["tt"]), "l": stand_in(nodes["tt"]["msb_f"], densities["tt"])}
 
     # node switches and input gates for a clock, each sized at the corner where its R C is largest
     def worst(kind, load):
@@ -612,8 +604,7 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
                 "cdac": {"unit": {"w": side, "l": side}, "bridge": {"w": side, "l": bridge_length},
                          "par_msb_f": rounded(par_msb), "par_lsb_f": rounded(par_lsb), "coupling_f": rounded(coupling),
                          "parasitics": "5 % estimate" if found is None else "extracted, design/cdac.parasitics.json"},
-                "switches": switch_sizes(point["clock_hz"])[1],
-                "stand_in": stand}
+                "switches": switch_sizes(point["clock_hz"])[1]}
 
     # clock, N_az and inverters: the models calibrated on the first cut, searched, then the schematic benches
     context = Context(tables, every, nodes, unit["tt"], attenuation, drains,

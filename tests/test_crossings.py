@@ -70,15 +70,27 @@ def test_main_exits_non_zero_on_a_miss(tmp_path, monkeypatch, capsys, changes, c
     netlist.write_text("* stand-in, not simulated here\n")
     monkeypatch.setattr(crossings, "rows", lambda: ROWS)
     monkeypatch.setattr(crossings, "run", lambda *args: {"a": values(), "b": values(**changes)})
-    assert crossings.main(["--netlist", str(netlist), "--work", str(tmp_path / "work")]) == code
+    assert crossings.main(["--netlists", str(netlist), "--work", str(tmp_path / "work")]) == code
     out = capsys.readouterr().out
     assert ("every row holds" in out) == (code == 0)
     assert (tmp_path / "work" / "crossings.csv").is_file()
 
 
 def test_main_without_netlist_fails(tmp_path, capsys):
-    assert crossings.main(["--netlist", str(tmp_path / "absent.spice"), "--work", str(tmp_path / "work")]) == 1
-    assert "no netlist" in capsys.readouterr().err
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text("* stand-in, not simulated here\n")
+    assert crossings.main(["--netlists", str(netlist), str(tmp_path / "absent.spice"), "--work",
+                           str(tmp_path / "work")]) == 1
+    error = capsys.readouterr().err
+    assert "no netlist" in error and "absent.spice" in error and "comparator.spice" not in error
+
+
+def test_every_bench_gets_both_netlists(tmp_path, monkeypatch):
+    # a lone path once reached ngspice as a string, which list() split into characters
+    seen = []
+    monkeypatch.setattr(crossings.firstcut, "bench", lambda name, corner, netlists, folder: seen.append(netlists) or {})
+    crossings.run(["comparator.spice", "cdac.spice"], tmp_path, 1)
+    assert seen and all(netlists == ["comparator.spice", "cdac.spice"] for netlists in seen)
 
 
 def test_main_with_a_failed_run_fails(tmp_path, monkeypatch, capsys):
@@ -89,5 +101,5 @@ def test_main_with_a_failed_run_fails(tmp_path, monkeypatch, capsys):
         raise crossings.ngspice.SimulationError("ngspice exited with 1")
 
     monkeypatch.setattr(crossings, "run", failed)
-    assert crossings.main(["--netlist", str(netlist), "--work", str(tmp_path / "work")]) == 1
+    assert crossings.main(["--netlists", str(netlist), "--work", str(tmp_path / "work")]) == 1
     assert "exited with 1" in capsys.readouterr().err

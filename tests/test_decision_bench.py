@@ -1,5 +1,6 @@
 """The measurements of benches/decision.sp on a stand-in comparator with a known offset and output delay,
-against hand values: the smallest decided overdrive of each search, and the decision times."""
+loaded by a small stand-in array, against hand values: the smallest decided overdrive of each search, and the
+decision times."""
 import math
 from pathlib import Path
 
@@ -8,7 +9,10 @@ import pytest
 from gigcap import corners, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-STANDIN = (Path(__file__).parent / "cases" / "decision_standin.sp").read_text()
+CASES = Path(__file__).parent / "cases"
+STANDIN = (CASES / "decision_standin.sp").read_text()
+# every plate of the stand-in array moves together and nothing else loads IN, so a plate step reaches IN whole
+ARRAY = CASES / "cdac_standin.sp"
 LSB = 3.3 / 1024
 RESOLUTION = 1 / 256
 MAY_FAIL = ("fall_at", "rise_at", "carry_at")
@@ -19,7 +23,7 @@ def run(tmp_path, offset_lsb, tau):
     netlist = tmp_path / f"standin_{name}.sp"
     netlist.write_text(STANDIN.replace("OFFSET", f"{offset_lsb * LSB:.6e}").replace("TAU", f"{tau:g}"))
     values = ngspice.run(ngspice.deck_body(ROOT / "benches" / "decision.sp"), corners.named("tt"), tmp_path / name,
-                         [netlist], may_fail=MAY_FAIL)
+                         [netlist, ARRAY], may_fail=MAY_FAIL)
     names = ("band_lsb", "band9_below_lsb", "band9_above_lsb", "decide_down_ns", "decide_up_ns", "decide_carry_ns",
              "wrong_decisions")
     return dict(zip(names, ngspice.need(values, *names)))

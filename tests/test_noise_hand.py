@@ -10,6 +10,7 @@ from gigcap.noise import BOLTZMANN, thermal_vn
 
 ROOT = Path(__file__).resolve().parent.parent
 HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
+SIZING = ROOT / "design" / "sar10.sizing.json"
 
 OPERATING_POINT = """* inv1 at the frozen auto-zero point
 xdut in out azn en enn vdda vddd vss comparator
@@ -19,7 +20,6 @@ vss vss 0 0
 ven en 0 {vdd}
 venn enn 0 0
 vazn azn 0 {vdd}
-xcarray in 0 cap_cmim w=117.3u l=117.3u
 lfreeze1 in xdut.out1 1e9
 lfreeze2 xdut.in2 xdut.out2 1e9
 .control
@@ -48,19 +48,20 @@ def test_thermal_vn_refuses_bad_input():
 def typical_runs(tmp_path_factory):
     assert HDL21.exists(), "run make setup: .venv-hdl21 is missing"
     folder = tmp_path_factory.mktemp("noise")
-    netlist = folder / "comparator.spice"
-    subprocess.run([str(HDL21), "-m", "gigcap.generators.comparator", "--sizing", str(ROOT / "design" / "sar10.sizing.json"),
-                    "--out", str(netlist)], cwd=ROOT, check=True)
+    netlists = [folder / f"{cell}.spice" for cell in ("comparator", "cdac")]
+    for netlist in netlists:
+        subprocess.run([str(HDL21), "-m", f"gigcap.generators.{netlist.stem}", "--sizing", str(SIZING), "--out",
+                        str(netlist)], cwd=ROOT, check=True)
     corner = corners.named("tt")
-    point = ngspice.run(OPERATING_POINT, corner, folder / "op", [netlist])
-    bench = ngspice.run(ngspice.deck_body(ROOT / "benches" / "noise.sp"), corner, folder / "noise", [netlist])
+    point = ngspice.run(OPERATING_POINT, corner, folder / "op", netlists[:1])
+    bench = ngspice.run(ngspice.deck_body(ROOT / "benches" / "noise.sp"), corner, folder / "noise", netlists)
     return corner, point, bench
 
 
 def test_decision_noise_against_thermal_and_flicker_hand_calculation(typical_runs):
     corner, point, bench = typical_runs
     gm_n, gm_p, n_n, n_p = ngspice.need(point, "gm_n", "gm_p", "n_n", "n_p")
-    low, high = sizing.noise_band(json.loads((ROOT / "design" / "sar10.sizing.json").read_text())["clock_hz"])
+    low, high = sizing.noise_band(json.loads(SIZING.read_text())["clock_hz"])
     thermal = thermal_vn(gm_n, gm_p, n_n, n_p, low, high, corner.temp)
     # the bench's 1 kHz spot density integrated as a 1/f slope over the band
     flicker = ngspice.need(bench, "sv_1k_nv")[0] * 1e-9 * math.sqrt(1e3 * math.log(high / low))
@@ -82,12 +83,26 @@ def test_white_density_against_thermal_hand_calculation(typical_runs):
     assert ngspice.need(bench, "sv_1k_nv")[0] > 3 * ngspice.need(bench, "sv_2meg_nv")[0]
 
 
+def msb_node(cdac):
+    """MSB node of the schematic array (F): 31 units and the bridge in series with the 32 units of the LSB side, at
+    1.5 fF/um2 and 40 aF/um of edge."""
+    def cmim(size):
+        return (1.5 * size["w"] * size["l"] + 0.08 * (size["w"] + size["l"])) * 1e-15
+    unit, bridge = cmim(cdac["unit"]), cmim(cdac["bridge"])
+    return 31 * unit + bridge * 32 * unit / (bridge + 32 * unit)
+
+
+def test_msb_node_hand_value():
+    # 20.2 um units and a 20.2 by 21.9 um bridge: 31 x 615.29 fF + 666.94 x 19689.3 / 20356.2 fF = 19.719 pF
+    assert msb_node({"unit": {"w": 20.2, "l": 20.2}, "bridge": {"w": 20.2, "l": 21.9}}) == pytest.approx(
+        19.719e-12, rel=1e-4)
+    # kT/C at 27 C: sqrt(1.380649e-23 x 300.15 / 19.719e-12) = 14.50 uV
+    assert math.sqrt(BOLTZMANN * 300.15 / 19.719e-12) == pytest.approx(14.50e-6, rel=1e-3)
+
+
 def test_held_noise_against_kt_over_c(typical_runs):
     corner, _, bench = typical_runs
-    # kT/C of the stand-in at 27 C, 117.3 um square at 1.5 fF/um2 and 40 aF/um of edge, 20.658 pF:
-    # sqrt(1.380649e-23 x 300.15 / 20.658e-12) = 14.16 uV
-    kt_over_c = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / 20.658e-12)
-    assert kt_over_c == pytest.approx(14.16e-6, rel=1e-3)
+    kt_over_c = math.sqrt(BOLTZMANN * (corner.temp + 273.15) / msb_node(json.loads(SIZING.read_text())["cdac"]))
     held = ngspice.need(bench, "vn_held_uv")[0] * 1e-6
 
     # the excess noise of inv1, the switch and flicker above 8 kHz put the held noise a little above kT/C

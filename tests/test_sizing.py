@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ from gigcap.sizing import SizingFailed
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "design" / "sar10.sizing.json"
+HDL21 = ROOT / ".venv-hdl21" / "bin" / "python"
 
 
 @pytest.fixture(scope="module")
@@ -105,11 +107,6 @@ def test_node_capacitances_hand_value():
     assert lsb == pytest.approx(lsb_side + bridge)
 
 
-def test_stand_in_hand_value():
-    # 117.3 um square at 1.5 fF/um2 and 40 aF/um: 20639.4 + 18.8 fF
-    assert sizing.stand_in(20.658e-12, (1.5, 0.04)) == 117.3
-
-
 # switches
 
 @pytest.mark.parametrize("product, width, fingers", [(1e-8, 10.0, 1), (1.001e-8, 10.5, 2), (2e-10, 0.5, 1)])
@@ -198,11 +195,32 @@ def test_noise_bench_runs_the_committed_clock():
     assert deck_param("noise", "tclk") == f"{1e6 / committed['clock_hz']:g}u"
 
 
+def subckt_ports(text):
+    return next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(".subckt"))
+
+
+@pytest.fixture(scope="module")
+def cdac_ports(tmp_path_factory):
+    assert HDL21.exists(), "run make setup: .venv-hdl21 is missing"
+    netlist = tmp_path_factory.mktemp("cdac") / "cdac.spice"
+    subprocess.run([str(HDL21), "-m", "gigcap.generators.cdac", "--sizing", str(COMMITTED), "--out", str(netlist)],
+                   cwd=ROOT, check=True)
+    return subckt_ports(netlist.read_text())
+
+
 @pytest.mark.parametrize("bench", ["noise", "autozero", "decision"])
-def test_benches_load_the_predicted_node(bench):
-    stand_in = json.loads(COMMITTED.read_text())["stand_in"]
+def test_benches_load_the_array(bench, cdac_ports):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    assert f"xcarray in plate cap_cmim w={stand_in['w']:g}u l={stand_in['l']:g}u" in text
+    instances = [line.split() for line in text.splitlines() if line.lower().startswith("xcdac ")]
+    assert len(instances) == 1
+    # IN of the comparator is the MSB node, and every other net carries the name of its port
+    assert instances[0][-1] == "cdac"
+    assert instances[0][1:-1] == ["in"] + [port.lower() for port in cdac_ports[1:]]
+    assert [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"] == ["xdut", "xcdac"]
+
+
+def test_standin_array_has_the_ports_of_the_cell(cdac_ports):
+    assert subckt_ports((ROOT / "tests" / "cases" / "cdac_standin.sp").read_text()) == cdac_ports
 
 
 def test_any_fails_hand_values():

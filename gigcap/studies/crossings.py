@@ -54,11 +54,11 @@ def judge(results, every_row):
     return misses
 
 
-def run(netlist, folder, workers):
+def run(netlists, folder, workers):
     jobs = [(corner, bench) for corner in CROSSINGS for bench in BENCHES]
 
     with ThreadPoolExecutor(workers) as pool:
-        done = list(pool.map(lambda job: firstcut.bench(job[1], job[0], netlist, Path(folder)), jobs))
+        done = list(pool.map(lambda job: firstcut.bench(job[1], job[0], list(netlists), Path(folder)), jobs))
     results = {corner.name: {} for corner in CROSSINGS}
     for (corner, bench), values in zip(jobs, done):
         results[corner.name][bench] = values
@@ -67,16 +67,20 @@ def run(netlist, folder, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="comparator benches at the corner crossings")
-    parser.add_argument("--netlist", default=str(ROOT / "build" / "signoff" / "sar10" / "netlists" / "comparator.spice"))
+    # the benches load the comparator with the array, so both extracted cells are needed
+    extracted = ROOT / "build" / "signoff" / "sar10" / "netlists"
+    parser.add_argument("--netlists", nargs="+",
+                        default=[str(extracted / "comparator.spice"), str(extracted / "cdac.spice")])
     parser.add_argument("--work", default=str(ROOT / "build" / "studies" / "crossings"))
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
-    if not Path(args.netlist).exists():
-        print(f"crossings: no netlist {args.netlist}; run make signoff first", file=sys.stderr)
+    absent = [netlist for netlist in args.netlists if not Path(netlist).exists()]
+    if absent:
+        print(f"crossings: no netlist {', '.join(absent)}; run make signoff first", file=sys.stderr)
         return 1
     try:
         every_row = rows()
-        results = run(args.netlist, args.work, args.workers)
+        results = run(args.netlists, args.work, args.workers)
     except (StudyError, ngspice.SimulationError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
