@@ -118,7 +118,7 @@ The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the whole sign-off run ``signoff run signoff/sar10.toml`` in CI on commit 1ac899b, on the comparator extracted with R and C (parasitics = "rc": 1013 um2, 66 fF and 130 resistors of wiring). The benches load IN with one cap_cmim of 117.3 um by 117.3 um, which stands for the MSB node that the sizing predicts (20.7 pF at typ, design/sar10.sizing.json) and follows cornerCAP, and they run N_az = 4 at 625 kHz. Every row of the comparator is met at every corner; the auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
+The figures below come from a whole sign-off run ``signoff run signoff/sar10.toml`` on the files of commit 95d76ac with the array's parasitics set to C only (RUNREF), on the comparator extracted with R and C (parasitics = "rc": 1013 um2, 66 fF and 130 resistors of wiring). The benches load IN with the extracted capacitor array and its own node switches (design review DR15): the LSB reset is released at the falling edge of cycle 0 while the plates are at VSS, the plates ramp to VIN over 100 ns at the rising edge of cycle 1, and the PMOS hold releases the MSB node at the falling edge of cycle 1. Every plate follows one source, so a plate step moves IN as an equal step of VIN would, times the array's attenuation (0.954 to 0.962). They run N_az = 4 at 625 kHz. Every row of the comparator is met at every corner. The auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
 
 Noise at the input, in uV rms, and the decision-phase spot densities at the input, in nV/sqrt(Hz):
 
@@ -133,40 +133,40 @@ Noise at the input, in uV rms, and the decision-phase spot densities at the inpu
      - White, 2 MHz
      - Flicker, 1 kHz
    * - tt
-     - 17.73
-     - 18.61
+     - 18.51
+     - 18.38
      - 1.63
-     - 25.76
-     - 16.42
-     - 221.08
+     - 26.14
+     - 17.14
+     - 230.8
    * - ss_wcs_cold
-     - 15.10
-     - 15.75
+     - 15.70
+     - 15.56
      - 1.43
-     - 21.87
-     - 13.73
-     - 190.52
+     - 22.15
+     - 14.27
+     - 198.1
    * - ff_bcs_hot
-     - 19.85
-     - 21.13
+     - 20.82
+     - 20.86
      - 1.91
-     - 29.05
-     - 18.65
-     - 246.13
+     - 29.54
+     - 19.55
+     - 266.9
    * - sf_wcs_hot
-     - 20.68
-     - 19.93
+     - 21.50
+     - 19.70
      - 1.75
-     - 28.77
-     - 19.67
-     - 249.91
+     - 29.22
+     - 20.45
+     - 263.1
    * - fs_bcs_cold
-     - 14.43
-     - 16.63
+     - 15.13
+     - 16.40
      - 1.54
-     - 22.07
-     - 12.91
-     - 186.56
+     - 22.37
+     - 13.54
+     - 195.6
 
 Auto-zero, in mV from the settled value after N_az = 4 cycles, and the overshoot after a charge kick, in %:
 
@@ -187,14 +187,14 @@ Auto-zero, in mV from the settled value after N_az = 4 cycles, and the overshoot
      - 0.000
      - 0.000
      - 0.0000
-     - 0.0019
+     - 0.0020
    * - ff_bcs_hot
-     - 0.001
+     - 0.000
      - 0.000
      - 0.0000
      - 0.0007
    * - sf_wcs_hot
-     - 0.001
+     - 0.000
      - 0.000
      - 0.0000
      - 0.0004
@@ -204,7 +204,7 @@ Auto-zero, in mV from the settled value after N_az = 4 cycles, and the overshoot
      - 0.0000
      - 0.0030
 
-Decisions at CLK's shortest low time (0.72 us), in ns from the falling edge, and the smallest overdrive decided by the latching edge, in LSB at the plates (a plate step reaches IN as about 97 % of its size). The searches resolve 1/256 LSB, so 0.004 is the least value they can report:
+Decisions at CLK's shortest low time (0.72 us), in ns from the falling edge, and the smallest overdrive decided by the latching edge, in LSB of VIN. The searches resolve 1/256 LSB, so 0.004 is the least value they can report:
 
 .. list-table::
    :header-rows: 1
@@ -217,46 +217,46 @@ Decisions at CLK's shortest low time (0.72 us), in ns from the falling edge, and
      - Bit 9 from below
      - Bit 9 from above
    * - tt
-     - 301
-     - 323
-     - 328
-     - 0.066
+     - 308
+     - 331
+     - 335
+     - 0.070
      - 0.031
      - 0.004
    * - ss_wcs_cold
-     - 304
-     - 340
-     - 327
-     - 0.070
-     - 0.039
+     - 311
+     - 348
+     - 334
+     - 0.074
+     - 0.043
      - 0.004
    * - ff_bcs_hot
-     - 294
-     - 307
-     - 331
-     - 0.078
-     - 0.035
+     - 299
+     - 319
+     - 330
+     - 0.066
+     - 0.039
      - 0.004
    * - sf_wcs_hot
-     - 340
-     - 372
-     - 381
-     - 0.117
-     - 0.031
+     - 346
+     - 383
+     - 384
+     - 0.113
+     - 0.035
      - 0.004
    * - fs_bcs_cold
-     - 257
-     - 276
-     - 276
-     - 0.027
+     - 264
+     - 284
+     - 282
      - 0.031
+     - 0.035
      - 0.004
 
-No decision had the wrong sign at any corner. The slowest decision is the one at -0.5 LSB after +32 LSB, 372 ns at sf_wcs_hot against the 400 ns of the own row, a quarter period. Extraction slowed the decisions by 25 to 40 % against the schematic in ``make size`` (223 ns and 301 ns at tt for the decision after -32 LSB), mostly more than the 29 % that the first-cut targets allow for, so this row has the least margin of the comparator. The band of bits 8 to 0 is 0.03 to 0.12 LSB, within the 0.164 LSB taken out of the DNL limit for the unit (doc/sizing.rst) but above the 0.05 LSB that design review DR22 sets as the comparator's goal; bit 9, which starts from the balanced auto-zero point, is decided at 0.004 to 0.04 LSB. Bit 9 has a whole period in a conversion, so its window in the bench is the short one and its figures are upper bounds.
+No decision had the wrong sign at any corner. The slowest decision is the one at -0.5 LSB after +32 LSB, 383 ns at sf_wcs_hot against the 400 ns of the own row, a quarter period, so this row has the least margin of the comparator. With the one cap_cmim that stood for the array before (CI run on commit 1ac899b) the same decision took 372 ns. Extraction slows the decisions by 25 to 40 % against the schematic in ``make size`` (223 ns and 308 ns at tt for the decision after -32 LSB), mostly more than the 29 % that the first-cut targets allow for. The band of bits 8 to 0 is 0.03 to 0.11 LSB, within the 0.164 LSB taken out of the DNL limit for the unit (doc/sizing.rst) but above the 0.05 LSB that design review DR22 sets as the comparator's goal. Bit 9, which starts from the balanced auto-zero point, is decided at 0.004 to 0.043 LSB. Bit 9 has a whole period in a conversion, so its window in the bench is the short one and its figures are upper bounds.
 
 The noise has three parts, added as a root sum of squares because the held parts change from one conversion to the next. The decision part is the open-loop noise at the frozen auto-zero point, referred to the bottom plates and integrated from 1/(2 pi 10 T) to 1/T, 9.95 kHz to 625 kHz at the 1.6 us clock. The lower edge is the high-pass corner that the auto-zero sets for the last bit trial, ten periods after the shorts open; the upper edge is the noise bandwidth of a half-period decision window. The operating point is the auto-zero point, which the noise bench keeps by DC-only shorts across the open switches. The held parts are the closed-loop noise on IN while the INV1 short is closed, and the noise on in2 while the INV2 short is closed divided by the gain of INV1, each integrated from the same lower edge to 10 GHz, where the spectrum has long rolled off; noise below it is still the same at the bit 0 decision and cancels. The bench also prints the decision-phase spot densities at the input at 1 kHz (flicker) and 2 MHz (white), which the noise proof is to compare with the gm/ID model (design review DR20). INV1's gate is a quarter of the first cut's, so flicker noise makes up about two thirds of the power of the decision part at tt.
 
-Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py). The bench's decision part must lie within 0.85 to 1.3 times the root sum of squares of the channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from the auto-zero point, and of the bench's own 1 kHz density integrated as 1/f over the band, with INV2 and the pmos flicker slope (1.15) making up the difference; the bench's density at 2 MHz must lie within 1.0 to 1.25 times that of INV1 alone; and the held part must lie within 0.85 to 1.35 times kT/C of the stand-in, 14.16 uV for 20.658 pF at 27 C.
+Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py). The bench's decision part must lie within 0.85 to 1.3 times the root sum of squares of the channel noise of INV1 alone, 4kT (2/3) n / gm with n and gm from the auto-zero point, and of the bench's own 1 kHz density integrated as 1/f over the band, with INV2 and the pmos flicker slope (1.15) making up the difference; the bench's density at 2 MHz must lie within 1.0 to 1.25 times that of INV1 alone; and the held part must lie within 0.85 to 1.35 times kT/C of the schematic array's MSB node, 14.50 uV for 19.719 pF at 27 C.
 
 Crossings
 ~~~~~~~~~

@@ -104,7 +104,7 @@ The design-review document says that its second round read the plan against the 
      - The MSB node carries about 32 Cu + C_par,MSB (near 11 pF), not 19 pF, so the auto-zero is sized for almost twice its load; with N_az = 2 the margin is 19 pF against 22 pF failing at fs_bcs_cold.
      - medium
      - The comparator benches load IN with the extracted cdac once it exists; the sizing uses the MSB-node capacitance.
-     - Until the cdac is built, the comparator benches and make size load IN with one cap_cmim of the MSB node that make size predicts (20.7 pF at typ, 22.6 pF at wcs), which follows cornerCAP. With the band of DR22 taken out of the DNL budget the unit doubled, so the node is near 21 pF rather than 11 pF, and N_az = 2 no longer settled it at ss_wcs_cold. Not built yet: the cdac and its extracted load.
+     - The noise, auto-zero and decision benches load IN with the cdac and its own PMOS hold and NMOS reset switches, on the schematic in make size and extracted in sign-off. On the schematic array (19.7 pF at tt) make size chose the same point as on the one cap_cmim of 20.7 pF that stood in before. In the sign-off run named in doc/design.rst (comparator, figures after extraction) every comparator row holds at every corner on the extracted array, the slowest decision being 383 ns at sf_wcs_hot against 400 ns.
    * - DR16
      - At tt the open-loop .noise gave 13.1 uV, while the closed-loop noise held on the array is about 16 to 21 uV, near kT/C of the node, so the total is low by a factor of about 1.6.
      - medium

@@ -199,7 +199,7 @@ The decision model is a four-node transient of IN, out1, in2 and out2 in which e
 
 Because the models hold no part of INV2's auto-zero loop, only INV2s at least as slow as the first cut's are searched. A first search over INV2 widths of 0.5 to 2 um and lengths of 1 to 8 um, run on the work tree of commit e31b771, chose points that the schematic then refused: INV2 at 0.5/4 um overshot by 0.46 % at fs_bcs_cold, and at 800 kHz the INV2 residue reached 26.9 mV at ss_wcs_cold. A test keeps that case as a listed miss.
 
-The points that hold every modelled row are then run on the schematic, least current first, with the noise, auto-zero and decision benches at every corner and the stand-in of the predicted MSB node. The first point without a miss against the first-cut targets, and with decision bands within the 0.164 LSB of the unit sizing, is taken; at most three points are tried and then the first cut. On commit 1ac899b, 43 of the 160 trials held every modelled row, and the least current among them, trial 135, held on the schematic at the first try:
+The points that hold every modelled row are then run on the schematic, least current first, with the noise, auto-zero and decision benches at every corner, loaded by the schematic of the capacitor array with its own node switches. Until commit 95d76ac one cap_cmim of the predicted MSB node (20.7 pF at typ) stood in for the array, and the run of commit 1ac899b below used it. On the array, whose schematic MSB node is 19.7 pF at tt, ``make size`` chose the same point, the decision times on the schematic moved by at most 3 % and the bands by at most 0.016 LSB, and the noise by at most 0.3 %. The first point without a miss against the first-cut targets, and with decision bands within the 0.164 LSB of the unit sizing, is taken; at most three points are tried and then the first cut. On commit 1ac899b, 43 of the 160 trials held every modelled row, and the least current among them, trial 135, held on the schematic at the first try:
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ from gigcap.corners import Corner
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "sar10.toml"
-BENCHES = ("noise", "autozero", "decision")
+BENCHES = ("noise", "autozero", "decision", "weights")
 
 # the crossings that the specification's ranges allow, outside its five corners
 CROSSINGS = (
@@ -27,7 +27,7 @@ class StudyError(RuntimeError):
 
 
 def rows(config=CONFIG):
-    """(name, bench, figure, min, max) of every row, locked or own, whose bench is a comparator bench."""
+    """(name, bench, figure, min, max) of every row, locked or own, whose bench is a comparator or array bench."""
     config = Path(config)
     found = []
     try:
@@ -66,7 +66,7 @@ def run(netlists, folder, workers):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="comparator benches at the corner crossings")
+    parser = argparse.ArgumentParser(description="comparator and array benches at the corner crossings")
     # the benches load the comparator with the array, so both extracted cells are needed
     extracted = ROOT / "build" / "signoff" / "sar10" / "netlists"
     parser.add_argument("--netlists", nargs="+",

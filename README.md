@@ -1,6 +1,6 @@
 # Gigcap
 
-Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator is built so far, with the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
+Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator and the capacitor array are built so far, with the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
 
 ## Commands
 
@@ -17,8 +17,11 @@ On a fresh machine two commands do all the set-up:
 | `make firstcut` | the first-cut transient search of the comparator inverters, outside CI, written under build/firstcut |
 | `make netlists` | Hdl21 netlists under build/netlists |
 | `make layouts` | KLayout layouts under build/gds |
+| `make check-layout` | the array's own layout check of build/gds/cdac.gds: matrix, dummy ring, centroids, plates, guard lines and shield, which R and C extraction cannot see |
+| `make parasitics` | the extracted C_par,MSB and C_par,LSB of the array at tt, written to design/cdac.parasitics.json for the bridge of `make size` |
+| `make figures` | the floor plan of the array, doc/figures/cdac_floorplan.png, rendered from its GDS |
 | `make signoff` | `signoff run signoff/sar10.toml` |
-| `make crossings` | the comparator benches at the corner crossings, on the netlist that the last sign-off run extracted |
+| `make crossings` | the comparator benches at the corner crossings, on the comparator and array that the last sign-off run extracted |
 | `make check-equations` | the MSB node voltage of equations (1) to (4) against an ngspice transient of the split array at tt, within 0.5 mV |
 | `make studies` | the two budget curves (SNDR against unit mismatch and against comparator noise) under build/studies, with their plots copied to doc/figures |
 | `make test` | pytest; a test marked as an expected failure is a listed miss, and pytest prints it with its reason |
@@ -36,7 +39,7 @@ The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.d
 | gigcap/ | the Python package |
 | gigcap/generators/ | Hdl21 generators, run in .venv-hdl21 |
 | gigcap/layout/ | KLayout layout scripts, run with `klayout -zz` |
-| gigcap/checks/ | the project's own checks (`make check-equations`) |
+| gigcap/checks/ | the project's own checks (`make check-equations`, `make check-layout`) |
 | gigcap/studies/ | the budget curves and the crossings run |
 | design/ | committed sizing files, each naming the command that wrote it |
 | benches/ | ngspice decks |
