@@ -118,7 +118,7 @@ The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from a whole sign-off run ``signoff run signoff/sar10.toml`` on the files of commit 95d76ac with the array's parasitics set to C only (RUNREF), on the comparator extracted with R and C (parasitics = "rc": 1013 um2, 66 fF and 130 resistors of wiring). The benches load IN with the extracted capacitor array and its own node switches (design review DR15): the LSB reset is released at the falling edge of cycle 0 while the plates are at VSS, the plates ramp to VIN over 100 ns at the rising edge of cycle 1, and the PMOS hold releases the MSB node at the falling edge of cycle 1. Every plate follows one source, so a plate step moves IN as an equal step of VIN would, times the array's attenuation (0.954 to 0.962). They run N_az = 4 at 625 kHz. Every row of the comparator is met at every corner. The auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
+The figures below come from a whole sign-off run ``signoff run signoff/sar10.toml`` on commit c5054f5, on the array extracted with C only and the comparator extracted with R and C (parasitics = "rc": 1013 um2, 66 fF and 130 resistors of wiring). The benches load IN with the extracted capacitor array and its own node switches (design review DR15): the LSB reset is released at the falling edge of cycle 0 while the plates are at VSS, the plates ramp to VIN over 100 ns at the rising edge of cycle 1, and the PMOS hold releases the MSB node at the falling edge of cycle 1. Every plate follows one source, so a plate step moves IN as an equal step of VIN would, times the array's attenuation (0.954 to 0.962). They run N_az = 4 at 625 kHz. Every row of the comparator is met at every corner. The auto-zero, overshoot and decision rows are the project's own, set in signoff/sar10.toml, and the noise row is the specification's (at most 300 uV).
 
 Noise at the input, in uV rms, and the decision-phase spot densities at the input, in nV/sqrt(Hz):
 
@@ -261,7 +261,7 @@ Three hand checks on the schematic at tt are tests (tests/test_noise_hand.py). T
 Crossings
 ~~~~~~~~~
 
-The comparator benches were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the netlist that a sign-off run of the files of commit 1ac899b extracted, with the stand-in of the predicted MSB node, N_az = 4 and the 1.6 us clock. Every row of the comparator held.
+The comparator benches and the array's weights bench were also run once outside CI at the crossings that the ranges of the specification allow, with ``make crossings`` on the comparator and array that the sign-off run of commit c5054f5 extracted (the array with C only), N_az = 4 and the 1.6 us clock. Every row of the comparator and of the array held.
 
 .. list-table::
    :header-rows: 1
@@ -273,36 +273,41 @@ The comparator benches were also run once outside CI at the crossings that the r
      - Decision down (ns)
      - Decision up (ns)
      - Carry (ns)
+     - Narrowest array carry (LSB)
    * - ss_bcs_cold_low
      - ss, bcs, -40 C, 1.08 V
-     - 22.63
+     - 22.97
      - 0.000
-     - 294
-     - 329
-     - 316
+     - 302
+     - 339
+     - 324
+     - -0.257
    * - ff_wcs_hot_low
      - ff, wcs, 85 C, 1.08 V
-     - 28.09
-     - 0.001
-     - 292
+     - 28.50
+     - 0.000
+     - 296
+     - 337
      - 326
-     - 327
+     - -0.475
    * - sf_wcs_cold
      - sf, wcs, -40 C, 1.2 V
-     - 21.43
+     - 21.69
      - 0.000
-     - 259
-     - 294
-     - 280
+     - 265
+     - 301
+     - 286
+     - -0.475
    * - fs_bcs_hot
      - fs, bcs, 85 C, 1.2 V
-     - 29.60
-     - -0.000
-     - 334
-     - 345
-     - 366
+     - 30.12
+     - 0.000
+     - 342
+     - 356
+     - 372
+     - -0.258
 
-Both auto-zero loops showed no overshoot above 0.003 %, no decision had the wrong sign at any crossing, and the slowest decision was the carry at fs_bcs_hot, 366 ns.
+Both auto-zero loops showed no overshoot above 0.003 %, no decision had the wrong sign at any crossing, and the slowest decision was the carry at fs_bcs_hot, 372 ns. The array's carries follow the cap corner alone, as at the five corners.
 
 Halving the length of the INV1 input devices, which is the planted fault comparator_half_l, moves the total noise at tt from 25.76 to 31.34 uV in the sign-off run on commit 1ac899b (the decision part from 17.73 to 20.48 uV, the part held on IN from 18.61 to 23.48 uV), so that fault does not reach the 300 uV limit and stays a listed miss. It moves the white spot density from 16.42 to 13.53 nV/sqrt(Hz) and the flicker density from 221.1 to 319.1 nV/sqrt(Hz), -18 % and +44 %, which the noise proof of design review DR20 is to see.
 
@@ -405,7 +410,7 @@ The MSB hold switch sits below the MSB spine and the LSB reset switch below the 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The array is clean in the kit's DRC deck and matches its schematic in LVS (105 devices and 17 ports), and Magic extracts 4210 fF of wiring and 6629 resistors (``signoff run --only drc,lvs,pex`` on commit 8f064f8). The weights bench (benches/weights.sp) drives each bottom plate alone with both nodes floating and reads the MSB node, and then reads the capacitance of each node with the other plates at AC ground. C_par of a node is its whole capacitance less its own units and the bridge, so it holds the wiring to ground and to the plates of the other side. The figures below come from ``signoff sim signoff/sar10.toml weights`` at each corner on the array of commit 8f064f8.
+The array is clean in the kit's DRC deck and matches its schematic in LVS (105 devices and 17 ports). Magic's extraction with R and C gives 4210 fF and 6629 resistors of wiring (``signoff run --only drc,lvs,pex`` on commit 8f064f8), but 6322 of those resistors are the VSS mesh of the shield, rails and guards, 465 of them under 1 ohm. With them the decision bench took about 7 min at tt against 26 s with C only, which would put the whole sign-off past its budget, while the decisions at tt without the band searches moved by at most 0.11 ns between the R and C netlist, the same netlist with its VSS mesh merged, and the C netlist. So the array is signed off with C only, and signoff/pending keeps that as a tool row. The weights bench (benches/weights.sp) drives each bottom plate alone with both nodes floating and reads the MSB node, and then reads the capacitance of each node with the other plates at AC ground. C_par of a node is its whole capacitance less its own units and the bridge, so it holds the wiring to ground and to the plates of the other side. The figures below come from ``signoff sim signoff/sar10.toml weights`` at each corner on commit c5054f5, with C only. The R and C extraction of commit 8f064f8 gave the same figures within 0.002 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +439,9 @@ The array is clean in the kit's DRC deck and matches its schematic in LVS (105 d
      - 840.6
      - 781.6
      - 0.962
-     - 511.75, 255.88, 31.985
+     - 511.76, 255.88, 31.985
      - 16.230, 8.120, 1.014
-     - -0.476 to 0.018
+     - -0.475 to 0.018
    * - ff_bcs_hot
      - 556.0
      - 602.6
@@ -452,9 +457,9 @@ The array is clean in the kit's DRC deck and matches its schematic in LVS (105 d
      - 840.5
      - 781.7
      - 0.962
-     - 511.75, 255.88, 31.985
+     - 511.76, 255.88, 31.985
      - 16.230, 8.120, 1.014
-     - -0.476 to 0.018
+     - -0.475 to 0.018
    * - fs_bcs_cold
      - 555.8
      - 602.3
@@ -463,7 +468,7 @@ The array is clean in the kit's DRC deck and matches its schematic in LVS (105 d
      - 0.954
      - 511.87, 255.94, 31.992
      - 16.120, 8.066, 1.007
-     - -0.257 to 0.011
+     - -0.258 to 0.011
 
 The carry DNL is the width of code 2^k - 1 less 1 LSB from the nominal weights, without mismatch or the comparator. Its low end is the carry from code 31 to 32, where the heavy LSB side shows. At tt the weights agree with equations (1) to (4) fed with the extracted unit, bridge and C_par within 0.01 % on the MSB side and 0.26 % on the LSB side (bit 3), the rest being the coupling of the LSB-side wires to the MSB node. A test compares each weight within 1 % once the array is built (tests/test_weights_bench.py, run in CI after the layout).
 
