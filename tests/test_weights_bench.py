@@ -28,15 +28,19 @@ def schematic(tmp_path_factory):
     return run(netlist, folder / "run")
 
 
-def test_weights_against_the_equations_with_the_measured_capacitances(schematic):
-    found = schematic
+def assert_weights_follow_the_equations(found):
+    """Each weight within 1 % of equations (1) to (4) fed with the capacitances that the same bench measured."""
     array = equations.nominal(found["cu_ff"] * 1e-15, found["cpar_msb_ff"] * 1e-15, found["cpar_lsb_ff"] * 1e-15,
                               bridge=found["cs_ff"] * 1e-15)
     vdda = corners.named("tt").vdda
     expected = equations.weights(array, vdda) / (vdda / 1024)
     for name, weight in zip(BITS, expected):
-        assert found[name] == pytest.approx(weight, rel=0.01), name
-    assert found["attenuation"] == pytest.approx(abs(equations.attenuation(array)), rel=0.01)
+        assert found[name] == pytest.approx(weight, rel=0.01, abs=0), name
+    assert found["attenuation"] == pytest.approx(abs(equations.attenuation(array)), rel=0.01, abs=0)
+
+
+def test_weights_against_the_equations_with_the_measured_capacitances(schematic):
+    assert_weights_follow_the_equations(schematic)
 
 
 def test_capacitances_against_the_drawn_units(schematic, tmp_path):
@@ -84,14 +88,7 @@ def extracted(tmp_path_factory):
 
 
 def test_extracted_weights_against_the_equations(extracted):
-    found = extracted
-    array = equations.nominal(found["cu_ff"] * 1e-15, found["cpar_msb_ff"] * 1e-15, found["cpar_lsb_ff"] * 1e-15,
-                              bridge=found["cs_ff"] * 1e-15)
-    vdda = corners.named("tt").vdda
-    expected = equations.weights(array, vdda) / (vdda / 1024)
-    for name, weight in zip(BITS, expected):
-        assert found[name] == pytest.approx(weight, rel=0.01, abs=0), name
-    assert found["attenuation"] == pytest.approx(abs(equations.attenuation(array)), rel=0.01, abs=0)
+    assert_weights_follow_the_equations(extracted)
 
 
 def test_extracted_array_carries_its_wiring(extracted):
