@@ -81,7 +81,7 @@ BOTTOM_PLATE_ORDER = ("P9", "P8", "P7", "P6", "P5", "P4", "P3", "P2", "P1", "P0"
 
 
 def read_netlist(path):
-    """Ports, units of each bit, dummies, bridge and switches of the generated cdac netlist."""
+    """Units of each bit, unit and bridge sizes and switches of the generated cdac netlist, its dummies checked."""
     ports, units, dummies = None, {}, {"ring": 0, "spare": 0, "bridge": 0}
     unit_size = bridge = None
     switches = {}
@@ -114,8 +114,7 @@ def read_netlist(path):
                 else:
                     raise ValueError(f"{path}: {plain[0]} from {top} to {bottom} has no place in the array")
             elif model in ("sg13_hv_pmos", "sg13_hv_nmos"):
-                switches[name] = size | {"kind": model.removeprefix("sg13_hv_"), "ng": int(params.get("ng", "1")),
-                                         "nets": plain[1:5]}
+                switches[name] = size | {"kind": model.removeprefix("sg13_hv_"), "ng": int(params.get("ng", "1"))}
             else:
                 raise ValueError(f"{path}: {plain[0]} is a {model}, which this layout does not draw")
     if ports is None or unit_size is None or bridge is None:
@@ -124,7 +123,7 @@ def read_netlist(path):
         raise ValueError(f"{path}: dummies {dummies} do not fit an {MATRIX} by {MATRIX} matrix with its ring")
     if sorted(switches) != ["mlsb_init", "mmsb_init"]:
         raise ValueError(f"{path}: switches {sorted(switches)}, the array has mmsb_init and mlsb_init")
-    return ports, units, unit_size, bridge, switches
+    return units, unit_size, bridge, switches
 
 
 def placement(units):
@@ -497,7 +496,7 @@ def drain_up(canvas, drains, spine, node_y):
 
 
 def build(netlist_path, out_path):
-    ports, units, unit, bridge, switches = read_netlist(netlist_path)
+    units, unit, bridge, switches = read_netlist(netlist_path)
     canvas = devices.Canvas(CELL)
     array = Array(canvas, units, unit, bridge)
 
