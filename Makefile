@@ -8,6 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := design/sar10.sizing.json
 SIZED ?= $(SIZING)
+PARASITICS ?= design/cdac.parasitics.json
 CELLS := comparator cdac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -65,7 +66,7 @@ check-layout: build/gds/cdac.gds
 	$(KLAYOUT) -zz -r gigcap/checks/layout.py -rd gds=build/gds/cdac.gds
 
 parasitics: setup build/netlists/cdac.spice build/gds/cdac.gds
-	$(PY) -m gigcap.parasitics
+	$(PY) -m gigcap.parasitics --out $(PARASITICS)
 
 check-equations: setup
 	$(PY) -m gigcap.checks.equations --out build/equations

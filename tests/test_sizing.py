@@ -233,7 +233,7 @@ def test_any_fails_hand_values():
 
 def test_bridge_with_equal_units_is_the_bridge_equation():
     assert sizing.bridge_for_extracted(615e-15, 615e-15, 0.5e-12) == pytest.approx(
-        equations.bridge_for(615e-15, 0.5e-12), rel=1e-12)
+        equations.bridge_for(615e-15, 0.5e-12), rel=1e-12, abs=0)
 
 
 def test_bridge_makes_the_lsb_side_weigh_one_msb_unit():
@@ -241,7 +241,26 @@ def test_bridge_makes_the_lsb_side_weigh_one_msb_unit():
     unit_msb, unit_lsb, par_lsb = 616e-15, 612e-15, 0.7e-12
     bridge = sizing.bridge_for_extracted(unit_msb, unit_lsb, par_lsb)
     lsb_side = 32 * unit_lsb
-    assert bridge * lsb_side / (lsb_side + par_lsb + bridge) == pytest.approx(unit_msb, rel=1e-12)
+    assert bridge * lsb_side / (lsb_side + par_lsb + bridge) == pytest.approx(unit_msb, rel=1e-12, abs=0)
+
+
+def test_bridge_hand_value_from_the_extracted_lsb_node():
+    # the extracted array of commit a95cb78: 617.08 fF units and C_par,LSB of 781.5 fF, (32 x 617.08 + 781.5) / 31
+    assert equations.bridge_for(617.08e-15, 781.5e-15) * 1e15 == pytest.approx(662.195, abs=0.001)
+
+
+@pytest.mark.parametrize("factor, sign", [(1.02, -1), (0.98, 1)])
+def test_carry_dnl_of_a_bridge_two_percent_off(factor, sign):
+    # a bridge 2 % large makes the 32 LSB-side units about 1.94 % heavy against the MSB units, so the code below
+    # each 32-code carry is narrow by about 32 x 1.94 % = 0.62 LSB, and a small bridge widens it as much
+    unit, par_msb, par_lsb = 617.08e-15, 840.4e-15, 781.5e-15
+    bridge = equations.bridge_for(unit, par_lsb)
+    side = 32 * unit + par_lsb
+    heavy = factor * (bridge + side) / (factor * bridge + side) - 1
+    weights = equations.weights(equations.nominal(unit, par_msb, par_lsb, bridge=factor * bridge), 3.3) / (3.3 / 1024)
+    carry = weights[4] - sum(weights[5:]) - 1
+    assert carry == pytest.approx(-32 * heavy, rel=0.05, abs=0)
+    assert sign * carry > 0.55
 
 
 def test_missing_parasitics_are_the_estimate(tmp_path):
