@@ -140,3 +140,48 @@ The design-review document says that its second round read the plan against the 
      - medium
      - The decision bench reports the band for bit 9 and the other bits apart at the shortest CLK low time (45 %); the behavioural loop applies it per bit with its sign; the comparator is sized for at most 0.05 LSB or the band is taken out of the DNL budget.
      - The decision bench of the sign-off run prints band_lsb (bits 8 to 0, after the 255.5 LSB history) and band9_below_lsb and band9_above_lsb (bit 9, from the balanced auto-zero point) at every corner. The band exceeds 0.05 LSB at every corner, so make size takes 0.164 LSB of it out of the DNL budget before sizing the unit, and fails if the schematic bench shows a larger band. gigcap/model.py applies a band per bit with its sign (tests/test_model.py). Not built yet: the transfer, _mc and carries rows.
+
+Third review
+------------
+
+The design-review document says that its third round read the requirements, the changed plan and the committed sizing, and took a throw-away logic block through the flow and signoff on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - track and plate[9] cross through separate level shifters, and an abort by PD in the track phase dropped every plate while the hold switch closed, which pulls the MSB node to -0.3 to -1.1 V at VIN 3.298 V.
+     - high
+     - plate[9] is set at the last falling edge of the auto-zero, every driver is enabled from the one shifted track line with break-before-make, and PD neither resets nor clocks track.
+     - Not built yet: the SAR logic and its testbench, the switches, and the range bench with an abort in the auto-zero.
+   * - DR24
+     - The plates' charging current at track start flows through the array into the hold switch, so the MSB node rose 0.54 to 0.57 V above VDDA at every corner with the committed switch and gates, against node_max of VDDA + 0.3 V.
+     - high
+     - The simulated MSB-node peak stays at or below VDDA + 0.2 V at every corner, with R_hold / (R_hold + R_gates) as the first estimate, and the plates settle within 0.1 LSB before the hold opens.
+     - Not built yet: the peak transient in make size, the switches and the range bench. The comparator benches ramp the plates to VIN over 100 ns, where the MSB node peaked 48 to 74 mV above VDDA on the schematic array.
+   * - DR25
+     - A logic of about 400 cells leaks 1.9 to 2.1 uA at ff_bcs_hot, which nearly fills the 3 uA current row, and decap filler adds more.
+     - high
+     - A logic of about 25 flip-flops and 150 cells with filler only, and the logic's leakage in the current prediction at every corner.
+     - Not built yet: the leakage fit, the logic and the supply and power-down benches.
+   * - DR26
+     - About 24 transistor-level conversions a corner cost about 370 core-minutes against 80 for the whole signoff run.
+     - high
+     - Two conversions a carry, the logic as XSPICE gates in the carries, range and supply benches, about ten conversion-equivalents a corner.
+     - .ci/run prints the time of every bench run (the whole signoff run took under a minute in the CI run on commit a4dba4b). The conversion benches are not built yet.
+   * - DR27
+     - The bridge sized for an estimated C_par,LSB of 984 fF against about 506 fF extracted makes every 32-code carry 0.71 LSB narrow at tt with no mismatch.
+     - high
+     - make parasitics writes the extracted C_par,MSB and C_par,LSB to design/cdac.parasitics.json, make size reads it, and CI rebuilds the file and compares it through [[rebuilt]].
+     - On this array the estimate gave 984 fF against 781.6 fF extracted and carries 0.38 LSB narrow at tt. make parasitics and make size on commit fea4e3c bring them to -0.07 to 0.01 LSB at tt and -0.17 to 0.06 LSB over the corners; CI rebuilds design/cdac.parasitics.json and signoff compares it, and the own rows array_carry_max and array_carry_min hold the carries at every corner. tests/test_sizing.py holds the bridge's hand value and the carry of a bridge 2 % off (0.60 LSB).
+   * - DR28
+     - With drivers of equal time constant the floating MSB node pulled bit 9's plate down to about 0.9 V and the node to -1.30 V when the other plates left VIN.
+     - high
+     - Bit 9's driver about ten times stronger than the others' time constant requires, or the falling plates slowed.
+     - Not built yet: the switches and their skew bench, and the range bench at the code-1023 input.

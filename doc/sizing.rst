@@ -118,7 +118,7 @@ The inverters therefore run in strong inversion, where gm/ID is 2 to 3 /V. At L 
 Unit and bridge capacitors
 --------------------------
 
-``make size`` (gigcap/sizing.py) reads both fits and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` in CI on commit 1ac899b rebuilt it.
+``make size`` (gigcap/sizing.py) reads both fits and the parasitics of the extracted array, and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` wrote it on commit fea4e3c.
 
 The unit is sized for the DNL next to the mid-scale carry. That step sets the 16 units of bit 9 against the 15 units of bits 8 to 5 and the LSB side, each unit weighing 32 LSB, so its spread is 32 sqrt(31) sigma_unit LSB. Of the 0.7 LSB limit, 0.15 LSB is kept for the bridge error, noise and injection, and 0.164 LSB for the decision band of bits 8 to 0, which moves transition 511 against transition 512 (design review DR22; the worst band of the extracted comparator on commit c6742cf, at fs_bcs_cold). The remaining 0.386 LSB must hold at 4.3 sigma.
 
@@ -143,18 +143,18 @@ The unit is sized for the DNL next to the mid-scale carry. That step sets the 16
      - 4.5e-8 and 5.7e-7
    * - The same with the 0.15 LSB also as offset
      - 3.4e-4 and 4.2e-3
-   * - C_par,MSB and C_par,LSB estimates (5 % of the units on each node)
-     - 0.954 pF and 0.984 pF
-   * - Bridge, (32 Cu + C_par,LSB) / 31
-     - 20.2 x 21.9 um, 667 fF at typ
+   * - C_par,MSB and C_par,LSB of the extracted array at tt (design/cdac.parasitics.json)
+     - 840.4 fF and 781.5 fF
+   * - Bridge, (32 Cu + C_par,LSB) / 31 with the extracted units apart
+     - 20.2 x 21.68 um, 662.1 fF at typ with 1.85 fF of direct MSB to LSB wiring
    * - MSB node, 31 Cu + C_par,MSB + Cs in series with the LSB side
-     - 20.67 pF at typ, 22.64 pF wcs, 18.71 pF bcs
+     - 20.56 pF at typ, 22.51 pF wcs, 18.60 pF bcs
    * - LSB node
-     - 21.34 pF at typ
+     - 21.13 pF at typ
    * - dV_MSB / dV_in
-     - -0.952
+     - -0.958
 
-The parasitic estimates stand until the extracted array gives C_par,LSB, which then sets the bridge. The weights of the equations on this array are binary within 1e-4 LSB at tt, the rest being the 0.01 um grid of the bridge length.
+``make parasitics`` (gigcap/parasitics.py) extracts the array with ``signoff extract``, runs the weights bench on it at tt and writes the unit, the bridge, both C_par and the weights to design/cdac.parasitics.json, which ``make size`` reads to size the bridge. CI rebuilds that file from the fresh extraction, and signoff compares it with the committed one, so a layout that moves C_par,LSB cannot pass unseen (design review DR27). The bridge and the parasitics are a fixed point: the bridge sized from the committed file gives a layout whose extraction writes the same file. The first array was drawn with the bridge of the 5 % estimates (984 fF of C_par,LSB, 20.2 x 21.9 um), on which the extracted weights gave a carry DNL of -0.38 LSB at tt and -0.48 LSB at wcs. With the bridge from the extraction the nominal carries are -0.07 to 0.01 LSB at tt and -0.17 to 0.06 LSB over the corners (doc/design.rst, capacitor array). The rest at tt is the coupling of the LSB-side wires to the MSB node, which the equations leave out, and the corners add the change of the units against the fixed wiring.
 
 Switches
 --------
