@@ -32,6 +32,7 @@ $(VENV_HDL21)/.done: pyproject.toml
 fit: setup
 	$(PY) -m gigcap.fit --out build/fit
 	$(PY) -m gigcap.gmid --out build/fit
+	$(PY) -m gigcap.leakage --out build/fit
 
 size: setup
 	$(PY) -m gigcap.sizing --out $(SIZED)

@@ -11,7 +11,8 @@ from scipy.stats import norm
 
 import optuna
 
-from gigcap import corners, equations, firstcut, gmid, inverters, ngspice
+from gigcap import corners, equations, firstcut, gmid, inverters, ngspice, track
+from gigcap import leakage
 from gigcap.noise import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,7 +36,10 @@ BAND_RUN = "sign-off run on commit c6742cf, extracted comparator, band_lsb at fs
 PAR_MSB_SHARE = 0.05
 PAR_LSB_SHARE = 0.05
 
-# the plates must rise within a tenth of the half period, and a node switch must follow them ten times faster
+# The plates must rise within a tenth of the half period, and a node switch must follow them ten times faster. That
+# rule gives the first sizes only: the bounds are on the simulated MSB peak at track start and the LSB dip at the
+# end (gigcap/track.py), which widen the LSB reset by these factors until it holds.
+RESET_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0)
 PLATE_RISE_SHARE = 0.1
 NODE_RC_SHARE = 0.1
 RISE_TIME_CONSTANTS = math.log(9)
@@ -76,6 +80,11 @@ SEED = 2026
 TRIALS = 160
 # the models must keep this share of each limit that they predict (current and wake-up)
 ROW_SHARE = 0.8
+# Planned logic until sarlogic is synthesised: 25 flip-flops and 125 gates, taken as 100 nand2 for the two-input
+# gates and 25 inverters. Its leakage counts at every corner, and the proof compares the current at tt and
+# ff_bcs_hot.
+LOGIC_CELLS = {"sg13g2_dfrbp_1": 25, "sg13g2_nand2_1": 100, "sg13g2_inv_1": 25}
+PROOF_CORNERS = ("tt", "ff_bcs_hot")
 NOISE_GOAL_UV = 150.0
 # decisions are modelled at every corner; the calibration is taken at the slow-capacitor corners, where the
 # schematic of the first cut is slowest
@@ -261,6 +270,12 @@ def switch_resistance(corner, folder, length=SWITCH_L_UM):
     return {"pmos_ohm_10um": pmos, "nmos_ohm_10um": nmos, "tg_ohm_10um": gate}
 
 
+def scaled(size, factor):
+    """A switch size widened by factor on the width grid, with fingers of at most 10 um."""
+    width = up(size["w"] * factor, WIDTH_GRID_UM)
+    return {**size, "w": width, "ng": max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))}
+
+
 def width_for(product_10um, target):
     """Width on the width grid whose R C is at most target (s), from the R C of a 10 um device, with fingers of at
     most 10 um."""
@@ -360,6 +375,8 @@ class Context:
     wakeup_limit_us: float
     calibration: dict = field(default_factory=lambda: {name: 1.0 for name in DECISIONS})
     cache: dict = field(default_factory=dict)
+    # leakage of the logic by corner (uA); none leaves the logic out of the current
+    logic_ua: dict | None = None
 
 
 def chains(context, point):
@@ -381,6 +398,45 @@ def decisions(context, point, chain, corner):
             ns(inverters.decide(chain, inverters.CARRY, (period, high), array, lsb, period - high)))
 
 
+def logic_leakage(path, every, cells=LOGIC_CELLS):
+    """Leakage of the planned logic at every corner (uA), from the leakage table of make fit."""
+    unknown = [cell for cell in cells if cell not in leakage.CELLS]
+    if unknown:
+        raise SizingFailed(f"no leakage is fitted for {', '.join(unknown)}")
+    try:
+        table = leakage.read(path, every)
+    except leakage.LeakageError as error:
+        raise SizingFailed(str(error)) from None
+    return {corner.name: sum(count * table[cell][corner.name] for cell, count in cells.items()) * 1e-3
+            for corner in every}
+
+
+def average_current(context, point, comparators):
+    """Average current at the conversion rate (uA) at every corner, from the comparator while it is on, the
+    charge that the array takes from VDDA in a conversion and the logic's leakage. The row must hold at the worst
+    corner. The top-level parts are those of tt."""
+    on_share = (13 + point["n_az"]) / point["clock_hz"] * RATE_HZ
+    parts = {}
+    for corner in context.every:
+        node, chain = context.nodes[corner.name], comparators[corner.name]
+        charge = node["msb_f"] * (corner.vdda - chain.trip1) + 63 * node["unit_f"] * corner.vdda
+        if context.logic_ua is None:
+            logic = 0.0
+        elif corner.name in context.logic_ua:
+            logic = context.logic_ua[corner.name]
+        else:
+            raise SizingFailed(f"no leakage of the logic at {corner.name}")
+        parts[corner.name] = {"comparator_ua": chain.current * on_share * 1e6, "array_ua": charge * RATE_HZ * 1e6,
+                              "logic_ua": logic}
+        parts[corner.name]["total_ua"] = sum(parts[corner.name].values())
+    worst = max(parts, key=lambda name: parts[name]["total_ua"])
+    current = {**parts["tt"]}
+    current |= {f"total_{name}_ua": parts[name]["total_ua"] for name in PROOF_CORNERS[1:] if name in parts}
+    current |= {"worst_corner": worst, "worst_total_ua": parts[worst]["total_ua"], "corners": parts,
+                "logic_cells": {} if context.logic_ua is None else dict(LOGIC_CELLS)}
+    return current
+
+
 def evaluate(context, point):
     """Figures of a point from the models, and its violations: each figure over its bound less one, so that a
     point holds every row where none is above zero. The decisions are modelled only once the rest holds."""
@@ -391,11 +447,7 @@ def evaluate(context, point):
     typical = next(corner for corner in context.every if corner.name == "tt")
     every = chains(context, point)
     cycles = 13 + n_az
-    on_share = cycles / clock * RATE_HZ
-    node = context.nodes["tt"]["msb_f"]
-    charge = node * (typical.vdda - every["tt"].trip1) + 63 * context.unit_f * typical.vdda
-    current = {"comparator_ua": every["tt"].current * on_share * 1e6, "array_ua": charge * RATE_HZ * 1e6}
-    current["total_ua"] = current["comparator_ua"] + current["array_ua"]
+    current = average_current(context, point, every)
     noise, residue = {}, {}
     for corner in context.every:
         first = inverter(context.tables, corner.name, *point["inv1"], corner.vdda)
@@ -407,7 +459,7 @@ def evaluate(context, point):
         residue[corner.name] = abs(settled) / (corner.vdda / 1024)
     figures = {"current": current, "wakeup_us": (cycles + WAKEUP_EXTRA_CYCLES) / clock * 1e6,
                "noise_uv": noise, "az_half_residue_lsb": residue}
-    violations = {"current": current["total_ua"] / (ROW_SHARE * context.current_limit_ua) - 1,
+    violations = {"current": current["worst_total_ua"] / (ROW_SHARE * context.current_limit_ua) - 1,
                   "wakeup": figures["wakeup_us"] / (ROW_SHARE * context.wakeup_limit_us) - 1,
                   "noise": max(noise.values()) / NOISE_GOAL_UV - 1,
                   "autozero": max(residue.values()) / AZ_SETTLED_LSB - 1}
@@ -609,7 +661,8 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
     # clock, N_az and inverters: the models calibrated on the first cut, searched, then the schematic benches
     context = Context(tables, every, nodes, unit["tt"], attenuation, drains,
                       {name: cmim_value(CC_SIDE_UM, CC_SIDE_UM, value) * 1e-15 for name, value in densities.items()},
-                      row_limit("current"), row_limit("wakeup"))
+                      row_limit("current"), row_limit("wakeup"),
+                      logic_ua=logic_leakage(Path(fit_folder) / "leakage.json", every))
     context.calibration, calibration = calibrate(context, sized(first_point()), work / "calibrate", workers)
     held, count = search(context)
     if not held:
@@ -622,6 +675,18 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
     sizing = sized(point)
     rise, switches = switch_sizes(clock)
     hold, reset, gates = switches["msb_hold"], switches["lsb_reset"], switches["input_gates"]
+
+    # track start and conversion end on the schematic array: the gates' turn-on for the MSB peak, then the LSB reset
+    resets = [scaled(reset, factor) for factor in RESET_SCALES]
+    arrays = []
+    for number, choice in enumerate(resets):
+        trial = json.loads(json.dumps(sizing))
+        trial["switches"]["lsb_reset"] = choice
+        arrays.append(firstcut.generate(trial, work / "track" / f"array_{number}")[1])
+    turn_on, chosen, track_results, track_tried = track.choose(every, arrays, work / "track", gates, clock, workers)
+    reset = resets[chosen]
+    sizing["switches"]["lsb_reset"] = reset
+    sizing["switches"]["plate_turn_on_ns"] = turn_on
 
     def ratio(width, per_10um, capacitance):
         return per_10um * 10.0 / width * capacitance / rise
@@ -665,6 +730,11 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
         "nodes": nodes, "attenuation": attenuation,
         "weights_lsb": list(equations.weights(array, typical.vdda) / (typical.vdda / 1024)),
         "switch_resistance_ohm_10um": resistance, "switch_checks": switch_checks, "plate_rise_s": rise,
+        "track": {"vin_v": track.VIN_V, "peak_above_vdda_v": track.PEAK_ABOVE_VDDA_V, "lsb_dip_v": track.LSB_DIP_V,
+                  "settled_lsb": track.SETTLED_LSB, "reset_scales": list(RESET_SCALES),
+                  "estimate_above_vdda_v": {name: track.estimate(resistance[name], hold["w"], gates)
+                                            for name in resistance},
+                  "schematic": track_results, "tried": track_tried},
         "drain_f_per_um": drains, "comparator_model": comparator, "average_current": figures["current"],
         "conversion_cycles": cycles, "wakeup_cycles": cycles + WAKEUP_EXTRA_CYCLES,
         "wakeup_us": (cycles + WAKEUP_EXTRA_CYCLES) / clock * 1e6,
@@ -692,7 +762,7 @@ def main(argv=None):
         every = corners.load()
         sizing = size(every, args.fit, Path(args.work), args.workers)
     except (SizingFailed, ngspice.SimulationError, corners.CornerError, gmid.GmidError, inverters.ModelError,
-            firstcut.SizingFailed) as error:
+            firstcut.SizingFailed, track.TrackError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

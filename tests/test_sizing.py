@@ -3,11 +3,12 @@ import math
 import re
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from scipy.stats import norm
 
-from gigcap import corners, equations, firstcut, gmid, ngspice, sizing, sizing_file
+from gigcap import corners, equations, firstcut, gmid, inverters, ngspice, sizing, sizing_file
 from gigcap.sizing import SizingFailed
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -275,3 +276,107 @@ def test_garbled_parasitics_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SizingFailed):
         sizing.extracted(path)
+
+
+# average current with the logic's leakage
+
+ROUND_LEAKAGE = ROOT / "tests" / "cases" / "leakage_round.json"
+POINT = {"clock_hz": 500e3, "n_az": 3, "inv1": (4.0, 8.0), "inv2": (0.5, 6.0)}
+
+
+def current_context(every, logic_ua, **changes):
+    nodes = json.loads(COMMITTED.read_text())["predictions"]["nodes"]
+    values = dict(tables={}, every=list(every), nodes=nodes, unit_f=nodes["tt"]["unit_f"], attenuation=-0.95238,
+                  drains={}, coupling={}, current_limit_ua=3.0, wakeup_limit_us=50.0, logic_ua=logic_ua)
+    values.update(changes)
+    return sizing.Context(**values)
+
+
+def test_logic_leakage_hand_value():
+    # 25 flip-flops at 30 nA, 100 nand2 at 3 nA and 25 inverters at 2 nA
+    logic = sizing.logic_leakage(ROUND_LEAKAGE, corners.load())
+    assert logic["ff_bcs_hot"] == pytest.approx((25 * 30 + 100 * 3 + 25 * 2) * 1e-3, rel=1e-12)
+    assert logic["tt"] == pytest.approx((25 * 0.5 + 100 * 0.07 + 25 * 0.05) * 1e-3, rel=1e-12)
+
+
+def test_logic_term_of_the_current_hand_value():
+    every = [corners.named("tt"), corners.named("ff_bcs_hot")]
+    context = current_context(every, sizing.logic_leakage(ROUND_LEAKAGE, every))
+    comparators = {name: SimpleNamespace(current=3e-6, trip1=1.4) for name in ("tt", "ff_bcs_hot")}
+    current = sizing.average_current(context, POINT, comparators)
+    hot = current["corners"]["ff_bcs_hot"]
+    assert hot["logic_ua"] == pytest.approx(1.1, rel=1e-12)
+    # 16 cycles of 2 us at 800 conversions a second
+    assert hot["comparator_ua"] == pytest.approx(3.0 * 16 * 2e-6 * 800, rel=1e-12)
+    node = context.nodes["ff_bcs_hot"]
+    charge = node["msb_f"] * (3.3 - 1.4) + 63 * node["unit_f"] * 3.3
+    assert hot["array_ua"] == pytest.approx(charge * 800 * 1e6, rel=1e-12)
+    assert hot["total_ua"] == pytest.approx(hot["comparator_ua"] + hot["array_ua"] + 1.1, rel=1e-12)
+    assert current["total_ff_bcs_hot_ua"] == hot["total_ua"]
+    assert current["total_ua"] == current["corners"]["tt"]["total_ua"]
+    assert current["logic_cells"] == sizing.LOGIC_CELLS
+
+
+@pytest.mark.parametrize("hot_logic_ua, worst", [(2.0, "ff_bcs_hot"), (0.0, "tt")])
+def test_worst_corner_in_both_orders(hot_logic_ua, worst):
+    names = ("tt", "ff_bcs_hot")
+    comparators = {name: SimpleNamespace(current=3e-6, trip1=1.4) for name in names}
+    # tt leaks 1 uA, so ff_bcs_hot is worst only with its 2 uA
+    logic = {"tt": 1.0, "ff_bcs_hot": hot_logic_ua}
+    found = []
+    for order in (names, names[::-1]):
+        current = sizing.average_current(current_context([corners.named(name) for name in order], logic), POINT,
+                                         comparators)
+        assert current["worst_corner"] == worst
+        assert current["worst_total_ua"] == max(entry["total_ua"] for entry in current["corners"].values())
+        found.append(current["worst_total_ua"])
+    assert found[0] == found[1]
+
+
+def test_logic_missing_at_a_corner_fails():
+    every = [corners.named("tt"), corners.named("ff_bcs_hot")]
+    comparators = {name: SimpleNamespace(current=3e-6, trip1=1.4) for name in ("tt", "ff_bcs_hot")}
+    with pytest.raises(SizingFailed, match="no leakage of the logic at ff_bcs_hot"):
+        sizing.average_current(current_context(every, {"tt": 0.02}), POINT, comparators)
+
+
+def test_missing_leakage_table_fails(tmp_path):
+    with pytest.raises(SizingFailed, match="run make fit first"):
+        sizing.logic_leakage(tmp_path / "leakage.json", corners.load())
+
+
+def test_unfitted_logic_cell_fails():
+    with pytest.raises(SizingFailed, match="no leakage is fitted for sg13g2_nor2_1"):
+        sizing.logic_leakage(ROUND_LEAKAGE, corners.load(), {"sg13g2_nor2_1": 10})
+
+
+@pytest.fixture(scope="module")
+def hot_pair(tmp_path_factory):
+    every = [corners.named("tt"), corners.named("ff_bcs_hot")]
+    folder = tmp_path_factory.mktemp("hot_pair")
+    tables = {(table.device, table.corner): table
+              for corner in every for kind in ("nmos", "pmos")
+              for table in [gmid.sweep(kind, corner, folder / f"{kind}_{corner.name}", gmid.LENGTHS)]}
+    drains = {corner.name: inverters.drain_capacitance(corner, folder) for corner in every}
+    return every, tables, drains
+
+
+def hot_context(hot_pair, limit_ua):
+    every, tables, drains = hot_pair
+    return current_context(every, sizing.logic_leakage(ROUND_LEAKAGE, every), tables=tables, drains=drains,
+                           coupling={corner.name: sizing.cmim_value(10, 10) * 1e-15 for corner in every},
+                           current_limit_ua=limit_ua, calibration={"decide_down_ns": 0.77, "decide_carry_ns": 0.75})
+
+
+@pytest.mark.parametrize("factor, holds", [(1.001, True), (0.999, False)])
+def test_current_just_past_its_bound_at_ff_bcs_hot_only(hot_pair, factor, holds):
+    figures, _ = sizing.evaluate(hot_context(hot_pair, 3.0), POINT)
+    hot = figures["current"]["total_ff_bcs_hot_ua"]
+    limit = hot / sizing.ROW_SHARE * factor
+    # tt alone keeps well inside the bound, so only ff_bcs_hot can refuse the point
+    assert figures["current"]["total_ua"] < 0.5 * sizing.ROW_SHARE * limit
+    context = hot_context(hot_pair, limit)
+    _, violations = sizing.evaluate(context, POINT)
+    assert (violations["current"] <= 0) == holds
+    held, _ = sizing.search(hot_context(hot_pair, limit), trials=1)
+    assert [point for _, _, point in held] == ([sizing.first_point()] if holds else [])

@@ -58,14 +58,16 @@ def test_capacitances_against_the_drawn_units(schematic, tmp_path):
 
 
 def test_carry_dnl_hand_value(schematic):
-    # without the 5 % of C_par,LSB that the bridge was sized for, the LSB side is heavy by about 5 %, so the
-    # carry from code 31 to 32 (bit 5 against bits 4 to 0) is short by about 32 x 0.05 = 1.5 LSB
+    # The bridge is sized for the C_par,LSB of the sizing file, which the schematic lacks, so the 32 LSB-side units
+    # weigh 32 Cs / (Cs + 32 Cu) MSB units, heavy by h, and the code below the carry from 31 to 32 (bit 5 against
+    # bits 4 to 0) is narrow by about 31 h LSB. Every carry above it repeats that excess, so they tie within 1e-3 LSB.
     found = schematic
     widths = [found[BITS[9 - bit]] - sum(found[BITS[9 - lower]] for lower in range(bit)) - 1 for bit in range(1, 10)]
     assert found["carry_dnl_min_lsb"] == pytest.approx(min(widths), abs=1e-6)
     assert found["carry_dnl_max_lsb"] == pytest.approx(max(widths), abs=1e-6)
-    assert widths[4] == pytest.approx(found["carry_dnl_min_lsb"], abs=1e-6)
-    assert -1.7 < widths[4] < -1.3
+    assert widths[4] == pytest.approx(found["carry_dnl_min_lsb"], abs=1e-3)
+    heavy = 32 * found["cs_ff"] / (found["cs_ff"] + 32 * found["cu_lsb_side_ff"]) - 1
+    assert widths[4] == pytest.approx(-31 * heavy, rel=0.1, abs=0)
 
 
 def test_missing_array_fails(tmp_path):
