@@ -378,16 +378,16 @@ The sizes are those of design/sar10.sizing.json.
      - cap_cmim 20.2 x 20.2 um
      - 617.1 fF
    * - bridge
-     - cap_cmim 20.2 x 21.68 um
-     - 662.1 fF
+     - cap_cmim 20.2 x 21.69 um
+     - 662.4 fF
    * - MSB hold switch (mmsb_init)
      - sg13_hv_pmos 18 um / 0.45 um, 2 fingers
      -
    * - LSB reset switch (mlsb_init)
-     - sg13_hv_nmos 5.5 um / 0.45 um
+     - sg13_hv_nmos 8.5 um / 0.45 um
      -
 
-The bridge is sized from the C_par,LSB of the extracted array (doc/sizing.rst). The first layout carried the bridge of the 5 % estimate of C_par,LSB (984 fF, 20.2 x 21.9 um), and its extraction gave 781.6 fF, so the LSB side was heavy and the nominal carries of 32 codes were 0.26 to 0.48 LSB narrow. The bridge of 20.2 x 21.68 um sized from that extraction is the one drawn now.
+The bridge is sized from the C_par,LSB of the extracted array (doc/sizing.rst). The first layout carried the bridge of the 5 % estimate of C_par,LSB (984 fF, 20.2 x 21.9 um), and its extraction gave 781.6 fF, so the LSB side was heavy and the nominal carries of 32 codes were 0.26 to 0.48 LSB narrow. The bridge is now 20.2 x 21.69 um, from the extraction of the array with the 8.5 um LSB reset switch that ``make size`` chose for the end of the conversion (doc/sizing.rst).
 
 Layout
 ~~~~~~
@@ -397,7 +397,7 @@ Layout
 
    Floor plan of the array, rendered from build/gds/cdac.gds by gigcap/layout/figure.py (``make figures``). MIM in brown, TopMetal1 in orange, Metal5 in yellow, Metal4 in purple and the TopMetal2 shield in grey.
 
-The layout (gigcap/layout/cdac.py, run with ``klayout -zz``) takes every size from the generated netlist. It is 336.1 um by 379.6 um (0.128 mm2), as ``make layouts`` prints. The 63 units and one spare stand in an 8 by 8 matrix at a pitch of 32.2 um, in common centroid: the single units (bit 5, bit 0 and the termination) and the spare fill the four central cells, and every other bit takes pairs of cells mirrored through the centre, handed out from the centre outwards so that each bit spreads over every radius. A ring of 36 dummy units on the same pitch surrounds the matrix, and the bridge sits above the ring between two dummies of its own size. Every dummy has both plates on VSS.
+The layout (gigcap/layout/cdac.py, run with ``klayout -zz``) takes every size from the generated netlist. It is 336.1 um by 379.7 um (0.128 mm2), as ``make layouts`` prints. The 63 units and one spare stand in an 8 by 8 matrix at a pitch of 32.2 um, in common centroid: the single units (bit 5, bit 0 and the termination) and the spare fill the four central cells, and every other bit takes pairs of cells mirrored through the centre, handed out from the centre outwards so that each bit spreads over every radius. A ring of 36 dummy units on the same pitch surrounds the matrix, and the bridge sits above the ring between two dummies of its own size. Every dummy has both plates on VSS.
 
 The top plates reach their nodes on TopMetal1. A channel between two rows of plates holds one line of the MSB or LSB node between two VSS rails, and the channels alternate between the nodes, so every row has an MSB line on one side and an LSB line on the other. A plate joins the line of its own node with a short stub through a gap in the rail. The lines end on a vertical spine of each node at the side of the array, with VSS bars between the spine and the ring and a VSS guard line outside it. VSS rungs stand between the plates of every row. So every edge of the MSB and LSB metal faces VSS within 4.1 um, apart from stretches of at most 1.8 um beside the stubs, and metal of the other node is at least 5.2 um away. A TopMetal2 plate on VSS covers all of it. The plate is wider than the 30 um that TopMetal2 may have without slits, so slits are cut over the VSS rails only, where they open no MSB or LSB metal.
 
@@ -410,7 +410,7 @@ The MSB hold switch sits below the MSB spine and the LSB reset switch below the 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The array is clean in the kit's DRC deck and matches its schematic in LVS (105 devices and 17 ports). Magic's extraction with R and C gives 4210 fF and 6629 resistors of wiring (``signoff run --only drc,lvs,pex`` on commit 8f064f8), but 6322 of those resistors are the VSS mesh of the shield, rails and guards, 465 of them under 1 ohm. With them the decision bench took about 7 min at tt against 26 s with C only, which would put the whole sign-off past its budget, while the decisions at tt without the band searches moved by at most 0.11 ns between the R and C netlist, the same netlist with its VSS mesh merged, and the C netlist. So the array is signed off with C only, and signoff/pending keeps that as a tool row. The weights bench (benches/weights.sp) drives each bottom plate alone with both nodes floating and reads the MSB node, and then reads the capacitance of each node with the other plates at AC ground. C_par of a node is its whole capacitance less its own units and the bridge, so it holds the wiring to ground and to the plates of the other side. The figures below come from ``signoff sim signoff/sar10.toml weights`` at each corner on commit fea4e3c, with C only. On the first bridge the R and C extraction of commit 8f064f8 and the C extraction of commit c5054f5 gave the same weights within 0.002 LSB.
+The array is clean in the kit's DRC deck and matches its schematic in LVS (105 devices and 17 ports). Magic's extraction with R and C gives 4210 fF and 6629 resistors of wiring (``signoff run --only drc,lvs,pex`` on commit 8f064f8), but 6322 of those resistors are the VSS mesh of the shield, rails and guards, 465 of them under 1 ohm. With them the decision bench took about 7 min at tt against 26 s with C only, which would put the whole sign-off past its budget, while the decisions at tt without the band searches moved by at most 0.11 ns between the R and C netlist, the same netlist with its VSS mesh merged, and the C netlist. So the array is signed off with C only, and signoff/pending keeps that as a tool row. The weights bench (benches/weights.sp) drives each bottom plate alone with both nodes floating and reads the MSB node, and then reads the capacitance of each node with the other plates at AC ground. C_par of a node is its whole capacitance less its own units and the bridge, so it holds the wiring to ground and to the plates of the other side. The figures below come from ``signoff sim signoff/sar10.toml weights`` at each corner on commit 3bc24e7, with C only. On the first bridge the R and C extraction of commit 8f064f8 and the C extraction of commit c5054f5 gave the same weights within 0.002 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -426,49 +426,49 @@ The array is clean in the kit's DRC deck and matches its schematic in LVS (105 d
      - Carry DNL (LSB)
    * - tt
      - 617.1
-     - 662.1
+     - 662.4
      - 840.4
-     - 781.5
+     - 783.7
      - 0.958
-     - 511.96, 255.99, 31.998
-     - 16.029, 8.020, 1.002
-     - -0.073 to 0.005
+     - 511.96, 255.98, 31.997
+     - 16.034, 8.023, 1.002
+     - -0.084 to 0.006
    * - ss_wcs_cold
      - 678.1
-     - 727.6
-     - 840.6
-     - 781.6
+     - 728.0
+     - 840.5
+     - 783.7
      - 0.962
      - 511.91, 255.96, 31.994
-     - 16.078, 8.044, 1.005
-     - -0.172 to 0.008
+     - 16.084, 8.047, 1.005
+     - -0.181 to 0.008
    * - ff_bcs_hot
      - 556.0
-     - 596.5
-     - 840.4
-     - 781.5
+     - 596.8
+     - 840.3
+     - 783.6
      - 0.954
-     - 512.02, 256.02, 32.001
-     - 15.969, 7.991, 0.998
-     - -0.010 to 0.057
+     - 512.02, 256.01, 32.001
+     - 15.974, 7.993, 0.998
+     - -0.010 to 0.046
    * - sf_wcs_hot
      - 678.4
-     - 728.0
+     - 728.3
      - 840.4
-     - 781.7
+     - 783.8
      - 0.962
      - 511.91, 255.96, 31.994
-     - 16.078, 8.044, 1.005
-     - -0.171 to 0.008
+     - 16.084, 8.047, 1.005
+     - -0.181 to 0.008
    * - fs_bcs_cold
      - 555.8
-     - 596.3
+     - 596.5
      - 840.5
-     - 781.4
+     - 783.5
      - 0.954
      - 512.02, 256.02, 32.001
-     - 15.969, 7.991, 0.998
-     - -0.010 to 0.057
+     - 15.974, 7.993, 0.998
+     - -0.010 to 0.047
 
 The carry DNL is the width of code 2^k - 1 less 1 LSB from the nominal weights, without mismatch or the comparator. Its low end is the carry from code 31 to 32. It follows the cap corner, because the units move against the wiring, which stays. At tt the weights agree with equations (1) to (4) fed with the extracted unit, bridge and C_par within 0.01 % on the MSB side and 0.26 % on the LSB side (bit 3, on commit 8f064f8), the rest being the coupling of the LSB-side wires to the MSB node. A test compares each weight within 1 % once the array is built (tests/test_weights_bench.py, run in CI after the layout). The project's own rows array_carry_max and array_carry_min hold these carries within the DNL limit at every corner.
 

@@ -164,12 +164,12 @@ The design-review document says that its third round read the requirements, the 
      - The plates' charging current at track start flows through the array into the hold switch, so the MSB node rose 0.54 to 0.57 V above VDDA at every corner with the committed switch and gates, against node_max of VDDA + 0.3 V.
      - high
      - The simulated MSB-node peak stays at or below VDDA + 0.2 V at every corner, with R_hold / (R_hold + R_gates) as the first estimate, and the plates settle within 0.1 LSB before the hold opens.
-     - Not built yet: the peak transient in make size, the switches and the range bench. The comparator benches ramp the plates to VIN over 100 ns, where the MSB node peaked 48 to 74 mV above VDDA on the schematic array.
+     - make size (gigcap/track.py) simulates the schematic array with its input gates at every corner at VIN = 3.298 V and takes a 300 ns gate turn-on, which keeps the MSB node at or below 3.480 V (a 10 ns turn-on gave 3.94 to 4.09 V), and widens the LSB reset to 8.5 um so that the LSB node stays at or above -0.172 V when every plate falls at the end (commit 3bc24e7, doc/sizing.rst). tests/test_track.py holds the bounds just past their limits and the simulated rise against the divider estimate. Not built yet: the switches and level shifters that must give that turn-on, and the range bench.
    * - DR25
      - A logic of about 400 cells leaks 1.9 to 2.1 uA at ff_bcs_hot, which nearly fills the 3 uA current row, and decap filler adds more.
      - high
      - A logic of about 25 flip-flops and 150 cells with filler only, and the logic's leakage in the current prediction at every corner.
-     - Not built yet: the leakage fit, the logic and the supply and power-down benches.
+     - make fit (gigcap/leakage.py) takes the leakage of sg13g2_dfrbp_1, nand2_1 and inv_1 at every corner, within 10 % of the kit's typical Liberty in a test, and make size adds a planned 25 flip-flops and 125 gates to the current at every corner, with its constraint at the worst one (1.75 uA at ff_bcs_hot on commit 3bc24e7). Not built yet: the logic, the supply and power-down benches and the current proof.
    * - DR26
      - About 24 transistor-level conversions a corner cost about 370 core-minutes against 80 for the whole signoff run.
      - high
@@ -179,7 +179,7 @@ The design-review document says that its third round read the requirements, the 
      - The bridge sized for an estimated C_par,LSB of 984 fF against about 506 fF extracted makes every 32-code carry 0.71 LSB narrow at tt with no mismatch.
      - high
      - make parasitics writes the extracted C_par,MSB and C_par,LSB to design/cdac.parasitics.json, make size reads it, and CI rebuilds the file and compares it through [[rebuilt]].
-     - On this array the estimate gave 984 fF against 781.6 fF extracted and carries 0.38 LSB narrow at tt. make parasitics and make size on commit fea4e3c bring them to -0.07 to 0.01 LSB at tt and -0.17 to 0.06 LSB over the corners; CI rebuilds design/cdac.parasitics.json and signoff compares it, and the own rows array_carry_max and array_carry_min hold the carries at every corner. tests/test_sizing.py holds the bridge's hand value and the carry of a bridge 2 % off (0.60 LSB).
+     - On this array the estimate gave 984 fF against 781.6 fF extracted and carries 0.38 LSB narrow at tt. make parasitics and make size bring them to -0.08 to 0.01 LSB at tt and -0.18 to 0.05 LSB over the corners (commit 3bc24e7); CI rebuilds design/cdac.parasitics.json and signoff compares it, and the own rows array_carry_max and array_carry_min hold the carries at every corner. tests/test_sizing.py holds the bridge's hand value and the carry of a bridge 2 % off (0.60 LSB).
    * - DR28
      - With drivers of equal time constant the floating MSB node pulled bit 9's plate down to about 0.9 V and the node to -1.30 V when the other plates left VIN.
      - high

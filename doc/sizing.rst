@@ -118,7 +118,7 @@ The inverters therefore run in strong inversion, where gm/ID is 2 to 3 /V. At L 
 Unit and bridge capacitors
 --------------------------
 
-``make size`` (gigcap/sizing.py) reads both fits and the parasitics of the extracted array, and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` wrote it on commit fea4e3c.
+``make size`` (gigcap/sizing.py) reads both fits and the parasitics of the extracted array, and writes design/sar10.sizing.json. CI runs it again into build/sizing and signoff compares the two files, which must be equal. The figures below are from that file as ``make size`` wrote it on commit 3bc24e7.
 
 The unit is sized for the DNL next to the mid-scale carry. That step sets the 16 units of bit 9 against the 15 units of bits 8 to 5 and the LSB side, each unit weighing 32 LSB, so its spread is 32 sqrt(31) sigma_unit LSB. Of the 0.7 LSB limit, 0.15 LSB is kept for the bridge error, noise and injection, and 0.164 LSB for the decision band of bits 8 to 0, which moves transition 511 against transition 512 (design review DR22; the worst band of the extracted comparator on commit c6742cf, at fs_bcs_cold). The remaining 0.386 LSB must hold at 4.3 sigma.
 
@@ -144,17 +144,17 @@ The unit is sized for the DNL next to the mid-scale carry. That step sets the 16
    * - The same with the 0.15 LSB also as offset
      - 3.4e-4 and 4.2e-3
    * - C_par,MSB and C_par,LSB of the extracted array at tt (design/cdac.parasitics.json)
-     - 840.4 fF and 781.5 fF
+     - 840.4 fF and 783.7 fF
    * - Bridge, (32 Cu + C_par,LSB) / 31 with the extracted units apart
-     - 20.2 x 21.68 um, 662.1 fF at typ with 1.85 fF of direct MSB to LSB wiring
+     - 20.2 x 21.69 um, 662.4 fF at typ with 1.85 fF of direct MSB to LSB wiring
    * - MSB node, 31 Cu + C_par,MSB + Cs in series with the LSB side
      - 20.56 pF at typ, 22.51 pF wcs, 18.60 pF bcs
    * - LSB node
-     - 21.13 pF at typ
+     - 21.14 pF at typ
    * - dV_MSB / dV_in
      - -0.958
 
-``make parasitics`` (gigcap/parasitics.py) extracts the array with ``signoff extract``, runs the weights bench on it at tt and writes the unit, the bridge, both C_par and the weights to design/cdac.parasitics.json, which ``make size`` reads to size the bridge. CI rebuilds that file from the fresh extraction, and signoff compares it with the committed one, so a layout that moves C_par,LSB cannot pass unseen (design review DR27). The bridge and the parasitics are a fixed point: the bridge sized from the committed file gives a layout whose extraction writes the same file. The first array was drawn with the bridge of the 5 % estimates (984 fF of C_par,LSB, 20.2 x 21.9 um), on which the extracted weights gave a carry DNL of -0.38 LSB at tt and -0.48 LSB at wcs. With the bridge from the extraction the nominal carries are -0.07 to 0.01 LSB at tt and -0.17 to 0.06 LSB over the corners (doc/design.rst, capacitor array). The rest at tt is the coupling of the LSB-side wires to the MSB node, which the equations leave out, and the corners add the change of the units against the fixed wiring.
+``make parasitics`` (gigcap/parasitics.py) extracts the array with ``signoff extract``, runs the weights bench on it at tt and writes the unit, the bridge, both C_par and the weights to design/cdac.parasitics.json, which ``make size`` reads to size the bridge. CI rebuilds that file from the fresh extraction, and signoff compares it with the committed one, so a layout that moves C_par,LSB cannot pass unseen (design review DR27). The bridge and the parasitics are a fixed point: the bridge sized from the committed file gives a layout whose extraction writes the same file. The first array was drawn with the bridge of the 5 % estimates (984 fF of C_par,LSB, 20.2 x 21.9 um), on which the extracted weights gave a carry DNL of -0.38 LSB at tt and -0.48 LSB at wcs. With the bridge from the extraction the nominal carries are -0.08 to 0.01 LSB at tt and -0.18 to 0.05 LSB over the corners (doc/design.rst, capacitor array). The rest at tt is the coupling of the LSB-side wires to the MSB node, which the equations leave out, and the corners add the change of the units against the fixed wiring.
 
 Switches
 --------
@@ -171,8 +171,8 @@ The plates must rise within a tenth of the half period, 80 ns at the 625 kHz tha
      - 18 um / 0.45 um, 2 fingers
      - 0.098 of the rise time at ss_wcs_cold
    * - LSB reset, sg13_hv_nmos
-     - 5.5 um / 0.45 um
-     - 0.092 of the rise time at sf_wcs_hot
+     - 8.5 um / 0.45 um, widened from the rule's 5.5 um for the end of the conversion (below)
+     - 0.059 of the rise time at sf_wcs_hot
    * - Input gates of bits 9 and 4 (16 units), nmos and pmos each
      - 3 um / 0.45 um
      - ln 9 R C is 0.99 of the rise time at ss_wcs_cold
@@ -183,7 +183,74 @@ The plates must rise within a tenth of the half period, 80 ns at the 625 kHz tha
      - 0.5 um
      -
 
+That rule gives the first sizes only, because a tenth of a nominal rise time does not bound the held nodes (design review DR24). At track start the plates' charging current flows through the array into the hold switch, so the MSB node rises above VDDA by about VIN R_hold / (R_hold + R_gates), with every input gate in parallel, whatever the rise time: 1.02 V at tt and 1.05 V at ss_wcs_cold for the sizes above. ``make size`` therefore runs a transient of the schematic array with its input gates (gigcap/track.py) at every corner, at VIN = 3.298 V, which gives code 1023. The gates turn on with a linear gate ramp, and the fastest ramp of 10, 20, 50, 100, 150, 200, 300 and 400 ns is taken whose MSB peak stays at or below VDDA + 0.2 V at every corner, with every plate within 0.1 LSB of VIN when the hold opens at the shortest high time of CLK. For the end of the conversion both node switches are closed, the plates are brought to VDDA, and a second set of gates of the same sizes, standing in for the plate drivers until the switches cell exists, pulls every plate to VSS with the same ramp. The LSB node must stay at or above -0.2 V there, and the LSB reset is widened by 1, 1.5, 2, 3 and 4 times until it does. Note that the plate drivers must then turn on no faster than the input gates at the end of the conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MSB peak, 10 ns turn-on (V)
+     - MSB peak, 300 ns (V)
+     - LSB low at the end, 300 ns, 8.5 um reset (V)
+   * - tt
+     - 3.983
+     - 3.446
+     - -0.145
+   * - ss_wcs_cold
+     - 4.090
+     - 3.480
+     - -0.136
+   * - ff_bcs_hot
+     - 3.936
+     - 3.428
+     - -0.145
+   * - sf_wcs_hot
+     - 3.953
+     - 3.450
+     - -0.172
+   * - fs_bcs_cold
+     - 4.018
+     - 3.442
+     - -0.117
+
+A 200 ns turn-on left 3.514 V at ss_wcs_cold, and with the rule's 5.5 um reset the LSB node fell to -0.26 V at sf_wcs_hot with 300 ns, so the sizing holds a 300 ns turn-on (``plate_turn_on_ns`` in the sizing file) and an 8.5 um reset. The plates settle to VIN within 1e-10 LSB before the hold opens. With a 10 ns turn-on the simulated rise stays below the divider estimate, by about a third, because the hold switch's drain junction clamps the node. A test holds it between half the estimate and the estimate at ff_bcs_hot.
+
 At 10 um and 0.45 um the on-resistances at tt are 531 ohm (PMOS), 140 ohm (NMOS) and 887 ohm for the gate at its worst input. A test compares the first two with 1/gds of the same devices at zero drop, within 2 %. The auto-zero feedback switches are part of the comparator and keep their first-cut sizes, which the auto-zero bench settles without overshoot.
+
+Logic leakage
+-------------
+
+The logic is not built yet, so its leakage is that of a planned block of 25 sg13g2_dfrbp_1, 100 sg13g2_nand2_1 and 25 sg13g2_inv_1 (design review DR25). ``make fit`` (gigcap/leakage.py) takes each cell's current from VDDD at an operating point of the kit's sg13g2_stdcell netlist, averaged over its states: every input combination of a gate, and every combination of CLK, D and the stored value of the flip-flop with RESET_B high. The current of an input held high counts, because it comes from VDDD through the cell that drives it. A test compares the means at tt, 25 C and 1.2 V with the kit's typical Liberty leakage divided by 1.2 V, within 10 % (ngspice 6.8 %, 4.8 % and 4.6 % low for the three cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell (nA)
+     - tt
+     - ss_wcs_cold
+     - ff_bcs_hot
+     - sf_wcs_hot
+     - fs_bcs_cold
+   * - sg13g2_dfrbp_1
+     - 0.501
+     - 0.021
+     - 29.30
+     - 8.37
+     - 0.186
+   * - sg13g2_nand2_1
+     - 0.068
+     - 0.004
+     - 3.30
+     - 0.933
+     - 0.027
+   * - sg13g2_inv_1
+     - 0.053
+     - 0.002
+     - 3.15
+     - 0.906
+     - 0.017
+
+The planned logic leaks 0.02 uA at tt and 1.14 uA at ff_bcs_hot, more than the 0.9 uA that the design review estimated, and the search holds the current within 80 % of the 3 uA row at the worst corner. At the chosen point the total is 1.75 uA at ff_bcs_hot, 73 % of that share (``make size`` on commit 3bc24e7).
 
 Comparator
 ----------
@@ -253,9 +320,9 @@ Predictions
    * - Decision-phase densities at tt
      - 14.8 nV/sqrt(Hz) white, 223.8 nV/sqrt(Hz) at 1 kHz
      - gm/ID densities of INV1 referred to the bottom plates
-   * - Average current at tt and 0.8 kS/s
-     - 0.61 uA (comparator 0.48, array 0.13)
-     - supply current of INV1 and INV2 at their auto-zero points for 17 of 781.25 periods, plus the charge of the array and of the MSB node reset from VDDA; the logic is not counted
+   * - Average current at 0.8 kS/s
+     - 0.63 uA at tt (comparator 0.48, array 0.13, logic 0.02), 1.75 uA at ff_bcs_hot (logic 1.14)
+     - supply current of INV1 and INV2 at their auto-zero points for 17 of 781.25 periods, plus the charge of the array and of the MSB node reset from VDDA, plus the leakage of the planned logic at VDDD
    * - Conversion length
      - 17 cycles (13 + N_az)
      - sequence of the converter

@@ -12,8 +12,8 @@ On a fresh machine two commands do all the set-up:
 | target | what it does |
 |---|---|
 | `make setup` | builds .venv (the package and pytest) and .venv-hdl21 (Hdl21 and ihp-hdl21) |
-| `make fit` | the cap_cmim mismatch fit and the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at the five corners, under build/fit |
-| `make size` | the unit and bridge capacitors, the node switches and input gates from the fits, the comparator checked on the predicted array by its schematic benches, and the predictions for the proof, written to design/sar10.sizing.json (CI writes it to build/sizing with `SIZED=` and signoff compares the two) |
+| `make fit` | the cap_cmim mismatch fit, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the leakage of the sg13g2 cells of the logic at the five corners, under build/fit |
+| `make size` | the unit capacitor, the bridge from the extracted array (design/cdac.parasitics.json), the node switches, input gates and their turn-on from transients of the array at track start and at the end of a conversion, the comparator checked on the predicted array by its schematic benches, and the predictions for the proof, written to design/sar10.sizing.json (CI writes it to build/sizing with `SIZED=` and signoff compares the two) |
 | `make firstcut` | the first-cut transient search of the comparator inverters, outside CI, written under build/firstcut |
 | `make netlists` | Hdl21 netlists under build/netlists |
 | `make layouts` | KLayout layouts under build/gds |
