@@ -11,8 +11,7 @@ from scipy.stats import norm
 
 import optuna
 
-from gigcap import corners, equations, firstcut, gmid, inverters, ngspice, track
-from gigcap import leakage
+from gigcap import corners, equations, firstcut, gmid, inverters, leakage, ngspice, track
 from gigcap.noise import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
