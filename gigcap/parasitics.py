@@ -49,7 +49,8 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "parasitics"))
     args = parser.parse_args(argv)
     try:
-        extracted = extract(Path(args.work) / "extract")
+        # the place that signoff extract writes by default, where the tests of the extracted array read it
+        extracted = extract(ROOT / "build" / "extracted")
         figures = measure(extracted, Path(args.work) / "weights")
         bridge = bridge_of(ROOT / "build" / "netlists" / "cdac.spice")
     except (ParasiticsError, ngspice.SimulationError, OSError) as error:

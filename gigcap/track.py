@@ -113,13 +113,15 @@ def corners_at(every, netlist, folder, gates, t_on, clock_hz, workers):
     return {corner.name: figures for corner, figures in zip(every, done)}
 
 
-def choose(every, netlists, folder, gates, clock_hz, workers, steps=TURN_ON_NS):
-    """The fastest gate turn-on of steps that holds the track start at every corner, then the first of the arrays
-    in netlists (the LSB reset from small to large) that holds the end of the conversion with it. Returns the
-    turn-on, the index of the array, its results and every step tried."""
+def choose(every, array, count, folder, gates, clock_hz, workers, steps=TURN_ON_NS):
+    """The fastest gate turn-on of steps that holds the track start at every corner, then the first of count
+    arrays (the LSB reset from small to large) that holds the end of the conversion with it. array(index) writes
+    the netlist of one array and gives its path. Returns the turn-on, the index of the array, its results and
+    every step tried."""
     tried = {}
+    first = array(0)
     for t_on in steps:
-        results = corners_at(every, netlists[0], Path(folder) / "turn_on", gates, t_on, clock_hz, workers)
+        results = corners_at(every, first, Path(folder) / "turn_on", gates, t_on, clock_hz, workers)
         track, end, worst = misses(results, every[0].vdda)
         tried[f"{t_on:g} ns"] = {"misses": track + end, "highest_peak": worst}
         if not track:
@@ -127,9 +129,10 @@ def choose(every, netlists, folder, gates, clock_hz, workers, steps=TURN_ON_NS):
     else:
         raise TrackError("no gate turn-on holds the MSB node and the plates at track start at every corner:\n  "
                          + "\n  ".join(f"{step}: {'; '.join(entry['misses'])}" for step, entry in tried.items()))
-    for index, netlist in enumerate(netlists):
+    for index in range(count):
         if index:
-            results = corners_at(every, netlist, Path(folder) / f"reset_{index}", gates, t_on, clock_hz, workers)
+            results = corners_at(every, array(index), Path(folder) / f"reset_{index}", gates, t_on, clock_hz,
+                                 workers)
             track, end, worst = misses(results, every[0].vdda)
             tried[f"{t_on:g} ns, reset {index}"] = {"misses": track + end, "highest_peak": worst}
         if not track and not end:

@@ -80,12 +80,12 @@ EXTRACTED = ROOT / "build" / "extracted" / "cdac.spice"
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    # signoff extract writes this netlist once the array is laid out; CI runs it and this test after the build
+    # make parasitics (or signoff extract) writes this netlist once the array is laid out; CI runs it and this test
+    # after the build
     if not EXTRACTED.exists():
         if os.environ.get("GIGCAP_LAYOUT") == "1":
             pytest.fail(f"{EXTRACTED} is missing although GIGCAP_LAYOUT=1")
-        pytest.skip(f"{EXTRACTED} is not built (signoff extract signoff/sar10.toml cdac; GIGCAP_LAYOUT=1 makes its "
-                    "absence a failure)")
+        pytest.skip(f"{EXTRACTED} is not built (make parasitics; GIGCAP_LAYOUT=1 makes its absence a failure)")
     return run(EXTRACTED, tmp_path_factory.mktemp("extracted"))
 
 

@@ -437,13 +437,15 @@ class Array:
                                f"({box.left / scale:.1f}, {box.bottom / scale:.1f}) um after {len(cut)} slits")
 
 
-def switch(canvas, name, size, left, top, gate_label, tie):
-    """One node switch in its own tap ring, ring top at top. Returns the drain landing and the ring box."""
+def switch(canvas, name, size, centre, top, gate_label, tie):
+    """One node switch in its own tap ring, centred on centre with the ring top at top. Returns the drain landing
+    and the ring box."""
     kind = size["kind"]
     device = devices.Mos(canvas, name, kind, size["w"], size["l"], size["ng"])
     tap_kind = "ntap" if kind == "pmos" else "ptap"
     tap = devices.TAP[tap_kind]["width"]
     inner = devices.ring_inner(tap_kind, device.width + 2 * DEVICE_SIDE, RING_PAD_SIDE + device.height + DEVICE_SIDE)
+    left = centre - inner[0] / 2 - tap
     bottom = top - inner[1] - 2 * tap
     ring = devices.tap_ring(canvas, tap_kind, left, bottom, inner[0], inner[1])
     device.set_left(left + tap + (inner[0] - device.width) / 2)
@@ -513,14 +515,7 @@ def build(netlist_path, out_path):
         node_x = snap((spine[0] + spine[1]) / 2)
         node_y = snap((first[net].line[0] + first[net].line[1]) / 2)
         ring_top = first[net].rail_low[0] - SWITCH_GAP
-        probe = devices.Mos(canvas, name + "_probe", switches[name]["kind"], switches[name]["w"],
-                            switches[name]["l"], switches[name]["ng"])
-        tap_kind = "ntap" if switches[name]["kind"] == "pmos" else "ptap"
-        width = devices.ring_inner(tap_kind, probe.width + 2 * DEVICE_SIDE, 1.0)[0] \
-            + 2 * devices.TAP[tap_kind]["width"]
-        canvas.layout.delete_cell(probe.cell.cell_index())
-        left = node_x - width / 2
-        drains, ring = switch(canvas, name, switches[name], left, ring_top, gate, tie)
+        drains, ring = switch(canvas, name, switches[name], node_x, ring_top, gate, tie)
         drain_up(canvas, drains, spine, node_y)
         landing[net] = ring
 
