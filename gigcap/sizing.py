@@ -678,13 +678,13 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
     # track start and conversion end on the schematic array: the gates' turn-on for the MSB peak, then the LSB reset
     resets = [scaled(reset, factor) for factor in RESET_SCALES]
 
-    def array(number):
+    def array_netlist(number):
         trial = json.loads(json.dumps(sizing))
         trial["switches"]["lsb_reset"] = resets[number]
         return firstcut.generate(trial, work / "track" / f"array_{number}")[1]
 
-    turn_on, chosen, track_results, track_tried = track.choose(every, array, len(resets), work / "track", gates,
-                                                               clock, workers)
+    turn_on, chosen, track_results, track_tried = track.choose(every, array_netlist, len(resets), work / "track",
+                                                               gates, clock, workers)
     reset = resets[chosen]
     sizing["switches"]["lsb_reset"] = reset
     sizing["switches"]["plate_turn_on_ns"] = turn_on
