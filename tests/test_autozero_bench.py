@@ -56,28 +56,28 @@ print node_pf
 
 
 def test_hand_values():
-    assert overshoot_pct(0.8) == pytest.approx(1.5165, rel=1e-3)
-    assert overshoot_pct(0.95) == pytest.approx(7.06e-3, rel=1e-2)
+    assert overshoot_pct(0.8) == pytest.approx(1.5165, rel=1e-3, abs=0)
+    assert overshoot_pct(0.95) == pytest.approx(7.06e-3, rel=1e-2, abs=0)
     assert overshoot_pct(2.0) == 0.0
     bits = [1.5 * 20 * 20 * units + 0.08 * (20 + 20 * units) for units in (16, 8, 4, 2, 1)]
     lsb_side = sum(bits[:4]) + 2 * bits[4]
     bridge = 1.5 * 20 * 20.7 + 0.08 * 40.7
-    assert (sum(bits) + bridge * lsb_side / (bridge + lsb_side)) / 1e3 == pytest.approx(NODE_PF, rel=1e-4)
+    assert (sum(bits) + bridge * lsb_side / (bridge + lsb_side)) / 1e3 == pytest.approx(NODE_PF, rel=1e-4, abs=0)
 
 
 def test_standin_array_node_against_hand_value(tmp_path):
     # the switches' junctions add a few fF
     values = ngspice.run(NODE_DECK, corners.named("tt"), tmp_path / "node", [ARRAY])
-    assert ngspice.need(values, "node_pf")[0] == pytest.approx(NODE_PF, rel=1e-3)
+    assert ngspice.need(values, "node_pf")[0] == pytest.approx(NODE_PF, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("zeta1, zeta2", [(0.8, 0.95), (0.95, 0.8)])
 def test_overshoot_of_each_loop_against_hand_value(tmp_path, zeta1, zeta2):
     found = run(tmp_path, zeta1, zeta2)
-    assert found["az"] == pytest.approx(overshoot_pct(zeta1 * KICK1), rel=0.05)
-    assert found["az2"] == pytest.approx(overshoot_pct(zeta2 * KICK2), rel=0.05)
+    assert found["az"] == pytest.approx(overshoot_pct(zeta1 * KICK1), rel=0.05, abs=0)
+    assert found["az2"] == pytest.approx(overshoot_pct(zeta2 * KICK2), rel=0.05, abs=0)
     # the release from VDDA is a step of 3.3 - 1.45 V into the same loop
-    assert found["under"] == pytest.approx(1850 * overshoot_pct(zeta1 * KICK1) / 100, rel=0.05)
+    assert found["under"] == pytest.approx(1850 * overshoot_pct(zeta1 * KICK1) / 100, rel=0.05, abs=0)
 
 
 def test_overdamped_loops_read_zero_and_the_residue_of_the_slow_pole(tmp_path):
@@ -91,5 +91,5 @@ def test_overdamped_loops_read_zero_and_the_residue_of_the_slow_pole(tmp_path):
     s1, s2 = omega * (-zeta + math.sqrt(zeta ** 2 - 1)), omega * (-zeta - math.sqrt(zeta ** 2 - 1))
     t = CLOCK["naz"] * CLOCK["tclk"]
     hand_mv = 1.85e3 * (s2 * math.exp(s1 * t) - s1 * math.exp(s2 * t)) / (s2 - s1)
-    assert found["res"] == pytest.approx(hand_mv, rel=0.05)
+    assert found["res"] == pytest.approx(hand_mv, rel=0.05, abs=0)
     assert found["res"] > 0

@@ -15,9 +15,9 @@ FILES = ("sndr_mismatch.csv", "sndr_noise.csv", "sndr_mismatch.png", "sndr_noise
 
 def test_crossing_just_past_a_grid_point():
     x = [0.0, 1.0, 2.0, 3.0]
-    assert budget.crossing(x, [60.0, 57.0 + 1e-6, 56.0, 50.0]) == pytest.approx(1.0 + 1e-6 / (1.0 + 1e-6), rel=1e-12)
+    assert budget.crossing(x, [60.0, 57.0 + 1e-6, 56.0, 50.0]) == pytest.approx(1.0 + 1e-6 / (1.0 + 1e-6), rel=1e-12, abs=0)
     assert budget.crossing(x, [60.0, 57.0, 56.0, 50.0]) == 1.0
-    assert budget.crossing(x, [60.0, 59.0, 58.0, 55.0]) == pytest.approx(2.0 + 1.0 / 3.0, rel=1e-12)
+    assert budget.crossing(x, [60.0, 59.0, 58.0, 55.0]) == pytest.approx(2.0 + 1.0 / 3.0, rel=1e-12, abs=0)
 
 
 def test_crossing_refused_when_the_curve_stops_short():
@@ -28,7 +28,7 @@ def test_crossing_refused_when_the_curve_stops_short():
 @pytest.mark.parametrize("y, expected", [([60.0, 56.0, 59.0, 50.0], 0.75), ([60.0, 50.0, 59.0, 56.0], 0.3),
                                          ([60.0, 58.0, 56.0, 59.0, 54.0], 1.5), ([60.0, 58.0, 54.0, 59.0, 56.0], 1.25)])
 def test_crossing_takes_the_first_of_two_dips(y, expected):
-    assert budget.crossing(np.arange(len(y), dtype=float), y) == pytest.approx(expected, rel=1e-12)
+    assert budget.crossing(np.arange(len(y), dtype=float), y) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("x, y", [([0.0, 1.0], [60.0, np.nan]), ([0.0, 1.0, 1.0], [60.0, 58.0, 50.0]),
@@ -43,7 +43,7 @@ def test_crossing_refuses_bad_curves(x, y):
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_in_either_order(order):
     mean, low, high = budget.spread(np.arange(101.0)[::order])
-    assert (mean, low, high) == pytest.approx((50.0, 5.0, 95.0), rel=1e-12)
+    assert (mean, low, high) == pytest.approx((50.0, 5.0, 95.0), rel=1e-12, abs=0)
 
 
 def test_spread_refuses_nothing_and_nan():
@@ -57,15 +57,15 @@ def test_spread_refuses_nothing_and_nan():
 def test_drawn_array_without_mismatch_is_nominal():
     drawn, nominal = budget.drawn_array(0.0, 3), budget.nominal_array()
     for got, want in zip(drawn.msb + drawn.lsb + (drawn.termination,), nominal.msb + nominal.lsb + (nominal.termination,)):
-        assert got == pytest.approx(want, rel=1e-12)
-    assert equations.weights(drawn, budget.VDDA) == pytest.approx(equations.weights(nominal, budget.VDDA), rel=1e-9)
+        assert got == pytest.approx(want, rel=1e-12, abs=0)
+    assert equations.weights(drawn, budget.VDDA) == pytest.approx(equations.weights(nominal, budget.VDDA), rel=1e-9, abs=0)
 
 
 def test_drawn_units_are_own_draws_and_the_rest_nominal():
     sigma = 0.01
     drawn = budget.drawn_array(sigma, 3)
     units = budget.UNIT * (1 + sigma * np.random.default_rng(3).standard_normal(63))
-    assert drawn.msb[0] == pytest.approx(units[:16].sum(), rel=1e-12)
+    assert drawn.msb[0] == pytest.approx(units[:16].sum(), rel=1e-12, abs=0)
     assert drawn.msb[4] == units[30] and drawn.lsb[4] == units[61] and drawn.termination == units[62]
     assert len({drawn.msb[4], drawn.lsb[4], drawn.termination}) == 3
     assert drawn.bridge == budget.nominal_array().bridge
@@ -111,7 +111,7 @@ def test_noise_point_where_noise_power_equals_the_quantisation_error():
     hand = np.sqrt(error) * budget.VDDA / 1024 * gain
     rows = budget.noise_curve()
     point = budget.crossing([row[0] for row in rows], [row[2] for row in rows])
-    assert point == pytest.approx(hand, rel=0.05)
+    assert point == pytest.approx(hand, rel=0.05, abs=0)
 
 
 def test_mismatch_point_against_the_inl_power_of_the_msb_units():
@@ -126,4 +126,4 @@ def test_mismatch_point_against_the_inl_power_of_the_msb_units():
     hand = np.sqrt(error / per_sigma2)
     rows = budget.mismatch_curve()
     point = budget.crossing([row[0] for row in rows], [row[1] for row in rows])
-    assert point == pytest.approx(hand, rel=0.2)
+    assert point == pytest.approx(hand, rel=0.2, abs=0)

@@ -51,9 +51,9 @@ def test_sequence_follows_the_converter():
     times = check.schedule(check.CODES)
     period = check.PERIOD
     assert times["lsb_release"] < times["track"] < times["msb_release"] < times["az_open"] < times["trials"][0]
-    assert times["msb_release"] - times["track"] == pytest.approx(period / 2)
-    assert times["az_open"] - times["msb_release"] == pytest.approx(check.N_AZ * period)
-    assert times["trials"][0] - times["az_open"] == pytest.approx(period / 2)
+    assert times["msb_release"] - times["track"] == pytest.approx(period / 2, rel=1e-6, abs=0)
+    assert times["az_open"] - times["msb_release"] == pytest.approx(check.N_AZ * period, rel=1e-6, abs=0)
+    assert times["trials"][0] - times["az_open"] == pytest.approx(period / 2, rel=1e-6, abs=0)
 
     # plates at VIN from the track edge to the first trial, the termination at VSS in every trial
     vin, high, low = check.plate_controls(check.CODES, None, times)
@@ -68,7 +68,7 @@ def test_bridge_is_drawn_near_its_equation():
     unit = 296.24e-15
     assert par_msb >= 0.1 * 31 * unit and par_lsb >= 0.1 * 32 * unit
     bridge = 1.5e-15 * side * length + 2 * 40e-18 * (side + length)
-    assert bridge == pytest.approx((32 * unit + par_lsb) / 31, rel=1e-9)
+    assert bridge == pytest.approx((32 * unit + par_lsb) / 31, rel=1e-9, abs=0)
 
 
 def test_a_missing_figure_fails(monkeypatch, tmp_path):

@@ -154,5 +154,5 @@ def test_cap_cmim_is_larger_at_wcs_than_at_bcs(tmp_path):
     for spread, hand in (("wcs", 1.1 * 150 + 1.6), ("bcs", 0.9 * 150 + 1.6), ("typ", 150 + 1.6)):
         values = ngspice.run(CMIM_DECK, replace(typical, name=spread, cap=spread), tmp_path / spread)
         found[spread] = ngspice.need(values, "c_ff")[0]
-        assert found[spread] == pytest.approx(hand, rel=0.01), spread
+        assert found[spread] == pytest.approx(hand, rel=0.01, abs=0), spread
     assert found["wcs"] > found["typ"] > found["bcs"]

@@ -35,7 +35,7 @@ def test_release_charge_cancels_in_the_msb_node():
     case = tomllib.loads((CASES / "release_charge.toml").read_text())
     array = equations.nominal(case["unit"], case["par_msb"], case["par_lsb"])
     charge = equations.release_charge(array, case["vdda"])
-    assert charge == pytest.approx(-array.bridge * case["vdda"])
+    assert charge == pytest.approx(-array.bridge * case["vdda"], rel=1e-6, abs=0)
     d_lsb = array.c_lsb + array.bridge + array.par_lsb
     for vin in case["inputs"]:
         for code in case["codes"]:
@@ -46,27 +46,27 @@ def test_release_charge_cancels_in_the_msb_node():
         # the LSB node itself sits Cs VDDA / (C_LSB + Cs + C_par,LSB) below equation (1), about 0.1 V
         shift = equations.v_lsb_sample(array, vin, case["vdda"], case["vm"], charge) \
             - equations.v_lsb_sample(array, vin, case["vdda"], case["vm"])
-        assert shift == pytest.approx(-array.bridge * case["vdda"] / d_lsb, rel=1e-12)
+        assert shift == pytest.approx(-array.bridge * case["vdda"] / d_lsb, rel=1e-12, abs=0)
         assert -0.11 < shift < -0.095
 
 
 def test_bridge_equation_gives_binary_weights_with_parasitics():
     array = equations.nominal(UNIT, 0.45e-12, 0.48e-12)
-    assert array.bridge == pytest.approx((32 * UNIT + 0.48e-12) / 31)
+    assert array.bridge == pytest.approx((32 * UNIT + 0.48e-12) / 31, rel=1e-6, abs=0)
     lsb = VDDA / 1024
-    assert equations.weights(array, VDDA) / lsb == pytest.approx([512, 256, 128, 64, 32, 16, 8, 4, 2, 1], rel=1e-12)
-    assert equations.levels(array, VDDA)[[0, 1, 511, 512, 1023]] / lsb == pytest.approx([0, 1, 511, 512, 1023])
+    assert equations.weights(array, VDDA) / lsb == pytest.approx([512, 256, 128, 64, 32, 16, 8, 4, 2, 1], rel=1e-12, abs=0)
+    assert equations.levels(array, VDDA)[[0, 1, 511, 512, 1023]] / lsb == pytest.approx([0, 1, 511, 512, 1023], rel=1e-6, abs=0)
 
 
 def test_a_bridge_off_its_value_moves_the_lsb_array_alone():
     array = equations.nominal(UNIT, 0.45e-12, 0.48e-12)
     heavy = equations.nominal(UNIT, 0.45e-12, 0.48e-12, bridge=1.03 * array.bridge)
     ratio = equations.weights(heavy, VDDA) / equations.weights(array, VDDA)
-    assert ratio[:5] == pytest.approx(np.full(5, ratio[0]), rel=1e-12)
+    assert ratio[:5] == pytest.approx(np.full(5, ratio[0]), rel=1e-12, abs=0)
 
     # hand value: an LSB plate couples through Cs / (C_LSB + Cs + C_par,LSB), and C_LSB + C_par,LSB is 31 Cs
     hand = 1.03 * 32 / 32.03
-    assert ratio[5:] / ratio[0] == pytest.approx(np.full(5, hand), rel=1e-12)
+    assert ratio[5:] / ratio[0] == pytest.approx(np.full(5, hand), rel=1e-12, abs=0)
 
 
 def test_msb_node_against_hand_values():
@@ -75,7 +75,7 @@ def test_msb_node_against_hand_values():
     d_lsb = 32 * UNIT + array.bridge + par_lsb
     d_msb = 31 * UNIT + array.bridge + par_msb - array.bridge ** 2 / d_lsb
     attenuation = -(31 * UNIT + array.bridge * 32 * UNIT / d_lsb) / d_msb
-    assert equations.attenuation(array) == pytest.approx(attenuation, rel=1e-12)
+    assert equations.attenuation(array) == pytest.approx(attenuation, rel=1e-12, abs=0)
     assert -0.96 < attenuation < -0.95
 
     vm, vin = 1.4, 1.0
@@ -89,7 +89,7 @@ def test_parasitics_pull_the_msb_node_toward_vm():
     loaded = equations.nominal(UNIT, 2e-12, 2e-12)
     swing = [abs(equations.v_msb(array, 1023, 0.05, VDDA, 1.65) - 1.65) for array in (clean, loaded)]
     assert swing[1] < swing[0]
-    assert equations.attenuation(clean) == pytest.approx(-1.0, rel=1e-12)
+    assert equations.attenuation(clean) == pytest.approx(-1.0, rel=1e-12, abs=0)
 
 
 def test_codes_outside_the_range_fail():
@@ -120,4 +120,4 @@ def test_garbled_arrays_fail(change, message):
 
 def test_zero_parasitics_are_allowed():
     array = equations.nominal(UNIT, 0.0, 0.0)
-    assert array.bridge == pytest.approx(32 * UNIT / 31)
+    assert array.bridge == pytest.approx(32 * UNIT / 31, rel=1e-6, abs=0)

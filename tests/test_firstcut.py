@@ -40,8 +40,8 @@ def results(**changes):
 # conductance needed
 
 def test_g_needed_against_hand_values():
-    assert firstcut.g_needed(4e-6, 19e-12, 6) == pytest.approx(28.5e-6, rel=1e-12)
-    assert firstcut.g_needed(4e-6, 0.25e-12, 120) == pytest.approx(7.5e-6, rel=1e-12)
+    assert firstcut.g_needed(4e-6, 19e-12, 6) == pytest.approx(28.5e-6, rel=1e-12, abs=0)
+    assert firstcut.g_needed(4e-6, 0.25e-12, 120) == pytest.approx(7.5e-6, rel=1e-12, abs=0)
 
 
 # targets
@@ -53,9 +53,9 @@ def test_g_needed_against_hand_values():
 ])
 def test_targets_against_hand_values(clock_hz, vdda, residue_mv, decide_ns, carry_ns):
     goals = firstcut.targets(clock_hz, vdda)
-    assert goals["residue_mv"] == pytest.approx(residue_mv, rel=1e-12)
-    assert goals["decide_ns"] == pytest.approx(decide_ns, rel=1e-12)
-    assert goals["decide_carry_ns"] == pytest.approx(carry_ns, rel=1e-12)
+    assert goals["residue_mv"] == pytest.approx(residue_mv, rel=1e-12, abs=0)
+    assert goals["decide_ns"] == pytest.approx(decide_ns, rel=1e-12, abs=0)
+    assert goals["decide_carry_ns"] == pytest.approx(carry_ns, rel=1e-12, abs=0)
     assert goals["overshoot_pct"] == 0.1 and goals["noise_uv"] == 150.0
 
 
@@ -81,7 +81,7 @@ def test_pick_takes_least_current_that_meets_every_corner(reverse, larger_first)
 def test_pick_breaks_ties_by_area(reverse, larger_first, expected):
     points = [point("small", 1.0, 1.0, {"tt": 60.0}), point("large", 8.0, 1.09, {"tt": 60.0})]
     table, order = tables(points, reverse)
-    assert firstcut.TIE == pytest.approx(0.1)
+    assert firstcut.TIE == pytest.approx(0.1, rel=1e-6, abs=0)
     assert names(order, firstcut.pick(table, 50.0, larger_first)) == expected
 
 
@@ -187,9 +187,9 @@ def test_devices_keep_pmos_at_twice_nmos_width():
     for inv1, inv2 in EVERY_PAIR:
         sizes = firstcut.devices(inv1, inv2)
         for stage, (wn, length) in (("1", inv1), ("2", inv2)):
-            assert sizes[f"mn{stage}"]["w"] == pytest.approx(wn)
-            assert sizes[f"mp{stage}"]["w"] == pytest.approx(2 * sizes[f"mn{stage}"]["w"])
-            assert sizes[f"mn{stage}"]["l"] == sizes[f"mp{stage}"]["l"] == pytest.approx(length)
+            assert sizes[f"mn{stage}"]["w"] == pytest.approx(wn, rel=1e-6, abs=0)
+            assert sizes[f"mp{stage}"]["w"] == pytest.approx(2 * sizes[f"mn{stage}"]["w"], rel=1e-6, abs=0)
+            assert sizes[f"mn{stage}"]["l"] == sizes[f"mp{stage}"]["l"] == pytest.approx(length, rel=1e-6, abs=0)
             assert sizes[f"mp{stage}"]["kind"] == "pmos" and sizes[f"mn{stage}"]["kind"] == "nmos"
 
 
@@ -260,6 +260,6 @@ print g_fd_us id_n_ua id_p_ua
 .endc
 """
     g_fd, id_n, id_p = ngspice.need(ngspice.run(deck, typical, tmp_path / "check"), "g_fd_us", "id_n_ua", "id_p_ua")
-    assert conductance == pytest.approx(g_fd, rel=1e-3)
-    assert current == pytest.approx(id_n, rel=1e-3)
-    assert current == pytest.approx(id_p, rel=1e-3)
+    assert conductance == pytest.approx(g_fd, rel=1e-3, abs=0)
+    assert current == pytest.approx(id_n, rel=1e-3, abs=0)
+    assert current == pytest.approx(id_p, rel=1e-3, abs=0)

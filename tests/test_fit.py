@@ -42,7 +42,7 @@ def test_pooled_fit_recovers_a_known_a_c():
     assert low < 1.0 < high
     # the interval against the normal approximation of chi-square, half-width z / sqrt(2 N) of the value
     freedom = len(SIDES) * 199
-    assert (high - low) / report["one_term"]["a_c_pct_um"] == pytest.approx(2 * 1.96 / math.sqrt(2 * freedom), rel=0.02)
+    assert (high - low) / report["one_term"]["a_c_pct_um"] == pytest.approx(2 * 1.96 / math.sqrt(2 * freedom), rel=0.02, abs=0)
     assert report["area_independent"]["kept"] is False
     assert report["a_c_pct_um"] == report["one_term"]["a_c_pct_um"]
 
@@ -50,9 +50,9 @@ def test_pooled_fit_recovers_a_known_a_c():
 def test_pooled_fit_is_the_weighted_mean_of_s2_wl():
     a_c, (low, high) = fit.pooled_fit([25, 100], [11, 21], [0.2, 0.1])
     squared = (10 * 0.04 * 25 + 20 * 0.01 * 100) / 30
-    assert a_c == pytest.approx(math.sqrt(squared))
-    assert low == pytest.approx(math.sqrt(squared * 30 / stats.chi2.ppf(0.975, 30)))
-    assert high == pytest.approx(math.sqrt(squared * 30 / stats.chi2.ppf(0.025, 30)))
+    assert a_c == pytest.approx(math.sqrt(squared), rel=1e-6, abs=0)
+    assert low == pytest.approx(math.sqrt(squared * 30 / stats.chi2.ppf(0.975, 30)), rel=1e-6, abs=0)
+    assert high == pytest.approx(math.sqrt(squared * 30 / stats.chi2.ppf(0.025, 30)), rel=1e-6, abs=0)
 
 
 def test_size_interval_covers_the_true_sigma_at_its_confidence():
@@ -68,15 +68,15 @@ def test_size_interval_width_against_chi_square():
     figures = fit.size_statistics(synthetic(1.0)[:, 2])
     low, high = figures["ci_pct"]
     assert low < figures["sigma_pct"] < high
-    assert (high - low) / figures["sigma_pct"] == pytest.approx(2 * 1.96 / math.sqrt(2 * 199), rel=0.03)
+    assert (high - low) / figures["sigma_pct"] == pytest.approx(2 * 1.96 / math.sqrt(2 * 199), rel=0.03, abs=0)
 
 
 def test_sizes_in_either_order_give_one_fit():
     data = synthetic(1.0, b=0.03)
     forward = fit.analyse(SIDES, data, 1.0)
     backward = fit.analyse(SIDES[::-1], data[:, ::-1], 1.0)
-    assert backward["one_term"]["a_c_pct_um"] == pytest.approx(forward["one_term"]["a_c_pct_um"], rel=1e-12)
-    assert backward["area_independent"]["b2_pct2"] == pytest.approx(forward["area_independent"]["b2_pct2"], rel=1e-9)
+    assert backward["one_term"]["a_c_pct_um"] == pytest.approx(forward["one_term"]["a_c_pct_um"], rel=1e-12, abs=0)
+    assert backward["area_independent"]["b2_pct2"] == pytest.approx(forward["area_independent"]["b2_pct2"], rel=1e-9, abs=0)
 
 
 def test_added_area_independent_term_is_kept():
@@ -108,14 +108,14 @@ def test_one_size_is_refused_and_two_are_fitted():
         fit.pooled_fit([100], [200], [0.1])
     with pytest.raises(FitError, match="1 sizes"):
         fit.two_term_fit([100], [200], [0.1])
-    assert fit.pooled_fit([100, 400], [200, 200], [0.1, 0.05])[0] == pytest.approx(1.0)
+    assert fit.pooled_fit([100, 400], [200, 200], [0.1, 0.05])[0] == pytest.approx(1.0, rel=1e-6, abs=0)
     assert fit.two_term_fit([100, 400], [200, 200], [0.1, 0.05])["b2_pct2"] == pytest.approx(0, abs=1e-12)
 
 
 def test_one_sample_is_refused_and_two_are_used():
     with pytest.raises(FitError, match="1 samples"):
         fit.size_statistics([100.0])
-    assert fit.size_statistics([99.0, 101.0])["sigma_pct"] == pytest.approx(math.sqrt(2))
+    assert fit.size_statistics([99.0, 101.0])["sigma_pct"] == pytest.approx(math.sqrt(2), rel=1e-6, abs=0)
     with pytest.raises(FitError, match="fewer than 2 samples"):
         fit.pooled_fit([25, 100], [1, 200], [0.2, 0.1])
     assert fit.pooled_fit([25, 100], [2, 200], [0.2, 0.1])[0] > 0
@@ -221,7 +221,7 @@ def test_argument_past_its_limit_is_refused(tmp_path, argument):
 
 def test_kit_coefficient_is_one_percent_um(kit_file):
     assert kit_file.name == "capacitors_mod_mismatch.lib"
-    assert fit.kit_coefficient(kit_file) == pytest.approx(1.0, rel=1e-12)
+    assert fit.kit_coefficient(kit_file) == pytest.approx(1.0, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("old, new, count, expected", [
@@ -229,7 +229,7 @@ def test_kit_coefficient_is_one_percent_um(kit_file):
     ("sqrt(l*w*1e12)", "sqrt(l*w*4e12)", 2, 0.5),
 ], ids=["sigma", "length_unit"])
 def test_kit_coefficient_follows_the_model_text(tmp_path, kit_file, old, new, count, expected):
-    assert fit.kit_coefficient(edited(tmp_path, kit_file, old, new, count)) == pytest.approx(expected)
+    assert fit.kit_coefficient(edited(tmp_path, kit_file, old, new, count)) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_kit_coefficient_ignores_cap_rfcmim(tmp_path, kit_file):
@@ -237,7 +237,7 @@ def test_kit_coefficient_ignores_cap_rfcmim(tmp_path, kit_file):
     start = text.index(".subckt cap_rfcmim")
     path = tmp_path / kit_file.name
     path.write_text(text[:start] + text[start:].replace("agauss(1, 0.01,", "agauss(1, 0.05,"))
-    assert fit.kit_coefficient(path) == pytest.approx(1.0)
+    assert fit.kit_coefficient(path) == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("old, new, match", [
@@ -296,8 +296,8 @@ def test_scale_multiplies_the_perimeter_part_too(tmp_path):
     library = [f".lib {fit.model_folder() / fit.CORNER_FILE} cap_typ"]
     values = ngspice.run(PROBE, corners.named("tt"), tmp_path, libraries=library)
     single, double = ngspice.need(values, "c1_ff", "c2_ff")
-    assert single == pytest.approx(151.6, rel=1e-6)
-    assert double == pytest.approx(303.2, rel=1e-6)
+    assert single == pytest.approx(151.6, rel=1e-6, abs=0)
+    assert double == pytest.approx(303.2, rel=1e-6, abs=0)
 
 
 @pytest.fixture(scope="module")
@@ -308,11 +308,11 @@ def small_run(tmp_path_factory):
 def test_measured_sigma_of_10_um_holds_the_hand_value(small_run, kit_file):
     report = fit.analyse((10.0, 20.0), small_run, fit.kit_coefficient(kit_file))
     size = report["sizes"][0]
-    assert size["hand_sigma_pct"] == pytest.approx(0.1)
+    assert size["hand_sigma_pct"] == pytest.approx(0.1, rel=1e-6, abs=0)
     assert size["ci_pct"][0] < 0.1 < size["ci_pct"][1]
     # the mean holds the nominal to 0.1 %, about 4.5 of its standard errors
     for size in report["sizes"]:
-        assert size["mean_ff"] == pytest.approx(size["nominal_ff"], rel=1e-3)
+        assert size["mean_ff"] == pytest.approx(size["nominal_ff"], rel=1e-3, abs=0)
 
 
 def test_every_instance_and_seed_draws_its_own_deviation(tmp_path, small_run):

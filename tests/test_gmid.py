@@ -73,13 +73,13 @@ def test_row_matches_lone_operating_point(swept, kind, length, tmp_path):
     point = row(tables[kind], length)
     assert point["vgs_v"] == pytest.approx(gmid.VGS_POINT, abs=1e-9)
     gm, ids, gds, vdss = ngspice.need(lone(LONE_OP, kind, length, tmp_path), "gm", "ids", "gds", "vdss")
-    assert point["gm_s"] == pytest.approx(gm, rel=1e-3)
-    assert point["id_a"] == pytest.approx(ids, rel=1e-3)
-    assert point["gds_s"] == pytest.approx(gds, rel=1e-3)
-    assert point["vdss_v"] == pytest.approx(vdss, rel=1e-3)
-    assert point["id_per_w_a_um"] == pytest.approx(ids / gmid.WIDTH, rel=1e-3)
-    assert point["gm_id_per_v"] == pytest.approx(gm / ids, rel=1e-3)
-    assert point["gm_gds"] == pytest.approx(gm / gds, rel=1e-3)
+    assert point["gm_s"] == pytest.approx(gm, rel=1e-3, abs=0)
+    assert point["id_a"] == pytest.approx(ids, rel=1e-3, abs=0)
+    assert point["gds_s"] == pytest.approx(gds, rel=1e-3, abs=0)
+    assert point["vdss_v"] == pytest.approx(vdss, rel=1e-3, abs=0)
+    assert point["id_per_w_a_um"] == pytest.approx(ids / gmid.WIDTH, rel=1e-3, abs=0)
+    assert point["gm_id_per_v"] == pytest.approx(gm / ids, rel=1e-3, abs=0)
+    assert point["gm_gds"] == pytest.approx(gm / gds, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -99,12 +99,12 @@ def test_gm_id_stays_below_the_weak_inversion_bound(swept, kind):
 def test_ft_against_its_formula_and_an_ac_simulation(swept, kind, length, tmp_path):
     tables, _ = swept
     point = row(tables[kind], length)
-    assert point["ft_hz"] == pytest.approx(point["gm_s"] / (2 * math.pi * point["cgg_f"]), rel=1e-9)
+    assert point["ft_hz"] == pytest.approx(point["gm_s"] / (2 * math.pi * point["cgg_f"]), rel=1e-9, abs=0)
 
     # the ac gate current also holds the overlap capacitances, which cgg leaves out
     gm_ac, cin_ac = ngspice.need(lone(LONE_AC, kind, length, tmp_path), "gm_ac", "cin_ac")
-    assert gm_ac == pytest.approx(point["gm_s"], rel=1e-3)
-    assert point["ft_overlap_hz"] == pytest.approx(gm_ac / (2 * math.pi * cin_ac), rel=0.02)
+    assert gm_ac == pytest.approx(point["gm_s"], rel=1e-3, abs=0)
+    assert point["ft_overlap_hz"] == pytest.approx(gm_ac / (2 * math.pi * cin_ac), rel=0.02, abs=0)
     assert point["ft_hz"] > point["ft_overlap_hz"]
 
 
@@ -114,27 +114,27 @@ def test_noise_against_a_noise_analysis(swept, kind, length, tmp_path):
     tables, _ = swept
     point = row(tables[kind], length)
     vn_1k, vn_1meg = ngspice.need(lone(LONE_NOISE, kind, length, tmp_path), "vn_1k", "vn_1meg")
-    assert math.hypot(point["vn_white_v_rthz"], point["vn_flicker_1k_v_rthz"]) == pytest.approx(vn_1k, rel=0.01)
+    assert math.hypot(point["vn_white_v_rthz"], point["vn_flicker_1k_v_rthz"]) == pytest.approx(vn_1k, rel=0.01, abs=0)
 
     # at 1 MHz the white part is most of the 8 um devices' noise, while at 0.45 um flicker still counts
     if length == 8.0:
         flicker_1meg = point["vn_flicker_1k_v_rthz"] * (1e3 / 1e6) ** (point["ef"] / 2)
         assert flicker_1meg < 0.3 * point["vn_white_v_rthz"]
-        assert math.hypot(point["vn_white_v_rthz"], flicker_1meg) == pytest.approx(vn_1meg, rel=0.01)
+        assert math.hypot(point["vn_white_v_rthz"], flicker_1meg) == pytest.approx(vn_1meg, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_noise_densities_against_the_model_outputs(swept, kind):
     tables, _ = swept
     point = row(tables[kind], 8.0)
-    assert point["vn_white_v_rthz"] == pytest.approx(point["sqrtsfw_v_rthz"], rel=1e-3)
+    assert point["vn_white_v_rthz"] == pytest.approx(point["sqrtsfw_v_rthz"], rel=1e-3, abs=0)
 
     # sqrtsff takes a flicker slope of exactly 1, which holds for the nmos, while the pmos has ef 1.152
     assert point["ef"] == (1.0 if kind == "nmos" else 1.152)
     slope = 1e3 ** ((1 - point["ef"]) / 2)
-    assert point["vn_flicker_1k_v_rthz"] == pytest.approx(point["sqrtsff_v_rthz"] * slope, rel=0.01)
+    assert point["vn_flicker_1k_v_rthz"] == pytest.approx(point["sqrtsff_v_rthz"] * slope, rel=0.01, abs=0)
     assert point["vn_flicker_1k_v_rthz"] == pytest.approx(
-        math.sqrt(point["sfl_a2_hz"] / 1e3 ** point["ef"]) / point["gm_s"], rel=1e-6)
+        math.sqrt(point["sfl_a2_hz"] / 1e3 ** point["ef"]) / point["gm_s"], rel=1e-6, abs=0)
 
 
 # lookup
@@ -166,8 +166,8 @@ def test_lookup_is_exact_at_table_points():
         by_ratio = gmid.lookup(tables, "sg13_hv_nmos", "tt", 2.0, gm_id=float(block["gm_id_per_v"][index]))
         for name in gmid.FIGURES:
             assert type(by_vgs[name]) is float and type(by_ratio[name]) is float
-            assert by_vgs[name] == pytest.approx(expected[name], rel=1e-12)
-            assert by_ratio[name] == pytest.approx(expected[name], rel=1e-12)
+            assert by_vgs[name] == pytest.approx(expected[name], rel=1e-12, abs=0)
+            assert by_ratio[name] == pytest.approx(expected[name], rel=1e-12, abs=0)
 
 
 def test_lookup_against_hand_values():
@@ -175,16 +175,16 @@ def test_lookup_against_hand_values():
 
     # id/w is exponential in vgs and goes as 1/L, so log interpolation gives it exactly
     assert gmid.lookup(tables, "sg13_hv_nmos", "tt", 2.0, vgs=1.0)["id_per_w_a_um"] == pytest.approx(
-        1e-9 * math.exp(8.0) * 0.45 / 2.0, rel=1e-12)
+        1e-9 * math.exp(8.0) * 0.45 / 2.0, rel=1e-12, abs=0)
     middle = math.sqrt(0.45 * 2.0)
     assert gmid.lookup(tables, "sg13_hv_nmos", "tt", middle, vgs=0.8)["id_per_w_a_um"] == pytest.approx(
-        1e-9 * math.exp(6.4) * 0.45 / middle, rel=1e-12)
+        1e-9 * math.exp(6.4) * 0.45 / middle, rel=1e-12, abs=0)
 
     # gm/ID 10 lies between 15 and 6 on the falling branch at 2 um, not on the rise from 26 to 28, and goes in log
     scale = 1 + 0.01 * 2.0 / 0.45
     fraction = math.log(15.0 * scale / 10.0) / math.log(15.0 / 6.0)
     assert gmid.lookup(tables, "sg13_hv_nmos", "tt", 2.0, gm_id=10.0)["vgs_v"] == pytest.approx(
-        0.8 + 0.4 * fraction, rel=1e-12)
+        0.8 + 0.4 * fraction, rel=1e-12, abs=0)
     assert gmid.lookup(tables, "sg13_hv_nmos", "tt", 2.0, gm_id=27.0)["vgs_v"] > 0.4
 
 
@@ -226,14 +226,14 @@ def test_length_just_past_each_edge_is_refused(length):
 
 @pytest.mark.parametrize("length", [0.45, 10.0])
 def test_length_at_each_edge_is_taken(length):
-    assert gmid.lookup(synthetic(), "sg13_hv_nmos", "tt", length, vgs=1.0)["vgs_v"] == pytest.approx(1.0)
+    assert gmid.lookup(synthetic(), "sg13_hv_nmos", "tt", length, vgs=1.0)["vgs_v"] == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 def test_gm_id_past_the_table_is_refused():
     tables = synthetic()
     block = tables["sg13_hv_nmos", "tt"].columns[2.0]
     peak, least = float(np.max(block["gm_id_per_v"])), float(block["gm_id_per_v"][-1])
-    assert gmid.lookup(tables, "sg13_hv_nmos", "tt", 2.0, gm_id=peak)["vgs_v"] == pytest.approx(0.4)
+    assert gmid.lookup(tables, "sg13_hv_nmos", "tt", 2.0, gm_id=peak)["vgs_v"] == pytest.approx(0.4, rel=1e-6, abs=0)
     for target in (peak * 1.001, least * 0.999):
         with pytest.raises(GmidError, match="gm/ID"):
             gmid.lookup(tables, "sg13_hv_nmos", "tt", 2.0, gm_id=target)
@@ -390,7 +390,7 @@ def test_main_writes_tables_that_read_back(monkeypatch, tmp_path, capsys):
     tables = gmid.read_tables(tmp_path)
     assert set(tables) == {(device, corner.name) for device in gmid.DEVICES.values() for corner in corners.load()}
     point = summary["tables"][0]["points"]["8"]["gm_id_10"]
-    assert point["gm_id_per_v"] == pytest.approx(10.0, rel=1e-5)
+    assert point["gm_id_per_v"] == pytest.approx(10.0, rel=1e-5, abs=0)
     again = gmid.lookup(tables, summary["tables"][0]["device"], summary["tables"][0]["corner"], 8.0, gm_id=10.0)
-    assert again["vgs_v"] == pytest.approx(point["vgs_v"], rel=1e-5)
+    assert again["vgs_v"] == pytest.approx(point["vgs_v"], rel=1e-5, abs=0)
     assert len(capsys.readouterr().out.strip().splitlines()) == 10

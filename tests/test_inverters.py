@@ -41,8 +41,8 @@ def test_curve_at_a_tabulated_length_is_the_table(tables):
     table = tables["sg13_hv_nmos", "tt"]
     device = inverters.curve(tables, "sg13_hv_nmos", "tt", 8.0)
     row = int(round(1.45 / gmid.STEP))
-    assert device.at("id_per_w", 1.45) == pytest.approx(table.columns[8.0]["id_per_w_a_um"][row], rel=1e-9)
-    assert device.at("vdss", 1.45) == pytest.approx(table.columns[8.0]["vdss_v"][row], rel=1e-9)
+    assert device.at("id_per_w", 1.45) == pytest.approx(table.columns[8.0]["id_per_w_a_um"][row], rel=1e-9, abs=0)
+    assert device.at("vdss", 1.45) == pytest.approx(table.columns[8.0]["vdss_v"][row], rel=1e-9, abs=0)
 
 
 def test_curve_between_lengths_lies_between_them(tables):
@@ -76,23 +76,23 @@ def test_drain_current_is_the_table_at_its_drain_voltage_and_continuous(tables):
     device = inverters.curve(tables, "sg13_hv_nmos", "tt", 8.0)
     width = 4.0
     assert inverters.drain_current(device, width, 1.45, gmid.VDS) == pytest.approx(
-        width * device.at("id_per_w", 1.45), rel=1e-12)
+        width * device.at("id_per_w", 1.45), rel=1e-12, abs=0)
     saturation = device.at("vdss", 1.45)
     below = inverters.drain_current(device, width, 1.45, saturation - 1e-6)
     above = inverters.drain_current(device, width, 1.45, saturation + 1e-6)
-    assert below == pytest.approx(above, rel=1e-4)
+    assert below == pytest.approx(above, rel=1e-4, abs=0)
     assert inverters.drain_current(device, width, 1.45, 0.0) == 0.0
     # at a quarter of the saturation voltage, 1 - 0.75^2 of the current that the Early line gives there
     quarter = saturation / 4
     early_line = width * device.at("id_per_w", 1.45) * (1 + (quarter - gmid.VDS) / device.at("early", 1.45))
     assert inverters.drain_current(device, width, 1.45, quarter) == pytest.approx((1 - 0.75 ** 2) * early_line,
-                                                                                  rel=1e-9)
+                                                                                  rel=1e-9, abs=0)
 
 
 def test_channel_gate_drain_hand_values(tables):
     device = inverters.curve(tables, "sg13_hv_pmos", "tt", 8.0)
     channel = 1.5 * 8.0 * device.at("cgg_per_w", 1.85)
-    assert inverters.triode_gate_drain(device, 8.0, 1.85, 0.0) == pytest.approx(channel / 2, rel=1e-9)
+    assert inverters.triode_gate_drain(device, 8.0, 1.85, 0.0) == pytest.approx(channel / 2, rel=1e-9, abs=0)
     assert inverters.triode_gate_drain(device, 8.0, 1.85, device.at("vdss", 1.85) + 0.01) == 0.0
 
 
@@ -102,7 +102,7 @@ def test_trip_point_and_current_against_the_sweep(tmp_path, tables, typical):
     values = ngspice.run(firstcut.sweep_deck([(4.0, 8.0)]), typical, tmp_path / "sweep")
     assert trip == pytest.approx(values["trip_v_0"], abs=0.01)
     supply = inverters.drain_current(stage.nmos, stage.wn, trip, trip)
-    assert supply * 1e6 == pytest.approx(values["itrip_ua_0"], rel=0.03)
+    assert supply * 1e6 == pytest.approx(values["itrip_ua_0"], rel=0.03, abs=0)
 
 
 DRAIN_RAMP = """* drain capacitance from two opposite ramps, whose currents differ by 2 C dV/dt at each voltage
@@ -124,7 +124,7 @@ print c_ramp_f_per_um
 
 def test_drain_capacitance_against_a_ramp(tmp_path, typical, drains):
     values = ngspice.run(DRAIN_RAMP, typical, tmp_path / "ramp")
-    assert drains["nmos"] == pytest.approx(values["c_ramp_f_per_um"], rel=0.05)
+    assert drains["nmos"] == pytest.approx(values["c_ramp_f_per_um"], rel=0.05, abs=0)
 
 
 def test_garbled_drain_run_fails(tmp_path, typical, monkeypatch):
@@ -145,10 +145,10 @@ def test_capacitance_matrix_hand_values(tables, typical, drains):
     assert np.allclose(matrix, matrix.T, rtol=0, atol=0)
     overlap = chain.first.overlap(chain.trip1)
     # at the auto-zero point every device is saturated, so the diagonal is the fixed loads and the couplings
-    assert matrix[0, 0] == pytest.approx(20e-12 + chain.c_in + overlap, rel=1e-12)
-    assert matrix[1, 1] == pytest.approx(chain.c_out1 + overlap + chain.coupling, rel=1e-12)
-    assert matrix[0, 1] == pytest.approx(-overlap, rel=1e-12)
-    assert matrix[1, 2] == pytest.approx(-chain.coupling, rel=1e-12)
+    assert matrix[0, 0] == pytest.approx(20e-12 + chain.c_in + overlap, rel=1e-12, abs=0)
+    assert matrix[1, 1] == pytest.approx(chain.c_out1 + overlap + chain.coupling, rel=1e-12, abs=0)
+    assert matrix[0, 1] == pytest.approx(-overlap, rel=1e-12, abs=0)
+    assert matrix[1, 2] == pytest.approx(-chain.coupling, rel=1e-12, abs=0)
     assert matrix[0, 2] == matrix[0, 3] == matrix[1, 3] == 0
 
 
@@ -189,6 +189,6 @@ def test_decision_that_does_not_come_is_none(tables, typical, drains):
 def test_settling_ends_at_the_trip_point(tables, typical, drains):
     chain = first_cut(tables, typical, drains)
     start = inverters.settle(chain, 20e-12, 1e-12)
-    assert start == pytest.approx(typical.vdda - chain.trip1, rel=1e-3)
+    assert start == pytest.approx(typical.vdda - chain.trip1, rel=1e-3, abs=0)
     early, late = (inverters.settle(chain, 20e-12, duration) for duration in (2e-6, 6e-6))
     assert 0 <= late < early < start

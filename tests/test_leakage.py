@@ -46,16 +46,16 @@ def test_mean_matches_the_liberty_at_tt(liberty, measured_at_liberty, cell):
     assert set(found) == set(expected)
     mean_liberty = sum(expected.values()) / len(expected)
     mean_found = sum(found.values()) / len(found)
-    assert mean_found == pytest.approx(mean_liberty, rel=MEAN_TOLERANCE)
+    assert mean_found == pytest.approx(mean_liberty, rel=MEAN_TOLERANCE, abs=0)
     for state, value in expected.items():
-        assert found[state] == pytest.approx(value, rel=STATE_TOLERANCE), state
+        assert found[state] == pytest.approx(value, rel=STATE_TOLERANCE, abs=0), state
 
 
 def test_liberty_power_is_taken_over_the_supply():
     # inv_1 with A high: 82.469 pW at 1.2 V
     path = leakage.kit_file(leakage.LIBERTY)
     currents, _, _ = leakage.liberty_leakage(path, "sg13g2_inv_1", INVERTER["sg13g2_inv_1"])
-    assert currents["a1"] == pytest.approx(82.469e-12 / 1.2, rel=1e-9)
+    assert currents["a1"] == pytest.approx(82.469e-12 / 1.2, rel=1e-9, abs=0)
 
 
 # states
@@ -82,7 +82,7 @@ def test_flip_flop_holds_the_stored_value_at_every_corner(tmp_path):
 @pytest.mark.parametrize("values", [{"a0": 1e-9, "a1": 4e-9, "b0": 2e-9}, {"b0": 2e-9, "a1": 4e-9, "a0": 1e-9}])
 def test_mean_and_worst_state(values):
     mean, worst = leakage.average(values)
-    assert mean == pytest.approx(7e-9 / 3, rel=1e-12)
+    assert mean == pytest.approx(7e-9 / 3, rel=1e-12, abs=0)
     assert worst == "a1"
 
 
@@ -92,8 +92,8 @@ def test_summary_hand_values(typical, low, high):
     results["tt"]["sg13g2_inv_1"] = {low: 30e-12, high: 90e-12}
     record = leakage.summary(results, [typical], "kit.spice")
     entry = record["cells"]["sg13g2_inv_1"]["corners"]["tt"]
-    assert entry["mean_na"] == pytest.approx(0.06, rel=1e-12)
-    assert (entry["worst_state"], entry["worst_na"]) == (high, pytest.approx(0.09, rel=1e-12))
+    assert entry["mean_na"] == pytest.approx(0.06, rel=1e-12, abs=0)
+    assert (entry["worst_state"], entry["worst_na"]) == (high, pytest.approx(0.09, rel=1e-12, abs=0))
 
 
 def test_no_states_to_average():
@@ -181,7 +181,7 @@ def liberty_file(tmp_path, old="", new=""):
 def test_liberty_excerpt_reads(tmp_path):
     currents, voltage, temperature = leakage.liberty_leakage(liberty_file(tmp_path), "sg13g2_inv_1",
                                                              INVERTER["sg13g2_inv_1"])
-    assert currents == {"a0": pytest.approx(43.5374e-12 / 1.2), "a1": pytest.approx(82.469e-12 / 1.2)}
+    assert currents == {"a0": pytest.approx(43.5374e-12 / 1.2, rel=1e-6, abs=0), "a1": pytest.approx(82.469e-12 / 1.2, rel=1e-6, abs=0)}
     assert (voltage, temperature) == (1.2, 25.0)
 
 
@@ -221,7 +221,7 @@ def test_written_table_reads_back(written, typical):
     assert set(table) == set(leakage.CELLS)
     for cell, values in table.items():
         states = record["cells"][cell]["corners"]["tt"]["states_na"]
-        assert values["tt"] == pytest.approx(sum(states.values()) / len(states), rel=1e-12)
+        assert values["tt"] == pytest.approx(sum(states.values()) / len(states), rel=1e-12, abs=0)
         assert 0 < values["tt"] < 10
 
 

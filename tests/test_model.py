@@ -66,7 +66,7 @@ def test_ideal_loop_is_a_floor_quantiser():
 
 def test_ideal_enob_follows_sndr():
     figures = model.spectrum(model.convert(model.tone(VDDA), IDEAL))
-    assert figures.enob == pytest.approx((figures.sndr_db - 1.76) / 6.02, rel=1e-12)
+    assert figures.enob == pytest.approx((figures.sndr_db - 1.76) / 6.02, rel=1e-12, abs=0)
     assert 9.9 < figures.enob < 10.2
 
 
@@ -92,8 +92,8 @@ def test_comparator_noise_costs_no_more_than_input_noise():
 
 
 def test_ktc_sigma_hand_value():
-    assert model.ktc_sigma(1e-12, 300.0) == pytest.approx(64.4e-6, rel=1e-3)
-    assert model.ktc_sigma(4e-12, 300.0) == pytest.approx(32.2e-6, rel=1e-3)
+    assert model.ktc_sigma(1e-12, 300.0) == pytest.approx(64.4e-6, rel=1e-3, abs=0)
+    assert model.ktc_sigma(4e-12, 300.0) == pytest.approx(32.2e-6, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("capacitance, temperature", [(0.0, 300.0), (-1e-12, 300.0), (1e-12, 0.0), (math.nan, 300.0)])
@@ -118,7 +118,7 @@ def test_carry_dnl_against_equation_levels():
 
     found = model.linearity(model.transitions(equations.weights(array, vdda)), vdda).dnl[511 - 1]
     assert -0.95 < expected < -0.85
-    assert found == pytest.approx(expected, rel=0.2)
+    assert found == pytest.approx(expected, rel=0.2, abs=0)
 
 
 def test_carry_dnl_vanishes_with_the_nominal_bridge():
@@ -144,7 +144,7 @@ def test_convert_flips_exactly_at_each_transition():
 
 def test_ideal_transitions_and_linearity():
     levels = model.transitions(IDEAL)
-    assert levels == pytest.approx(LSB * np.arange(1, 1024), rel=1e-12)
+    assert levels == pytest.approx(LSB * np.arange(1, 1024), rel=1e-12, abs=0)
     figures = model.linearity(levels, VDDA)
     assert max(abs(figures.dnl_max), abs(figures.dnl_min), abs(figures.inl_max), abs(figures.inl_min)) < 1e-9
     assert abs(figures.gain_error_pct) < 1e-9 and abs(figures.offset_lsb) < 1e-9 and figures.missing == ()
@@ -152,8 +152,8 @@ def test_ideal_transitions_and_linearity():
 
 def test_offset_and_gain_error():
     figures = model.linearity(model.transitions(IDEAL * 1.01, offset=0.25 * LSB), VDDA)
-    assert figures.gain_error_pct == pytest.approx(1.0, rel=1e-9)
-    assert figures.offset_lsb == pytest.approx(0.01 + 0.25, rel=1e-9)
+    assert figures.gain_error_pct == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert figures.offset_lsb == pytest.approx(0.01 + 0.25, rel=1e-9, abs=0)
     assert max(abs(figures.dnl_max), abs(figures.dnl_min)) < 1e-9
 
 
@@ -162,10 +162,10 @@ def test_wide_code_below_the_carry():
     hand = np.arange(1.0, 1024.0) + (np.arange(1, 1024) >= 512)
     assert np.array_equal(levels, hand)
     figures = model.linearity(levels, UNIT_VDDA)
-    assert figures.dnl[510] == pytest.approx(1021 / 1023, rel=1e-12)
-    assert np.delete(figures.dnl, 510) == pytest.approx(-1 / 1023, rel=1e-9)
-    assert figures.dnl_max == pytest.approx(1021 / 1023, rel=1e-12)
-    assert figures.inl_max == pytest.approx((513 - 1 - 511 * 1023 / 1022) / (1023 / 1022), rel=1e-9)
+    assert figures.dnl[510] == pytest.approx(1021 / 1023, rel=1e-12, abs=0)
+    assert np.delete(figures.dnl, 510) == pytest.approx(-1 / 1023, rel=1e-9, abs=0)
+    assert figures.dnl_max == pytest.approx(1021 / 1023, rel=1e-12, abs=0)
+    assert figures.inl_max == pytest.approx((513 - 1 - 511 * 1023 / 1022) / (1023 / 1022), rel=1e-9, abs=0)
     assert figures.missing == ()
 
 
@@ -183,7 +183,7 @@ def test_missing_and_wide_codes_in_every_block():
     hand = np.tile([-1 / 1023, 1021 / 1023, -1 / 1023, -1.0], 256)[1:1023]
     assert figures.dnl == pytest.approx(hand, rel=1e-9, abs=1e-12)
     assert figures.missing == tuple(range(3, 1023, 4))
-    assert figures.dnl_max == pytest.approx(1021 / 1023) and figures.dnl_min == -1.0
+    assert figures.dnl_max == pytest.approx(1021 / 1023, rel=1e-6, abs=0) and figures.dnl_min == -1.0
 
 
 @pytest.mark.parametrize("band", [0.15, -0.15])
@@ -289,9 +289,9 @@ def test_dnl_extremes_at_either_end(first, last):
     figures = model.linearity(from_widths(widths), UNIT_VDDA)
     step = widths.mean()
     if first > 0:
-        assert figures.dnl_max == pytest.approx((1 + max(first, last)) / step - 1, rel=1e-9)
+        assert figures.dnl_max == pytest.approx((1 + max(first, last)) / step - 1, rel=1e-9, abs=0)
     else:
-        assert figures.dnl_min == pytest.approx((1 + min(first, last)) / step - 1, rel=1e-9)
+        assert figures.dnl_min == pytest.approx((1 + min(first, last)) / step - 1, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("near, far", [(0.4, 0.2), (0.2, 0.4), (-0.4, -0.2), (-0.2, -0.4)])
@@ -301,9 +301,9 @@ def test_inl_extremes_at_either_end(near, far):
     levels[-2] += far
     figures = model.linearity(levels, UNIT_VDDA)
     if near > 0:
-        assert figures.inl_max == pytest.approx(max(near, far), rel=1e-9) and figures.inl_min == 0.0
+        assert figures.inl_max == pytest.approx(max(near, far), rel=1e-9, abs=0) and figures.inl_min == 0.0
     else:
-        assert figures.inl_min == pytest.approx(min(near, far), rel=1e-9) and figures.inl_max == 0.0
+        assert figures.inl_min == pytest.approx(min(near, far), rel=1e-9, abs=0) and figures.inl_max == 0.0
     assert figures.inl[0] == 0.0 and figures.inl[-1] == pytest.approx(0.0, abs=1e-12)
 
 
@@ -312,9 +312,9 @@ def test_inl_extremes_at_either_end(near, far):
 def test_tone_is_full_scale_without_clipping():
     inputs = model.tone(VDDA)
     assert len(inputs) == 1024
-    assert inputs.max() == pytest.approx(VDDA - LSB / 4, rel=1e-12)
-    assert inputs.min() == pytest.approx(3 * LSB / 4, rel=1e-9)
-    assert inputs.mean() == pytest.approx(VDDA / 2 + LSB / 4, rel=1e-12)
+    assert inputs.max() == pytest.approx(VDDA - LSB / 4, rel=1e-12, abs=0)
+    assert inputs.min() == pytest.approx(3 * LSB / 4, rel=1e-9, abs=0)
+    assert inputs.mean() == pytest.approx(VDDA / 2 + LSB / 4, rel=1e-12, abs=0)
     assert model.tone_frequency() == pytest.approx(80.47, abs=0.005)
 
 

@@ -138,13 +138,13 @@ def test_need_raises_for_an_empty_log():
 
 def test_divider_at_typical(typical, tmp_path):
     values = ngspice.run(DIVIDER, typical, tmp_path / "divider")
-    assert ngspice.need(values, "vb", "vd") == pytest.approx([3.3 / 3, 1.2 / 2], rel=1e-9)
+    assert ngspice.need(values, "vb", "vd") == pytest.approx([3.3 / 3, 1.2 / 2], rel=1e-9, abs=0)
     assert (tmp_path / "divider" / "run.log").is_file()
 
 
 def test_params_win_over_the_deck(typical, tmp_path):
     values = ngspice.run(DIVIDER, typical, tmp_path / "divider", params={"vdd": 3.0})
-    assert ngspice.need(values, "vb", "vd") == pytest.approx([1.0, 0.6], rel=1e-9)
+    assert ngspice.need(values, "vb", "vd") == pytest.approx([1.0, 0.6], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("card", ["r1 a b", "v1 a 0 {vdd*(}"], ids=["resistor", "expression"])
@@ -229,4 +229,4 @@ def test_seed_repeats_a_mismatch_draw(typical, tmp_path):
     found = [ngspice.run(MISMATCH_DECK, typical, tmp_path / f"run{index}", seed=seed, libraries=libraries)["c_ff"]
              for index, seed in enumerate((5, 5, 6))]
     assert found[0] == found[1] != found[2]
-    assert found[0] == pytest.approx(151.6, rel=0.01)
+    assert found[0] == pytest.approx(151.6, rel=0.01, abs=0)

@@ -35,7 +35,7 @@ print gm_n gm_p n_n n_p
 
 def test_thermal_vn_hand_value():
     # 4kT (2/3) / 100 uS over 1 MHz at 27 C: 4 x 4.144e-21 x 0.6667 / 1e-4 x 1e6 = 1.105e-10 V2
-    assert thermal_vn(50e-6, 50e-6, 1.0, 1.0, 1.0, 1e6 + 1.0) == pytest.approx(math.sqrt(1.105e-10), rel=1e-3)
+    assert thermal_vn(50e-6, 50e-6, 1.0, 1.0, 1.0, 1e6 + 1.0) == pytest.approx(math.sqrt(1.105e-10), rel=1e-3, abs=0)
 
 
 def test_thermal_vn_refuses_bad_input():
@@ -95,9 +95,9 @@ def msb_node(cdac):
 def test_msb_node_hand_value():
     # 20.2 um units and a 20.2 by 21.9 um bridge: 31 x 615.29 fF + 666.94 x 19689.3 / 20356.2 fF = 19.719 pF
     assert msb_node({"unit": {"w": 20.2, "l": 20.2}, "bridge": {"w": 20.2, "l": 21.9}}) == pytest.approx(
-        19.719e-12, rel=1e-4)
+        19.719e-12, rel=1e-4, abs=0)
     # kT/C at 27 C: sqrt(1.380649e-23 x 300.15 / 19.719e-12) = 14.50 uV
-    assert math.sqrt(BOLTZMANN * 300.15 / 19.719e-12) == pytest.approx(14.50e-6, rel=1e-3)
+    assert math.sqrt(BOLTZMANN * 300.15 / 19.719e-12) == pytest.approx(14.50e-6, rel=1e-3, abs=0)
 
 
 def test_held_noise_against_kt_over_c(typical_runs):
@@ -112,5 +112,5 @@ def test_held_noise_against_kt_over_c(typical_runs):
 def test_total_is_the_root_sum_of_squares(typical_runs):
     _, _, bench = typical_runs
     decision, held, held2, total = ngspice.need(bench, "vn_decision_uv", "vn_held_uv", "vn_held2_uv", "vn_in_uv")
-    assert total == pytest.approx(math.sqrt(decision ** 2 + held ** 2 + held2 ** 2), rel=1e-5)
+    assert total == pytest.approx(math.sqrt(decision ** 2 + held ** 2 + held2 ** 2), rel=1e-5, abs=0)
     assert held2 < 0.2 * held

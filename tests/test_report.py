@@ -25,7 +25,7 @@ def test_bench_times_from_deck_and_log(tmp_path):
     write_run(tmp_path, "noise", "tt", 1000.0, 1003.5)
     write_run(tmp_path, "autozero", "ss_wcs_cold", 2000.0, 2010.0)
     times = report.bench_times(tmp_path)
-    assert times == {("autozero", "ss_wcs_cold"): pytest.approx(10.0), ("noise", "tt"): pytest.approx(3.5)}
+    assert times == {("autozero", "ss_wcs_cold"): pytest.approx(10.0, rel=1e-6, abs=0), ("noise", "tt"): pytest.approx(3.5, rel=1e-6, abs=0)}
 
 
 def test_run_without_log_fails(tmp_path):

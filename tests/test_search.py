@@ -68,7 +68,7 @@ def test_missing_or_garbled_row_fails(tmp_path, text):
 def test_noise_band_hand_value():
     low, high = sizing.noise_band(500e3)
     # ten 2 us periods: 1 / (2 pi 20 us)
-    assert low == pytest.approx(1 / (2 * math.pi * 20e-6), rel=1e-12)
+    assert low == pytest.approx(1 / (2 * math.pi * 20e-6), rel=1e-12, abs=0)
     assert high == 500e3
 
 
@@ -157,7 +157,7 @@ def test_calibration_takes_the_least_ratio_of_each_decision_in_both_orders(conte
         ratios, _ = sizing.calibrate(everywhere, {"clock_hz": 500000, "n_az": 3}, tmp_path, 1)
         for index, figure in enumerate(sizing.DECISIONS):
             expected = min(modelled[name][index] / measured[name][figure] for name in measured)
-            assert ratios[figure] == pytest.approx(expected, rel=1e-12)
+            assert ratios[figure] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_calibration_without_a_decision_fails(context, monkeypatch, tmp_path):

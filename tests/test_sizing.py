@@ -31,7 +31,7 @@ def tables(tmp_path_factory, typical):
 # dnl budget
 
 def test_unit_sigma_hand_value():
-    assert sizing.unit_sigma_needed(0.7, 0.164) == pytest.approx((0.7 - 0.15 - 0.164) / 4.3 / (32 * math.sqrt(31)))
+    assert sizing.unit_sigma_needed(0.7, 0.164) == pytest.approx((0.7 - 0.15 - 0.164) / 4.3 / (32 * math.sqrt(31)), rel=1e-6, abs=0)
 
 
 def test_nothing_left_for_mismatch_fails():
@@ -50,8 +50,8 @@ def test_unit_side_rounds_up_to_the_grid():
 def test_failure_probability_counts_both_tails(offset):
     sigma = 0.7 / 4
     hand = norm.sf((0.7 - offset) / sigma) + norm.cdf((-0.7 - offset) / sigma)
-    assert sizing.failure_probability(sigma, offset, 0.7) == pytest.approx(hand, rel=1e-12)
-    assert sizing.failure_probability(sigma, 0.0, 0.7) == pytest.approx(2 * norm.sf(4.0), rel=1e-12)
+    assert sizing.failure_probability(sigma, offset, 0.7) == pytest.approx(hand, rel=1e-12, abs=0)
+    assert sizing.failure_probability(sigma, 0.0, 0.7) == pytest.approx(2 * norm.sf(4.0), rel=1e-12, abs=0)
     assert sizing.failure_probability(sigma, offset, 0.7) > sizing.failure_probability(sigma, 0.0, 0.7)
 
 
@@ -96,16 +96,16 @@ def test_missing_or_garbled_fit_fails(tmp_path, content, message):
 
 def test_cmim_densities_from_two_sizes(tmp_path, typical):
     area, edge = sizing.cmim_densities(typical, tmp_path, 14.0)
-    assert area == pytest.approx(1.5, rel=1e-6) and edge == pytest.approx(0.04, rel=1e-4)
-    assert sizing.cmim_length(sizing.cmim_value(14.0, 21.9, (area, edge)), 14.0, (area, edge)) == pytest.approx(21.9)
+    assert area == pytest.approx(1.5, rel=1e-6, abs=0) and edge == pytest.approx(0.04, rel=1e-4, abs=0)
+    assert sizing.cmim_length(sizing.cmim_value(14.0, 21.9, (area, edge)), 14.0, (area, edge)) == pytest.approx(21.9, rel=1e-6, abs=0)
 
 
 def test_node_capacitances_hand_value():
     unit, bridge, par_msb, par_lsb = 600e-15, 650e-15, 1e-12, 1e-12
     lsb_side = 32 * unit + par_lsb
     msb, lsb = sizing.node_capacitances(unit, bridge, par_msb, par_lsb)
-    assert msb == pytest.approx(31 * unit + par_msb + 1 / (1 / bridge + 1 / lsb_side))
-    assert lsb == pytest.approx(lsb_side + bridge)
+    assert msb == pytest.approx(31 * unit + par_msb + 1 / (1 / bridge + 1 / lsb_side), rel=1e-6, abs=0)
+    assert lsb == pytest.approx(lsb_side + bridge, rel=1e-6, abs=0)
 
 
 # switches
@@ -135,8 +135,8 @@ print r_nmos_ss
 def test_switch_resistance_against_small_signal(tmp_path, typical):
     found = sizing.switch_resistance(typical, tmp_path)
     small = ngspice.run(SMALL_SIGNAL, typical, tmp_path / "small")
-    assert found["pmos_ohm_10um"] == pytest.approx(small["r_pmos_ss"], rel=0.02)
-    assert found["nmos_ohm_10um"] == pytest.approx(small["r_nmos_ss"], rel=0.02)
+    assert found["pmos_ohm_10um"] == pytest.approx(small["r_pmos_ss"], rel=0.02, abs=0)
+    assert found["nmos_ohm_10um"] == pytest.approx(small["r_nmos_ss"], rel=0.02, abs=0)
     assert found["tg_ohm_10um"] > max(found["pmos_ohm_10um"], found["nmos_ohm_10um"]) / 2
 
 
@@ -147,14 +147,14 @@ def test_inverter_model_against_the_sweep(tmp_path, tables, typical):
     swept = firstcut.sweep_deck([(4.0, 8.0)])
     values = ngspice.run(swept, typical, tmp_path / "sweep")
     assert model["trip_v"] == pytest.approx(values["trip_v_0"], abs=0.015)
-    assert model["current_a"] * 1e6 == pytest.approx(values["itrip_ua_0"], rel=0.03)
-    assert model["g_s"] * 1e6 == pytest.approx(values["g_us_0"], rel=0.03)
+    assert model["current_a"] * 1e6 == pytest.approx(values["itrip_ua_0"], rel=0.03, abs=0)
+    assert model["g_s"] * 1e6 == pytest.approx(values["g_us_0"], rel=0.03, abs=0)
 
 
 def test_decision_noise_hand_value():
     # 10 nV/rtHz over 492 kHz and 100 nV/rtHz at 1 kHz over 8 kHz to 500 kHz, divided by 0.95
     hand = math.sqrt(1e-16 * 492e3 + 1e-14 * 1e3 * math.log(500 / 8)) / 0.95
-    assert sizing.decision_noise(10e-9, 100e-9, -0.95) == pytest.approx(hand, rel=1e-12)
+    assert sizing.decision_noise(10e-9, 100e-9, -0.95) == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 def test_unknown_device_refused(tables):
@@ -225,8 +225,8 @@ def test_standin_array_has_the_ports_of_the_cell(cdac_ports):
 
 
 def test_any_fails_hand_values():
-    assert sizing.any_fails(1e-4, 500) == pytest.approx(1 - (1 - 1e-4) ** 500, rel=1e-9)
-    assert sizing.any_fails(1e-12, 500) == pytest.approx(5e-10, rel=1e-6)
+    assert sizing.any_fails(1e-4, 500) == pytest.approx(1 - (1 - 1e-4) ** 500, rel=1e-9, abs=0)
+    assert sizing.any_fails(1e-12, 500) == pytest.approx(5e-10, rel=1e-6, abs=0)
     assert sizing.any_fails(0.0, 40) == 0.0
 
 
@@ -295,8 +295,8 @@ def current_context(every, logic_ua, **changes):
 def test_logic_leakage_hand_value():
     # 25 flip-flops at 30 nA, 100 nand2 at 3 nA and 25 inverters at 2 nA
     logic = sizing.logic_leakage(ROUND_LEAKAGE, corners.load())
-    assert logic["ff_bcs_hot"] == pytest.approx((25 * 30 + 100 * 3 + 25 * 2) * 1e-3, rel=1e-12)
-    assert logic["tt"] == pytest.approx((25 * 0.5 + 100 * 0.07 + 25 * 0.05) * 1e-3, rel=1e-12)
+    assert logic["ff_bcs_hot"] == pytest.approx((25 * 30 + 100 * 3 + 25 * 2) * 1e-3, rel=1e-12, abs=0)
+    assert logic["tt"] == pytest.approx((25 * 0.5 + 100 * 0.07 + 25 * 0.05) * 1e-3, rel=1e-12, abs=0)
 
 
 def test_logic_term_of_the_current_hand_value():
@@ -305,13 +305,13 @@ def test_logic_term_of_the_current_hand_value():
     comparators = {name: SimpleNamespace(current=3e-6, trip1=1.4) for name in ("tt", "ff_bcs_hot")}
     current = sizing.average_current(context, POINT, comparators)
     hot = current["corners"]["ff_bcs_hot"]
-    assert hot["logic_ua"] == pytest.approx(1.1, rel=1e-12)
+    assert hot["logic_ua"] == pytest.approx(1.1, rel=1e-12, abs=0)
     # 16 cycles of 2 us at 800 conversions a second
-    assert hot["comparator_ua"] == pytest.approx(3.0 * 16 * 2e-6 * 800, rel=1e-12)
+    assert hot["comparator_ua"] == pytest.approx(3.0 * 16 * 2e-6 * 800, rel=1e-12, abs=0)
     node = context.nodes["ff_bcs_hot"]
     charge = node["msb_f"] * (3.3 - 1.4) + 63 * node["unit_f"] * 3.3
-    assert hot["array_ua"] == pytest.approx(charge * 800 * 1e6, rel=1e-12)
-    assert hot["total_ua"] == pytest.approx(hot["comparator_ua"] + hot["array_ua"] + 1.1, rel=1e-12)
+    assert hot["array_ua"] == pytest.approx(charge * 800 * 1e6, rel=1e-12, abs=0)
+    assert hot["total_ua"] == pytest.approx(hot["comparator_ua"] + hot["array_ua"] + 1.1, rel=1e-12, abs=0)
     assert current["total_ff_bcs_hot_ua"] == hot["total_ua"]
     assert current["total_ua"] == current["corners"]["tt"]["total_ua"]
     assert current["logic_cells"] == sizing.LOGIC_CELLS

@@ -51,9 +51,9 @@ def test_capacitances_against_the_drawn_units(schematic, tmp_path):
     densities = sizing.cmim_densities(corners.named("tt"), tmp_path, side)
     unit_ff = sizing.cmim_value(side, cdac["unit"]["l"], densities)
     bridge_ff = sizing.cmim_value(cdac["bridge"]["w"], cdac["bridge"]["l"], densities)
-    assert found["cu_ff"] == pytest.approx(unit_ff, rel=1e-3)
-    assert found["cu_lsb_side_ff"] == pytest.approx(unit_ff, rel=1e-3)
-    assert found["cs_ff"] == pytest.approx(bridge_ff, rel=1e-3)
+    assert found["cu_ff"] == pytest.approx(unit_ff, rel=1e-3, abs=0)
+    assert found["cu_lsb_side_ff"] == pytest.approx(unit_ff, rel=1e-3, abs=0)
+    assert found["cs_ff"] == pytest.approx(bridge_ff, rel=1e-3, abs=0)
     assert 0 < found["cpar_msb_ff"] < 50 and 0 < found["cpar_lsb_ff"] < 50
 
 
