@@ -9,11 +9,13 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := design/sar10.sizing.json
 SIZED ?= $(SIZING)
 PARASITICS ?= design/cdac.parasitics.json
+COMPARATOR_FIGURES ?= design/comparator.figures.json
+WORKERS ?= 2
 CELLS := comparator cdac
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup fit size firstcut netlists layouts figures signoff crossings check-equations check-layout parasitics studies test clean
+.PHONY: all setup fit size firstcut netlists layouts figures signoff crossings check-equations check-layout parasitics characterise studies test clean
 
 all: setup netlists layouts signoff
 
@@ -53,9 +55,10 @@ build/gds/%.gds: gigcap/layout/%.py gigcap/layout/devices.py build/netlists/%.sp
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r gigcap/layout/$*.py -rd netlist=build/netlists/$*.spice -rd out=$@
 
-# floor plan of the array for doc/design.rst
+# floor plan of the array and the transfer at tt for doc/design.rst, the latter on the extraction of make parasitics
 figures: build/gds/cdac.gds
 	$(KLAYOUT) -zz -r gigcap/layout/figure.py -rd gds=build/gds/cdac.gds -rd out=doc/figures/cdac_floorplan.png
+	$(PY) -m gigcap.benches.transfer_figure
 
 signoff: netlists layouts
 	signoff run signoff/sar10.toml
@@ -68,6 +71,9 @@ check-layout: build/gds/cdac.gds
 
 parasitics: setup build/netlists/cdac.spice build/gds/cdac.gds
 	$(PY) -m gigcap.parasitics --out $(PARASITICS)
+
+characterise: setup $(NETLISTS) $(LAYOUTS)
+	$(PY) -m gigcap.characterise --out $(COMPARATOR_FIGURES) --workers $(WORKERS)
 
 check-equations: setup
 	$(PY) -m gigcap.checks.equations --out build/equations

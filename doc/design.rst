@@ -399,7 +399,7 @@ Layout
 
 The layout (gigcap/layout/cdac.py, run with ``klayout -zz``) takes every size from the generated netlist. It is 336.1 um by 379.7 um (0.128 mm2), as ``make layouts`` prints. The 63 units and one spare stand in an 8 by 8 matrix at a pitch of 32.2 um, in common centroid: the single units (bit 5, bit 0 and the termination) and the spare fill the four central cells, and every other bit takes pairs of cells mirrored through the centre, handed out from the centre outwards so that each bit spreads over every radius. A ring of 36 dummy units on the same pitch surrounds the matrix, and the bridge sits above the ring between two dummies of its own size. Every dummy has both plates on VSS.
 
-The top plates reach their nodes on TopMetal1. A channel between two rows of plates holds one line of the MSB or LSB node between two VSS rails, and the channels alternate between the nodes, so every row has an MSB line on one side and an LSB line on the other. A plate joins the line of its own node with a short stub through a gap in the rail. The lines end on a vertical spine of each node at the side of the array, with VSS bars between the spine and the ring and a VSS guard line outside it. VSS rungs stand between the plates of every row. So every edge of the MSB and LSB metal faces VSS within 4.1 um, apart from stretches of at most 1.8 um beside the stubs, and metal of the other node is at least 5.2 um away. A TopMetal2 plate on VSS covers all of it. The plate is wider than the 30 um that TopMetal2 may have without slits, so slits are cut over the VSS rails only, where they open no MSB or LSB metal.
+The top plates reach their nodes on TopMetal1. A channel between two rows of plates holds one line of the MSB or LSB node between two VSS rails, and the channels alternate between the nodes, so every row has an MSB line on one side and an LSB line on the other. A plate joins the line of its own node with a short stub through a gap in the rail. The lines end on a vertical spine of each node at the side of the array, with VSS bars between the spine and the ring and a VSS guard line outside it. VSS rungs stand between the plates of every row. So every edge of the MSB and LSB metal faces VSS within 4.1 um, apart from stretches of at most 1.8 um beside the stubs, and metal of the other node is at least 5.2 um away. A TopMetal2 plate on VSS covers all of it. The plate is wider than the 30 um that TopMetal2 may have without slits, so slits are cut over the VSS rails, where they open no MSB or LSB metal. Where ground wider than 30 um remains without a rail below it, as beside a bridge longer than about 30 um, the generator adds rows of slits there, and upright slits in the gaps between the bridge and its dummies. The committed bridge needs none of these, and they keep a bridge one unit larger buildable for the planted fault bridge_one_unit_off.
 
 The bottom plates are wired on Metal4, one wire for each unit in the column gap to its left, down to a Metal5 bus for each bit below the array, where the ports are labelled. The wires run under a grounded Metal5 strip, tied to the rungs above it, which keeps them away from the lines of the other node. With the wires on Metal5 instead, each LSB unit coupled about 0.33 fF straight to the MSB node, which made the LSB side 1.7 % heavy and left the extracted weights 1.6 % from the equations. The strips brought that coupling to 0.04 to 0.05 fF a unit (extraction of commit 8f064f8).
 

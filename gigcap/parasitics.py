@@ -34,10 +34,10 @@ def measure(netlist, folder):
     return dict(zip(FIGURES, ngspice.need(values, *FIGURES)))
 
 
-def extract(folder):
-    done = subprocess.run(["signoff", "extract", "signoff/sar10.toml", "cdac", "--to", str(folder)], cwd=ROOT,
+def extract(folder, cell="cdac"):
+    done = subprocess.run(["signoff", "extract", "signoff/sar10.toml", cell, "--to", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
-    netlist = Path(folder) / "cdac.spice"
+    netlist = Path(folder) / f"{cell}.spice"
     if done.returncode != 0 or not netlist.is_file():
         raise ParasiticsError(f"signoff extract failed: {(done.stderr or done.stdout).strip()}")
     return netlist

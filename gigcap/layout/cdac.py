@@ -407,34 +407,69 @@ class Array:
         inside = shield.enlarged(-SLIT_ENCLOSURE, -SLIT_ENCLOSURE)
         cut = []
         for rail in self.rails:
-            if rail.height() > RAIL + 1e-6:
-                continue
-            y = snap(rail.center().y)
-            x = rail.left
-            while x + 2 * SLIT < rail.right:
-                length = min(SLIT_LENGTH, rail.right - x)
-                slit = db.DBox(snap(x), y - SLIT / 2, snap(x + length), y + SLIT / 2)
-                if inside.contains(slit.p1) and inside.contains(slit.p2) \
-                        and not any(slit.overlaps(box) for box in keep_out):
-                    cut.append(slit)
-                    x += length + SLIT_GAP
-                else:
+            if rail.height() <= RAIL + 1e-6:
+                cut += slit_row(snap(rail.center().y), rail.left, rail.right, inside, keep_out)
+
+        # the kit's rule: no TopMetal2 may be wider than 30 um once the slits are taken out. Open ground without a
+        # rail below, as beside a long bridge, gets rows of slits of its own until the rule holds
+        for _ in range(20):
+            wide = wide_metal(self.canvas.layout.dbu, shield, cut)
+            if wide.is_empty():
+                break
+            added = []
+            for piece in wide.each():
+                box = piece.bbox()
+                scale = self.canvas.layout.dbu
+                left, bottom, right, top = (value * scale for value in (box.left, box.bottom, box.right, box.top))
+                spaced = keep_out + [slit.enlarged(SLIT_GAP, SLIT_GAP) for slit in cut + added]
+                found = slit_row(snap((bottom + top) / 2), left, right, inside, spaced)
+                # between capacitors a row meets a plate, so the slits stand upright in the gaps
+                x = left
+                while not found and x < right:
+                    found = [transposed(slit) for slit in slit_row(snap(x), bottom, top, transposed(inside),
+                                                                     [transposed(box) for box in spaced])]
                     x += 0.5
+                added += found
+            if not added:
+                break
+            cut += added
         for slit in cut:
             self.canvas.top.shapes(self.canvas.layout.layer(134, 24)).insert(slit)
 
-        # the kit's rule: no TopMetal2 may be wider than 30 um once the slits are taken out
-        scale = 1 / self.canvas.layout.dbu
-        metal = db.Region(db.Box(round(shield.left * scale), round(shield.bottom * scale),
-                                 round(shield.right * scale), round(shield.top * scale)))
-        for slit in cut:
-            metal -= db.Region(db.Box(round(slit.left * scale), round(slit.bottom * scale), round(slit.right * scale),
-                                      round(slit.top * scale)))
-        wide = metal.sized(-round(SLIT_FREE / 2 * scale)).sized(round(SLIT_FREE / 2 * scale))
+        wide = wide_metal(self.canvas.layout.dbu, shield, cut)
         if not wide.is_empty():
             box = wide.bbox()
+            scale = self.canvas.layout.dbu
             raise RuntimeError(f"the shield keeps TopMetal2 wider than {SLIT_FREE:g} um near "
-                               f"({box.left / scale:.1f}, {box.bottom / scale:.1f}) um after {len(cut)} slits")
+                               f"({box.left * scale:.1f}, {box.bottom * scale:.1f}) um after {len(cut)} slits")
+
+
+def slit_row(y, left, right, inside, keep_out):
+    cut = []
+    x = left
+    while x + 2 * SLIT < right:
+        length = min(SLIT_LENGTH, right - x)
+        slit = db.DBox(snap(x), y - SLIT / 2, snap(x + length), y + SLIT / 2)
+        if inside.contains(slit.p1) and inside.contains(slit.p2) and not any(slit.overlaps(box) for box in keep_out):
+            cut.append(slit)
+            x += length + SLIT_GAP
+        else:
+            x += 0.5
+    return cut
+
+
+def transposed(box):
+    return db.DBox(box.bottom, box.left, box.top, box.right)
+
+
+def wide_metal(dbu, shield, cut):
+    scale = 1 / dbu
+    metal = db.Region(db.Box(round(shield.left * scale), round(shield.bottom * scale), round(shield.right * scale),
+                             round(shield.top * scale)))
+    for slit in cut:
+        metal -= db.Region(db.Box(round(slit.left * scale), round(slit.bottom * scale), round(slit.right * scale),
+                                  round(slit.top * scale)))
+    return metal.sized(-round(SLIT_FREE / 2 * scale)).sized(round(SLIT_FREE / 2 * scale))
 
 
 def switch(canvas, name, size, centre, top, gate_label, tie):

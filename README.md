@@ -1,6 +1,6 @@
 # Gigcap
 
-Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator and the capacitor array are built so far, with the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
+Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator and the capacitor array are built so far, with a transfer bench of the converter on the extracted array, the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
 
 ## Commands
 
@@ -19,7 +19,8 @@ On a fresh machine two commands do all the set-up:
 | `make layouts` | KLayout layouts under build/gds |
 | `make check-layout` | the array's own layout check of build/gds/cdac.gds: matrix, dummy ring, centroids, plates, guard lines and shield, which R and C extraction cannot see |
 | `make parasitics` | the extracted C_par,MSB and C_par,LSB of the array at tt, written to design/cdac.parasitics.json for the bridge of `make size` |
-| `make figures` | the floor plan of the array, doc/figures/cdac_floorplan.png, rendered from its GDS |
+| `make characterise` | the noise, autozero and decision benches on the extracted comparator and array at the five corners, written to design/comparator.figures.json for the comparator of the transfer bench (CI writes it to build/parasitics and signoff compares the two) |
+| `make figures` | the floor plan of the array, doc/figures/cdac_floorplan.png, rendered from its GDS, and the DNL, INL and FFT of the transfer bench at tt, doc/figures/transfer_tt.png, on the extraction of `make parasitics` |
 | `make signoff` | `signoff run signoff/sar10.toml` |
 | `make crossings` | the comparator benches at the corner crossings, on the comparator and array that the last sign-off run extracted |
 | `make check-equations` | the MSB node voltage of equations (1) to (4) against an ngspice transient of the split array at tt, within 0.5 mV |
@@ -41,6 +42,7 @@ The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.d
 | gigcap/layout/ | KLayout layout scripts, run with `klayout -zz` |
 | gigcap/checks/ | the project's own checks (`make check-equations`, `make check-layout`) |
 | gigcap/studies/ | the budget curves and the crossings run |
+| gigcap/benches/ | command benches that signoff runs (transfer) |
 | design/ | committed sizing files, each naming the command that wrote it |
 | benches/ | ngspice decks |
 | signoff/ | sar10.toml, the copy of the locked limits, and the pending list |
