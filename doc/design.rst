@@ -472,6 +472,113 @@ The array is clean in the kit's DRC deck and matches its schematic in LVS (105 d
 
 The carry DNL is the width of code 2^k - 1 less 1 LSB from the nominal weights, without mismatch or the comparator. Its low end is the carry from code 31 to 32. It follows the cap corner, because the units move against the wiring, which stays. At tt the weights agree with equations (1) to (4) fed with the extracted unit, bridge and C_par within 0.01 % on the MSB side and 0.26 % on the LSB side (bit 3, on commit 8f064f8), the rest being the coupling of the LSB-side wires to the MSB node. A test compares each weight within 1 % once the array is built (tests/test_weights_bench.py, run in CI after the layout). The project's own rows array_carry_max and array_carry_min hold these carries within the DNL limit at every corner.
 
+Transfer
+--------
+
+The transfer bench (gigcap/benches/transfer.py) is a command bench on the extracted cdac, which signoff runs once at each corner and once for each of the 40 mismatch samples at tt. It runs the AC part of the weights bench on the extracted array under the models of the run, so the cap_cmim mismatch of a sample is in its weights, and hands the ten bit weights to the behavioural loop of gigcap/model.py. The loop takes the comparator of the same corner from design/comparator.figures.json, which ``make characterise`` writes from the noise, autozero and decision benches on the extracted comparator and array at every corner (CI rebuilds it and signoff compares the two). The inputs of the loop are referred to VIN and are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Source
+   * - Bit weights
+     - AC weights of the extracted array at the corner or sample, in LSB of the array's own total
+   * - Comparator noise
+     - vn_in_uv of the noise bench (decision and held parts), drawn once for every decision
+   * - kT/C noise
+     - sqrt(kT/C) of the MSB node (31 units, C_par,MSB and the bridge in series with the LSB side) divided by the attenuation, drawn once for every conversion
+   * - Offset
+     - az_residue_mv of the autozero bench divided by the attenuation
+   * - Decision band of bits 8 to 0
+     - band_lsb of the decision bench. These bits follow an accept, so a reject by less than the band is kept, and their thresholds move down by the band
+   * - Decision band of bit 9
+     - band9_below_lsb of the decision bench. Bit 9 starts from the auto-zero point, where OUT rests on the reject side, so its threshold moves up by the band
+
+The kT/C noise of the MSB node is counted on top of the held part of the comparator noise, which already holds most of it, so the noise of the loop is an upper bound. DNL and INL come from the transition levels of the noise-free loop with the bands and offset, in LSB of the average step, and INL is taken against the endpoint line. Gain error is the average step against VDDA/1024. SNDR comes from a 1024-point coherent FFT of a tone of 103 cycles at 0.8 kS/s (80.47 Hz) with an amplitude of 511.5 LSB (1648.4 mV) about VDDA/2 + LSB/4, converted with the noise, seed 20240. A run takes about 3 s.
+
+The figures below come from ``signoff sim signoff/sar10.toml transfer`` on commit 741bab6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - INL (LSB)
+     - Gain error (%)
+     - SNDR (dB)
+   * - tt
+     - -0.100 to 0.018
+     - -0.074 to 0.072
+     - -0.0004
+     - 61.79
+   * - ss_wcs_cold
+     - -0.175 to 0.008
+     - -0.169 to 0.164
+     - -0.0010
+     - 61.70
+   * - ff_bcs_hot
+     - -0.107 to 0.140
+     - -0.040 to 0.124
+     - 0.0004
+     - 61.85
+   * - sf_wcs_hot
+     - -0.175 to 0.009
+     - -0.169 to 0.164
+     - -0.0010
+     - 61.61
+   * - fs_bcs_cold
+     - -0.068 to 0.100
+     - -0.040 to 0.084
+     - 0.0004
+     - 61.95
+
+Every row holds with a margin of at least 0.52 LSB in DNL (dnl_min at sf_wcs_hot), 0.83 LSB in INL and 7.6 dB in SNDR. The DNL extremes sit at the mid-scale carry, where code 511 is widened and code 512 narrowed by the two bands together, and at the carry from code 31 to 32, which follows the cap corner as in the carry DNL of the array. The gain error stays far inside the 0.13 % of the stretch row, because the attenuation of the array scales the input and the trial levels alike.
+
+Over the 40 mismatch samples at tt the figures spread as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least
+     - Greatest
+     - Mean
+     - Standard deviation
+   * - dnl_max_mc (LSB)
+     - 0.004
+     - 0.172 (sample 12)
+     - 0.047
+     - 0.051
+   * - dnl_min_mc (LSB)
+     - -0.298 (sample 26)
+     - -0.100
+     - -0.136
+     - 0.044
+   * - inl_max_mc (LSB)
+     - 0.064
+     - 0.189 (sample 26)
+     - 0.114
+     - 0.025
+   * - inl_min_mc (LSB)
+     - -0.192 (sample 26)
+     - -0.058
+     - -0.112
+     - 0.028
+   * - sndr_mc (dB)
+     - 61.65 (sample 26)
+     - 61.82
+     - 61.76
+     - 0.042
+
+Sample 26 is the worst in four rows, and its DNL of -0.298 LSB leaves 0.40 LSB to the limit. The DNL of code 511 from the sample weights alone, without bands, has a standard deviation of 0.103 LSB over the 40 samples (95 % interval 0.084 to 0.132 LSB, read from the command logs of the same run), which holds the 0.090 LSB that ``make size`` predicts for the spread of the mid-scale step from the fitted A_C (doc/sizing.rst).
+
+.. figure:: figures/transfer_tt.png
+
+   DNL, INL and the spectrum of the transfer bench at tt on the extracted array, drawn by ``make figures`` (gigcap/benches/transfer_figure.py). The small steps every 32 codes come from the LSB side weighing 0.2 % more than one MSB unit.
+
+Three hand checks are tests (tests/test_transfer_bench.py). Ideal weights without noise give 61.96 dB within 0.3 dB. The ngspice weights of an array of ideal capacitors with the bridge 3 % above its equation (tests/cases/cdac_bridge_3pct.sp, the design review's DR5 case) follow equations (1) to (4) within 0.1 %, and the DNL at the mid-scale carry that the loop finds from them lies within 20 % of the equations' own value near -0.9 LSB. Once the array is built, the bench's weights at tt agree with those of the weights bench within 0.1 %. The planted fault bridge_one_unit_off draws the bridge one unit larger in ``make size``, which leaves missing codes (dnl_min of -1 LSB at tt and at every sample in a run of the patched project), and sign-off applies it to a copy and expects spec:dnl_min to fail.
+
 Split array equations
 ---------------------
 

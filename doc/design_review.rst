@@ -39,12 +39,12 @@ First review
      - Proof tolerances on DNL and wake-up pass a factor of 2 or a wrong edge.
      - medium
      - Bit weights within 1 %, DNL within 20 % on a case with the bridge 3 % off, conversion length exact in cycles, auto-zero residue within 30 %.
-     - The bridge case is kept in tests/cases/bridge_3pct.toml. tests/test_model.py holds the DNL next to the mid-scale carry from the behavioural loop on the equations' weights against the equations' own transition levels within 20 %, and checks that this DNL is near -0.9 LSB, so a factor of 2 or a wrong sign shows. Not built yet: make proof, with its ngspice transient of that array and the other rows.
+     - The bridge case is kept in tests/cases/bridge_3pct.toml. tests/test_model.py holds the DNL next to the mid-scale carry from the behavioural loop on the equations' weights against the equations' own transition levels within 20 %, and checks that this DNL is near -0.9 LSB, so a factor of 2 or a wrong sign shows. tests/test_transfer_bench.py takes the ngspice AC weights of an array of ideal capacitors with that bridge (tests/cases/cdac_bridge_3pct.sp) through the transfer bench, and holds its weights within 0.1 % of the equations and its DNL next to the carry within 20 % of theirs. Not built yet: make proof, with its ngspice transient of that array and the other rows.
    * - DR6
      - A 100 um2 unit gives no DNL margin, and 500 seeds fail about 6 % of the time.
      - medium
      - 0.15 LSB kept for systematic error and noise, 4.3 sigma on the rest, a unit near 200 um2 and a 19 pF array. N_az and the INV1 current are sized for the slewing of the auto-zero.
-     - make size sizes the unit from the fitted A_C (1.017 % um) with 0.15 LSB kept and the 0.164 LSB band of DR22 also taken out: 20.2 um square, 615 fF, a 20.7 pF MSB node at typ, and 5.7e-7 for the chance that one of 500 samples fails (4.2e-3 with the 0.15 LSB also as offset). The auto-zero part: the search of make size holds the modelled slewing of INV1 within 0.25 LSB in half the auto-zero, and the schematic benches in make size and the autozero bench of the sign-off run settle that node in the N_az = 4 cycles of 1.6 us that the search chose, at every corner (CI run on commit 1ac899b). Not built yet: the array and the mismatch rows.
+     - make size sizes the unit from the fitted A_C (1.017 % um) with 0.15 LSB kept and the 0.164 LSB band of DR22 also taken out: 20.2 um square, 615 fF, a 20.7 pF MSB node at typ, and 5.7e-7 for the chance that one of 500 samples fails (4.2e-3 with the 0.15 LSB also as offset). The auto-zero part: the search of make size holds the modelled slewing of INV1 within 0.25 LSB in half the auto-zero, and the schematic benches in make size and the autozero bench of the sign-off run settle that node in the N_az = 4 cycles of 1.6 us that the search chose, at every corner (CI run on commit 1ac899b). The _mc rows of the transfer bench run 40 samples of the extracted array at tt, and the worst, dnl_min of -0.298 LSB in sample 26, leaves 0.40 LSB to the limit (``signoff sim`` on commit 741bab6, doc/design.rst, transfer). The DNL of code 511 from those samples spreads by 0.103 LSB (95 % interval 0.084 to 0.132 LSB) against the 0.090 LSB that make size predicts. Not built yet: make mc with 500 seeds.
    * - DR7
      - START asserted 4 us before PD falls lets the auto-zero start from the clamped state and gives a wrong code with EOC.
      - medium
@@ -109,7 +109,7 @@ The design-review document says that its second round read the plan against the 
      - At tt the open-loop .noise gave 13.1 uV, while the closed-loop noise held on the array is about 16 to 21 uV, near kT/C of the node, so the total is low by a factor of about 1.6.
      - medium
      - vn_in_uv is the root sum of squares of the decision-phase part and the parts held when the INV1 and INV2 shorts open.
-     - The noise bench of the sign-off run at every corner on the extracted comparator (vn_decision_uv, vn_held_uv, vn_held2_uv and vn_in_uv), and tests/test_noise_hand.py, which compares the held part at tt with kT/C of 19 pF and the decision part and the white spot density with the thermal noise of INV1.
+     - The noise bench of the sign-off run at every corner on the extracted comparator (vn_decision_uv, vn_held_uv, vn_held2_uv and vn_in_uv), and tests/test_noise_hand.py, which compares the held part at tt with kT/C of 19 pF and the decision part and the white spot density with the thermal noise of INV1. The transfer bench draws this total for every decision at each corner, from make characterise on the extracted comparator.
    * - DR17
      - After +256 LSB, -0.45 LSB takes 520 ns at sf_wcs_hot; below about 0.15 to 0.2 LSB no decision comes within the half period at some corners, which moves transitions by that much.
      - medium
@@ -139,7 +139,7 @@ The design-review document says that its second round read the plan against the 
      - Bits 8 to 0 start from an accept-side history, so a decision band d of up to 0.2 LSB moves their transitions while bit 9's hardly moves; codes 511 and 512 become 1 + d and 1 - d wide.
      - medium
      - The decision bench reports the band for bit 9 and the other bits apart at the shortest CLK low time (45 %); the behavioural loop applies it per bit with its sign; the comparator is sized for at most 0.05 LSB or the band is taken out of the DNL budget.
-     - The decision bench of the sign-off run prints band_lsb (bits 8 to 0, after the 255.5 LSB history) and band9_below_lsb and band9_above_lsb (bit 9, from the balanced auto-zero point) at every corner. The band exceeds 0.05 LSB at every corner, so make size takes 0.164 LSB of it out of the DNL budget before sizing the unit, and fails if the schematic bench shows a larger band. gigcap/model.py applies a band per bit with its sign (tests/test_model.py). Not built yet: the transfer, _mc and carries rows.
+     - The decision bench of the sign-off run prints band_lsb (bits 8 to 0, after the 255.5 LSB history) and band9_below_lsb and band9_above_lsb (bit 9, from the balanced auto-zero point) at every corner. The band exceeds 0.05 LSB at every corner, so make size takes 0.164 LSB of it out of the DNL budget before sizing the unit, and fails if the schematic bench shows a larger band. gigcap/model.py applies a band per bit with its sign (tests/test_model.py). The transfer bench moves the thresholds of bits 8 to 0 down by band_lsb and that of bit 9 up by band9_below_lsb of the extracted comparator at each corner, in its rows and _mc rows, and a test holds that the two bands widen code 511 and narrow code 512 by their sum (tests/test_transfer_bench.py). Not built yet: the carries rows.
 
 Third review
 ------------
