@@ -283,6 +283,28 @@ def width_for(product_10um, target):
     return {"w": max(width, WIDTH_GRID_UM), "l": SWITCH_L_UM, "ng": fingers}
 
 
+# switch sizes at the corner of the largest R C
+
+def worst_rc(resistance, kind, load):
+    """Largest product over the corners of the 10 um on-resistance of a switch kind and load(corner name), in s."""
+    return max(resistance[name][kind] * load(name) for name in resistance)
+
+
+def switch_sizes(clock, resistance, nodes, unit):
+    """Plate rise time (s) for a clock, and the MSB hold, LSB reset and input gates sized from the on-resistances,
+    the array nodes and the unit at every corner."""
+    rise = PLATE_RISE_SHARE * 0.5 / clock
+    hold = width_for(worst_rc(resistance, "pmos_ohm_10um", lambda name: nodes[name]["msb_f"]), NODE_RC_SHARE * rise)
+    reset = width_for(worst_rc(resistance, "nmos_ohm_10um", lambda name: nodes[name]["lsb_f"]), NODE_RC_SHARE * rise)
+    gates = {}
+    for index, units in enumerate(equations.UNITS * 2 + (1,)):
+        name = f"b{9 - index}" if index < 10 else "termination"
+        product = worst_rc(resistance, "tg_ohm_10um", lambda corner: units * unit[corner])
+        gates[name] = {"units": units, **width_for(product, rise / RISE_TIME_CONSTANTS)}
+    return rise, {"msb_hold": {"kind": "pmos", **hold}, "lsb_reset": {"kind": "nmos", **reset},
+                  "input_gates": gates}
+
+
 # comparator inverters from the gm/ID tables
 
 def inverter(tables, corner_name, wn, length, vdda, p_to_n=firstcut.P_TO_N):
@@ -631,22 +653,6 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
     array = equations.nominal(unit["tt"], par_msb, par_lsb, bridge=nodes["tt"]["bridge_f"])
     attenuation = equations.attenuation(array)
 
-    # node switches and input gates for a clock, each sized at the corner where its R C is largest
-    def worst(kind, load):
-        return max(resistance[name][kind] * load(name) for name in resistance)
-
-    def switch_sizes(clock):
-        rise = PLATE_RISE_SHARE * 0.5 / clock
-        hold = width_for(worst("pmos_ohm_10um", lambda name: nodes[name]["msb_f"]), NODE_RC_SHARE * rise)
-        reset = width_for(worst("nmos_ohm_10um", lambda name: nodes[name]["lsb_f"]), NODE_RC_SHARE * rise)
-        gates = {}
-        for index, units in enumerate(equations.UNITS * 2 + (1,)):
-            name = f"b{9 - index}" if index < 10 else "termination"
-            product = worst("tg_ohm_10um", lambda corner: units * unit[corner])
-            gates[name] = {"units": units, **width_for(product, rise / RISE_TIME_CONSTANTS)}
-        return rise, {"msb_hold": {"kind": "pmos", **hold}, "lsb_reset": {"kind": "nmos", **reset},
-                      "input_gates": gates}
-
     def sized(point):
         return {"generator": "written by gigcap/sizing.py (make size), do not edit", "kit": corners.KIT,
                 "design": "sar10", "clock_hz": int(point["clock_hz"]), "n_az": point["n_az"],
@@ -655,7 +661,7 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
                 "cdac": {"unit": {"w": side, "l": side}, "bridge": {"w": side, "l": bridge_length},
                          "par_msb_f": rounded(par_msb), "par_lsb_f": rounded(par_lsb), "coupling_f": rounded(coupling),
                          "parasitics": "5 % estimate" if found is None else "extracted, design/cdac.parasitics.json"},
-                "switches": switch_sizes(point["clock_hz"])[1]}
+                "switches": switch_sizes(point["clock_hz"], resistance, nodes, unit)[1]}
 
     # clock, N_az and inverters: the models calibrated on the first cut, searched, then the schematic benches
     context = Context(tables, every, nodes, unit["tt"], attenuation, drains,
@@ -672,7 +678,7 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
     figures, _ = evaluate(context, point)
 
     sizing = sized(point)
-    rise, switches = switch_sizes(clock)
+    rise, switches = switch_sizes(clock, resistance, nodes, unit)
     hold, reset, gates = switches["msb_hold"], switches["lsb_reset"], switches["input_gates"]
 
     # track start and conversion end on the schematic array: the gates' turn-on for the MSB peak, then the LSB reset

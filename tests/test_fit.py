@@ -71,6 +71,18 @@ def test_size_interval_width_against_chi_square():
     assert (high - low) / figures["sigma_pct"] == pytest.approx(2 * 1.96 / math.sqrt(2 * 199), rel=0.03, abs=0)
 
 
+def test_three_samples_against_the_exact_chi_square_bounds():
+    samples = [99.0, 100.0, 102.0]
+    mean = sum(samples) / 3
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in samples) / 2) / mean * 100
+    figures = fit.size_statistics(samples)
+    assert figures["n"] == 3
+    assert figures["sigma_pct"] == pytest.approx(sigma, rel=1e-12, abs=0)
+    low, high = figures["ci_pct"]
+    assert low == pytest.approx(sigma * math.sqrt(2 / stats.chi2.ppf(0.975, 2)), rel=1e-12, abs=0)
+    assert high == pytest.approx(sigma * math.sqrt(2 / stats.chi2.ppf(0.025, 2)), rel=1e-12, abs=0)
+
+
 def test_sizes_in_either_order_give_one_fit():
     data = synthetic(1.0, b=0.03)
     forward = fit.analyse(SIDES, data, 1.0)

@@ -100,6 +100,35 @@ def test_cmim_densities_from_two_sizes(tmp_path, typical):
     assert sizing.cmim_length(sizing.cmim_value(14.0, 21.9, (area, edge)), 14.0, (area, edge)) == pytest.approx(21.9, rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("name, spread", [("ss_wcs_cold", 1.1), ("ff_bcs_hot", 0.9)])
+def test_cmim_densities_follow_the_cap_corner(tmp_path, name, spread):
+    # The kit scales CJ by 1.1 at cap_wcs and 0.9 at cap_bcs and leaves CJSW alone. Both go with TC1 and TC2 of
+    # cmim_core about TNOM = 27 C.
+    corner = corners.named(name)
+    offset = corner.temp - 27
+    drift = 1 + 3.6e-6 * offset + 2e-9 * offset ** 2
+    area, edge = sizing.cmim_densities(corner, tmp_path, 14.0)
+    assert area == pytest.approx(1.5 * spread * drift, rel=1e-6, abs=0)
+    assert edge == pytest.approx(0.04 * drift, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("single, double, holds", [
+    (150.0, 300.0, True),
+    (150.0, 300.001, False),
+    (200.0, 300.001, True),
+    (200.0, 300.0, False),
+])
+def test_cmim_densities_just_past_their_limits(monkeypatch, tmp_path, typical, single, double, holds):
+    # on a 10 um side, 150 and 300 fF leave no edge, and 200 and 300 fF no area
+    monkeypatch.setattr(ngspice, "run", lambda deck, corner, folder: {"ca_ff": single, "cb_ff": double})
+    if holds:
+        area, edge = sizing.cmim_densities(typical, tmp_path, 10.0)
+        assert area > 0 and edge >= 0
+    else:
+        with pytest.raises(SizingFailed, match="cap_cmim at tt"):
+            sizing.cmim_densities(typical, tmp_path, 10.0)
+
+
 def test_node_capacitances_hand_value():
     unit, bridge, par_msb, par_lsb = 600e-15, 650e-15, 1e-12, 1e-12
     lsb_side = 32 * unit + par_lsb
@@ -114,6 +143,33 @@ def test_node_capacitances_hand_value():
 def test_width_on_the_grid_and_fingers(product, width, fingers):
     found = sizing.width_for(product, 1e-8)
     assert found == {"w": width, "l": 0.45, "ng": fingers}
+
+
+# the hold's R C is largest at ss_wcs_cold, the reset's at tt and the gates' at ss_wcs_cold
+SWITCH_CORNERS = {
+    "tt": ({"pmos_ohm_10um": 2000.0, "nmos_ohm_10um": 1000.0, "tg_ohm_10um": 3000.0},
+           {"msb_f": 20e-12, "lsb_f": 30e-12}, 600e-15),
+    "ss_wcs_cold": ({"pmos_ohm_10um": 1500.0, "nmos_ohm_10um": 1250.0, "tg_ohm_10um": 2500.0},
+                    {"msb_f": 30e-12, "lsb_f": 20e-12}, 800e-15),
+}
+
+
+@pytest.mark.parametrize("names", [("tt", "ss_wcs_cold"), ("ss_wcs_cold", "tt")])
+def test_switches_are_sized_at_the_corner_of_the_largest_rc(names):
+    resistance = {name: SWITCH_CORNERS[name][0] for name in names}
+    nodes = {name: SWITCH_CORNERS[name][1] for name in names}
+    unit = {name: SWITCH_CORNERS[name][2] for name in names}
+    rise, switches = sizing.switch_sizes(500e3, resistance, nodes, unit)
+    # a tenth of the 1 us half period, and node R C of a tenth of that
+    assert rise == pytest.approx(1e-7, rel=1e-12, abs=0)
+    assert switches["msb_hold"] == {"kind": "pmos", "w": 45.0, "l": 0.45, "ng": 5}
+    assert switches["lsb_reset"] == {"kind": "nmos", "w": 30.0, "l": 0.45, "ng": 3}
+    gates = switches["input_gates"]
+    assert gates["b9"] == {"units": 16, **sizing.width_for(16 * 2500 * 800e-15, 1e-7 / math.log(9))}
+    assert gates["b9"]["w"] == 7.5
+    assert gates["termination"] == {"units": 1, **sizing.width_for(2500 * 800e-15, 1e-7 / math.log(9))}
+    assert sizing.worst_rc(resistance, "nmos_ohm_10um", lambda name: nodes[name]["lsb_f"]) == pytest.approx(
+        3e-8, rel=1e-12, abs=0)
 
 
 SMALL_SIGNAL = """* switches at zero drop for their small-signal conductance
@@ -278,6 +334,16 @@ def test_garbled_parasitics_fail(tmp_path, text):
         sizing.extracted(path)
 
 
+def test_parasitics_are_read_in_farads():
+    found = sizing.extracted(ROOT / "tests" / "cases" / "parasitics_round.json")
+    expected = {"cu_ff": 615e-15, "cu_lsb_side_ff": 612e-15, "cs_ff": 660e-15, "cpar_msb_ff": 840e-15,
+                "cpar_lsb_ff": 780e-15}
+    assert found.keys() == expected.keys() | {"bridge_w", "bridge_l"}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=1e-12, abs=0), name
+    assert (found["bridge_w"], found["bridge_l"]) == (20.2, 21.7)
+
+
 # average current with the logic's leakage
 
 ROUND_LEAKAGE = ROOT / "tests" / "cases" / "leakage_round.json"
@@ -380,3 +446,91 @@ def test_current_just_past_its_bound_at_ff_bcs_hot_only(hot_pair, factor, holds)
     assert (violations["current"] <= 0) == holds
     held, _ = sizing.search(hot_context(hot_pair, limit), trials=1)
     assert [point for _, _, point in held] == ([sizing.first_point()] if holds else [])
+
+
+# calibration on the first cut
+
+CALIBRATION_CORNERS = ("tt", "ss_wcs_cold", "sf_wcs_hot")
+
+
+def calibration_context(monkeypatch, measured, modelled):
+    """A context at tt and the two decision corners whose first-cut benches and models are the given figures.
+    Returns the context and the calls of the decision bench."""
+    calls = []
+
+    def bench(name, corner, netlists, folder, params):
+        calls.append((name, corner.name, params))
+        return measured[corner.name]
+    monkeypatch.setattr(firstcut, "generate", lambda sizing, folder: [])
+    monkeypatch.setattr(firstcut, "bench", bench)
+    monkeypatch.setattr(sizing, "decisions", lambda context, point, chain, corner: modelled[corner.name])
+    monkeypatch.setattr(sizing, "chains", lambda context, point: dict.fromkeys(CALIBRATION_CORNERS))
+    return current_context([corners.named(name) for name in CALIBRATION_CORNERS], None), calls
+
+
+FIRST_CUT = {"clock_hz": 500000, "n_az": 3}
+
+
+def test_calibration_runs_the_decision_times_alone_at_the_decision_corners(monkeypatch, tmp_path):
+    measured = {"ss_wcs_cold": {"decide_down_ns": 300.0, "decide_carry_ns": 400.0},
+                "sf_wcs_hot": {"decide_down_ns": 350.0, "decide_carry_ns": 410.0}}
+    # the least down ratio is at ss_wcs_cold and the least carry ratio at sf_wcs_hot
+    modelled = {"ss_wcs_cold": (210.0, 300.0), "sf_wcs_hot": (315.0, 300.0)}
+    context, calls = calibration_context(monkeypatch, measured, modelled)
+    ratios, figures = sizing.calibrate(context, FIRST_CUT, tmp_path, 1)
+    assert sorted(corner for _, corner, _ in calls) == ["sf_wcs_hot", "ss_wcs_cold"]
+    assert all(name == "decision" for name, _, _ in calls)
+    assert all(params == {"tclk": 2e-6, "naz": 3, "searches": 0} for _, _, params in calls)
+    assert figures == {name: {"model": dict(zip(sizing.DECISIONS, modelled[name])), "schematic": measured[name]}
+                       for name in measured}
+    assert ratios["decide_down_ns"] == pytest.approx(0.7, rel=1e-12, abs=0)
+    assert ratios["decide_carry_ns"] == pytest.approx(300 / 410, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("model, measured, holds", [
+    (250.0, 999999.0, True),
+    (250.0, 1e6, False),
+    (250.0, 0.0, False),
+    (250.0, -5.0, False),
+    (None, 300.0, False),
+])
+def test_calibration_just_past_its_limits(monkeypatch, tmp_path, model, measured, holds):
+    schematic = {"ss_wcs_cold": {"decide_down_ns": measured, "decide_carry_ns": 400.0},
+                 "sf_wcs_hot": {"decide_down_ns": 350.0, "decide_carry_ns": 410.0}}
+    modelled = {"ss_wcs_cold": (model, 300.0), "sf_wcs_hot": (315.0, 330.0)}
+    context, _ = calibration_context(monkeypatch, schematic, modelled)
+    if holds:
+        ratios, _ = sizing.calibrate(context, FIRST_CUT, tmp_path, 1)
+        assert ratios["decide_down_ns"] == pytest.approx(250.0 / 999999.0, rel=1e-12, abs=0)
+    else:
+        with pytest.raises(SizingFailed, match="ss_wcs_cold: no decide_down_ns to calibrate"):
+            sizing.calibrate(context, FIRST_CUT, tmp_path, 1)
+
+
+# choice among the held points
+
+OTHER = {"clock_hz": 625e3, "n_az": 3, "inv1": (5.0, 8.0), "inv2": (0.5, 6.0)}
+THIRD = {"clock_hz": 500e3, "n_az": 4, "inv1": (3.0, 8.0), "inv2": (0.5, 8.0)}
+FOURTH = {"clock_hz": 800e3, "n_az": 2, "inv1": (2.0, 4.0), "inv2": (0.5, 6.0)}
+FIFTH = {"clock_hz": 400e3, "n_az": 5, "inv1": (6.0, 10.0), "inv2": (0.5, 10.0)}
+
+
+def test_choice_returns_the_point_whose_check_passes():
+    held = [(0.5, 7, OTHER), (0.6, 9, THIRD), (0.69, 0, sizing.first_point())]
+    point, results, tried = sizing.choose(held, lambda number, point: (
+        {"clock_hz": point["clock_hz"]}, [] if point == THIRD else [f"trial {number}: miss"]))
+    assert point == THIRD and results == {"clock_hz": 500e3}
+    assert tried == [{"trial": 7, "point": OTHER, "model_total_ua": 0.5, "misses": ["trial 7: miss"]},
+                     {"trial": 9, "point": THIRD, "model_total_ua": 0.6, "misses": []}]
+
+
+def test_choice_checks_three_points_then_the_first_cut():
+    held = [(0.5, 7, OTHER), (0.6, 9, THIRD), (0.62, 11, FOURTH), (0.65, 12, FIFTH), (0.69, 0, sizing.first_point())]
+    checked = []
+
+    def check(number, point):
+        checked.append(number)
+        return {}, ["miss"]
+    with pytest.raises(SizingFailed, match="trial 0: miss"):
+        sizing.choose(held, check)
+    assert checked == [7, 9, 11, 0]
