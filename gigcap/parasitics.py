@@ -23,7 +23,10 @@ def bridge_of(netlist):
         words = line.split()
         if words and words[0].lower() == "xcbridge":
             params = dict(word.split("=", 1) for word in words if "=" in word)
-            return {key: float(params[key].removesuffix("u")) for key in ("w", "l")}
+            try:
+                return {key: float(params[key].removesuffix("u")) for key in ("w", "l")}
+            except (KeyError, ValueError) as error:
+                raise ParasiticsError(f"{netlist}: unreadable bridge line '{line.strip()}' ({error})") from None
     raise ParasiticsError(f"{netlist}: no bridge capacitor")
 
 

@@ -27,10 +27,6 @@ def test_netlist_without_a_bridge_fails(tmp_path):
         parasitics.bridge_of(path)
 
 
-@pytest.mark.xfail(strict=True, raises=(KeyError, ValueError),
-                   reason="listed miss: bridge_of raises KeyError or ValueError on a bridge line without l or with "
-                   "a size that is not a number, which main does not catch, so make parasitics ends in a traceback "
-                   "in place of its parasitics: message")
 @pytest.mark.parametrize("line", ["xcbridge MSB LSB cap_cmim w=20.2u", "xcbridge MSB LSB cap_cmim w=20.2u l=wide"])
 def test_garbled_bridge_line_fails(tmp_path, line):
     with pytest.raises(ParasiticsError):
