@@ -21,14 +21,16 @@ def read(path):
 
 
 def bench_times(folder):
-    """Seconds of each bench run, from the deck that signoff writes first and the log that it writes last."""
+    """Seconds of each bench run, from the deck or command line that signoff writes first and the log that it
+    writes last."""
     times = {}
-    for deck in sorted(Path(folder).glob("spec/*/*/run.sp")):
-        log = deck.with_name("run.log")
-        if not log.exists():
-            raise ReportError(f"{deck.parent}: a bench run without a log")
-        times[deck.parent.parent.name, deck.parent.name] = log.stat().st_mtime - deck.stat().st_mtime
-    return times
+    for first, last in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        for start in sorted(Path(folder).glob(f"spec/*/*/{first}")):
+            log = start.with_name(last)
+            if not log.exists():
+                raise ReportError(f"{start.parent}: a bench run without a log")
+            times[start.parent.parent.name, start.parent.name] = log.stat().st_mtime - start.stat().st_mtime
+    return dict(sorted(times.items()))
 
 
 def lines(report, times):
