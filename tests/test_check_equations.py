@@ -62,6 +62,37 @@ def test_sequence_follows_the_converter():
     assert len(high) == 1 and len(low) == 2
 
 
+def test_sequence_times_in_clock_periods():
+    period = check.PERIOD
+    assert check.rising(3) == pytest.approx(3 * period, rel=1e-12, abs=0)
+    assert check.falling(3) == pytest.approx(3.5 * period, rel=1e-12, abs=0)
+    codes = [512, 511, 256]
+    times = check.schedule(codes)
+    # one idle period, the reset period, then the track period and N_AZ periods of auto-zero
+    first = 2 + check.N_AZ + 1
+    assert times["lsb_release"] == pytest.approx(1.5 * period, rel=1e-12, abs=0)
+    assert times["track"] == pytest.approx(2 * period, rel=1e-12, abs=0)
+    assert times["trials"] == pytest.approx([(first + index) * period for index in range(3)], rel=1e-12, abs=0)
+    assert times["stop"] == pytest.approx((first + 3) * period, rel=1e-12, abs=0)
+    # the node is sampled before the auto-zero switch opens, and each trial is read a tenth of a period before
+    # the next edge
+    assert times["sample"] == pytest.approx(times["az_open"] - period / 10, rel=1e-12, abs=0)
+    assert times["ends"] == pytest.approx([(first + index + 0.9) * period for index in range(3)], rel=1e-12, abs=0)
+
+
+def test_plates_float_only_in_the_break_gaps():
+    times = check.schedule(check.CODES)
+    steps = np.arange(0, times["stop"], 1e-9)
+    edges = np.array([times["track"]] + times["trials"])
+    for bit in list(range(10)) + [None]:
+        closed = sum(closed_at(check.pulse(spans), steps).astype(int)
+                     for spans in check.plate_controls(check.CODES, bit, times))
+        floating = steps[closed == 0]
+        assert floating.min() > edges[0], bit
+        since = floating - edges[np.searchsorted(edges, floating, side="right") - 1]
+        assert since.max() < check.GAP + check.EDGE, bit
+
+
 def test_bridge_is_drawn_near_its_equation():
     side, length, par_msb, par_lsb = check.drawn()
     # hand values at 1.5 fF/um2 and 40 aF/um: a 14 um unit is 296.24 fF
@@ -69,6 +100,22 @@ def test_bridge_is_drawn_near_its_equation():
     assert par_msb >= 0.1 * 31 * unit and par_lsb >= 0.1 * 32 * unit
     bridge = 1.5e-15 * side * length + 2 * 40e-18 * (side + length)
     assert bridge == pytest.approx((32 * unit + par_lsb) / 31, rel=1e-9, abs=0)
+
+
+def test_parasitics_are_twelve_percent_of_each_side():
+    assert check.PARASITIC_SHARE == 0.12
+    # the deck's MSB node carries bits 9 to 5, 31 units, and its LSB node bits 4 to 0 and the termination, 32
+    text = check.deck(1.65)
+    units = {node: len(re.findall(rf"^xc_\w+ {node} p_\w+ cap_cmim w=14u l=14u$", text, re.M))
+             for node in ("msb", "lsb")}
+    assert units == {"msb": 31, "lsb": 32}
+    _, _, par_msb, par_lsb = check.drawn()
+    unit = 296.24e-15
+    assert par_msb == pytest.approx(0.12 * 31 * unit, rel=1e-12, abs=0)
+    assert par_lsb == pytest.approx(0.12 * 32 * unit, rel=1e-12, abs=0)
+    drawn = {name: float(value) for name, value in re.findall(r"^(cpar_msb|cpar_lsb) \w+ 0 (\S+)$", text, re.M)}
+    assert drawn["cpar_msb"] == pytest.approx(par_msb, rel=1e-8, abs=0)
+    assert drawn["cpar_lsb"] == pytest.approx(par_lsb, rel=1e-8, abs=0)
 
 
 def test_a_missing_figure_fails(monkeypatch, tmp_path):

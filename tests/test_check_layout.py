@@ -27,6 +27,7 @@ FAILING = {
                                                               "plate on MSB"),
     "ring_label_missing": ({"rule 1 ring", "counts", "rule 3 bottom plates"}, "bottom plate on no label"),
     "centroid_p6_0.110": ({"rule 2 centroid"}, "worst P6 0.110 um"),
+    "centroid_p6_0.101": ({"rule 2 centroid"}, "worst P6 0.101 um"),
     "centroid_p9_0.110": ({"rule 2 centroid"}, "worst P9 0.110 um"),
     "centroid_p8_y_0.110": ({"rule 2 centroid"}, "worst P8 0.110 um from the centre (dx 0.000, dy -0.110 um"),
     "centroid_p6_0.110_p9_0.050": ({"rule 2 centroid"}, "worst P6 0.110 um"),
@@ -54,6 +55,23 @@ FAILING = {
     "label_missing_msb": ({"counts", "rule 4 top plates", "nets", "rule 5 guard lines", "rule 5 shield",
                            "rule 6 port labels"}, "bridge 0 (netlist 1)"),
     "bridge_dummy_missing": ({"counts"}, "bridge dummies 1 (netlist 2)"),
+    "bridge_dummy_unlabelled": ({"counts", "rule 3 bottom plates"},
+                                "bridge dummy at (153.000, 306.850) um has Metal5 with no label"),
+    "bridge_dummy_apart": ({"rule 4 top plates"}, "bridge dummy at (51.000, 306.850) um is not beside the bridge"),
+    "bridge_via_missing": ({"rule 4 top plates"}, "has no TopVia1 from its Metal5 to LSB TopMetal1"),
+    "vmim_missing": ({"rule 4 top plates"}, "unit cell (2, 5) at (68.000, 170.000) um has no Vmim"),
+    # the ring row -1 ends at -34 - 10.1 um
+    "label_on_south_edge": ({"rule 3 bottom plates"}, "label P9 at (-12.750, -44.100) um is not south of the "
+                                                      "capacitors"),
+    "pad_label_off_metal": ({"rule 6 port labels"}, "MSBINITN on Metal1 at (-32.500, -54.700) um has no Metal1 "
+                                                    "under it"),
+    "pad_missing": ({"rule 6 port labels"}, "no label on metal for VDDA"),
+    "stray_ground_label": ({"rule 6 port labels"}, "VSS on Metal1 at (-14.000, -54.700) um has no Metal1 under it"),
+    "shield_on_vdda": ({"nets", "rule 5 guard lines", "rule 5 shield"}, "reaches TopMetal1 of VDDA and VSS"),
+    "bridge_size_in_ring": ({"rule 1 ring", "counts", "rule 4 top plates"},
+                            "bridge-size capacitor at (272.000, 102.000) um lies inside the ring"),
+    "unlabelled_metal_4.99": ({"rule 5 guard lines"}, "MSB TopMetal1 at (-50.080, 136.000) um faces other metal "
+                                                      "4.990 um away"),
     "odd_mim": ({"layers"}, "MIM rectangle of 10.000 x 10.000 um at (405.000, 405.000) um"),
     "label_in_subcell": ({"layers"}, "102 labels on 67/25 (P0, P1, P2) sit in subcell cdac_array, not in cdac"),
     "no_mim": (set(RULES) - {"nets", "rule 5 guard lines", "rule 5 shield", "rule 6 port labels"},
@@ -67,18 +85,30 @@ FAILING = {
 # variant: rule and the figure it must report while every rule passes
 PASSING = {
     "centroid_p6_0.090": ("rule 2 centroid", "worst P6 0.090 um"),
+    "centroid_p6_0.100": ("rule 2 centroid", "worst P6 0.100 um"),
     "centroid_p9_0.090": ("rule 2 centroid", "worst P9 0.090 um"),
     "centroid_p8_y_0.090": ("rule 2 centroid", "worst P8 0.090 um"),
     "centroid_p6_0.090_p9_0.050": ("rule 2 centroid", "worst P6 0.090 um"),
     "centroid_p6_0.050_p9_0.090": ("rule 2 centroid", "worst P9 0.090 um"),
     "guard_gap_4.99": ("rule 5 guard lines", "MSB nearest other net 6.420 um"),
+    "guard_gap_5.00": ("rule 5 guard lines", "MSB nearest other net 6.420 um"),
     "guard_open_4.99": ("rule 5 guard lines", "longest unguarded stretch 4.990 um"),
+    "guard_open_5.00": ("rule 5 guard lines", "longest unguarded stretch 5.000 um"),
     "other_net_5.01": ("rule 5 guard lines", "MSB nearest other net 5.010 um"),
+    "other_net_5.00": ("rule 5 guard lines", "MSB nearest other net 5.000 um"),
+    "label_below_south_edge": ("rule 3 bottom plates", "south of y = -44.100 um"),
     "shield_flush": ("rule 5 shield", "under 1 grounded TopMetal2 plate"),
     "hierarchical": ("layers", "103 MIM rectangles"),
     "slit_over_ground": ("rule 5 shield", "under 1 grounded TopMetal2 plate"),
     "wire_bridged_on_metal4": ("counts", "P9 16, P8 8"),
     "offsets_p6_0.180_p9_0.100": ("rule 1 matrix", "largest offset from the grid 0.180 um"),
+}
+
+# passing cases that the check fails
+MISSES = {
+    "guard_gap_5.00": "listed miss: a VSS guard line exactly 5.000 um from the MSB spine is not taken as a guard, "
+                      "because separation_check only finds edges closer than its limit, so the whole 346.120 um "
+                      "spine reads unguarded",
 }
 
 # run: file name in the case folder (None for none given) and text of the input failure
@@ -185,7 +215,8 @@ def test_each_fault_fails_its_rules(results, name):
     assert any(snippet in result["lines"][rule][1] for rule in rules), result["output"]
 
 
-@pytest.mark.parametrize("name", sorted(PASSING))
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
+                                  if name in MISSES else name for name in sorted(PASSING)])
 def test_cases_inside_each_limit_pass(results, name):
     result = results[name]
     rule, figure = PASSING[name]

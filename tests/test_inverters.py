@@ -94,6 +94,28 @@ def test_channel_gate_drain_hand_values(tables):
     channel = 1.5 * 8.0 * device.at("cgg_per_w", 1.85)
     assert inverters.triode_gate_drain(device, 8.0, 1.85, 0.0) == pytest.approx(channel / 2, rel=1e-9, abs=0)
     assert inverters.triode_gate_drain(device, 8.0, 1.85, device.at("vdss", 1.85) + 0.01) == 0.0
+    # at half the saturation voltage 2/3 (1 - (1/1.5)^2) of the channel, 10/27
+    half = device.at("vdss", 1.85) / 2
+    assert inverters.triode_gate_drain(device, 8.0, 1.85, half) == pytest.approx(10 / 27 * channel, rel=1e-9, abs=0)
+
+
+def test_reversed_drain_is_taken_as_zero(tables):
+    device = inverters.curve(tables, "sg13_hv_nmos", "tt", 8.0)
+    assert inverters.drain_current(device, 4.0, 1.45, -0.1) == 0.0
+    assert inverters.triode_gate_drain(device, 4.0, 1.45, -0.1) == inverters.triode_gate_drain(device, 4.0, 1.45, 0.0)
+
+
+def test_state_reads_both_devices(tables, typical):
+    stage = inverters.inverter(tables, "tt", 4.0, 8.0, typical.vdda)
+    gate, out = 1.45, 0.1
+    overlap = 4.0 * stage.nmos.at("cgdol_per_w", gate) + 8.0 * stage.pmos.at("cgdol_per_w", typical.vdda - gate)
+    current, channel, overlaps = stage.state(gate, out)
+    assert 8.0 * stage.pmos.at("cgdol_per_w", typical.vdda - gate) > 0.3 * overlap
+    assert overlaps == pytest.approx(overlap, rel=1e-12, abs=0)
+    assert current == pytest.approx(stage.current(gate, out), rel=1e-12, abs=0)
+    # the nmos is in triode at 0.1 V, the pmos saturated
+    assert channel > 0
+    assert channel == pytest.approx(inverters.triode_gate_drain(stage.nmos, 4.0, gate, out), rel=1e-12, abs=0)
 
 
 def test_trip_point_and_current_against_the_sweep(tmp_path, tables, typical):
@@ -112,12 +134,22 @@ xn dn gn 0 0 sg13_hv_nmos w=10u l=1u ng=1
 vgm gm 0 1.45
 vdm dm 0 pwl(0 1.75 100n 1.75 1.1u 1.55)
 xm dm gm 0 0 sg13_hv_nmos w=10u l=1u ng=1
+vgp gp 0 -1.45
+vdp dp 0 pwl(0 -1.55 100n -1.55 1.1u -1.75)
+xp dp gp 0 0 sg13_hv_pmos w=10u l=1u ng=1
+vgq gq 0 -1.45
+vdq dq 0 pwl(0 -1.75 100n -1.75 1.1u -1.55)
+xq dq gq 0 0 sg13_hv_pmos w=10u l=1u ng=1
 .control
 tran 1n 1.1u
 meas tran i_up find i(vdn) at=600n
 meas tran i_down find i(vdm) at=600n
+meas tran ip_up find i(vdp) at=600n
+meas tran ip_down find i(vdq) at=600n
 let c_ramp_f_per_um = abs(i_up - i_down)/(2*0.2e6)/10
+let cp_ramp_f_per_um = abs(ip_up - ip_down)/(2*0.2e6)/10
 print c_ramp_f_per_um
+print cp_ramp_f_per_um
 .endc
 """
 
@@ -125,6 +157,7 @@ print c_ramp_f_per_um
 def test_drain_capacitance_against_a_ramp(tmp_path, typical, drains):
     values = ngspice.run(DRAIN_RAMP, typical, tmp_path / "ramp")
     assert drains["nmos"] == pytest.approx(values["c_ramp_f_per_um"], rel=0.05, abs=0)
+    assert drains["pmos"] == pytest.approx(values["cp_ramp_f_per_um"], rel=0.05, abs=0)
 
 
 def test_garbled_drain_run_fails(tmp_path, typical, monkeypatch):
@@ -134,6 +167,19 @@ def test_garbled_drain_run_fails(tmp_path, typical, monkeypatch):
     monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: {"cn_f_per_um": 1e-15})
     with pytest.raises(ngspice.SimulationError):
         inverters.drain_capacitance(typical, tmp_path)
+
+
+@pytest.mark.parametrize("nmos, pmos, message", [(1.01e-13, 1e-15, "nmos"), (1e-15, 1.01e-13, "pmos"),
+                                                 (0.0, 1e-15, "nmos"), (1e-15, 0.0, "pmos")])
+def test_drain_capacitance_past_its_bounds_fails(tmp_path, typical, monkeypatch, nmos, pmos, message):
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: {"cn_f_per_um": nmos, "cp_f_per_um": pmos})
+    with pytest.raises(ModelError, match=f"{message} drain capacitance"):
+        inverters.drain_capacitance(typical, tmp_path)
+
+
+def test_drain_capacitance_inside_its_bounds_keeps_each_kind(tmp_path, typical, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs: {"cn_f_per_um": 0.99e-13, "cp_f_per_um": 2e-16})
+    assert inverters.drain_capacitance(typical, tmp_path) == {"nmos": 0.99e-13, "pmos": 2e-16}
 
 
 # the chain
@@ -192,3 +238,20 @@ def test_settling_ends_at_the_trip_point(tables, typical, drains):
     assert start == pytest.approx(typical.vdda - chain.trip1, rel=1e-3, abs=0)
     early, late = (inverters.settle(chain, 20e-12, duration) for duration in (2e-6, 6e-6))
     assert 0 <= late < early < start
+
+
+def test_settling_tail_against_its_time_constant(tables, typical, drains):
+    # near the trip point INV1 tied to its input is a conductance G, the slope of its current, loaded by the
+    # array, its own gate and output and cc in series with in2
+    # a small array, so that out1 is near 1 % of the load
+    chain = first_cut(tables, typical, drains)
+    array, step = 0.1e-12, 1e-4
+    conductance = (chain.first.current(chain.trip1 - step, chain.trip1 - step)
+                   - chain.first.current(chain.trip1 + step, chain.trip1 + step)) / (2 * step)
+    load = array + chain.c_in + chain.c_out1 + chain.coupling * chain.c_in2 / (chain.coupling + chain.c_in2)
+    tau = load / conductance
+    assert chain.c_out1 > 0.005 * load
+    # from 8 to 14 time constants the residue is 0.4 mV to 1 uV, inside one row of the tables
+    early, late = (inverters.settle(chain, array, count * tau) for count in (8, 14))
+    assert 0 < late < early < 1e-3
+    assert math.log(early / late) == pytest.approx(6.0, rel=1e-3, abs=0)

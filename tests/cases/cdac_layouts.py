@@ -83,7 +83,7 @@ class Drawing:
 def draw(roles=None, moves=None, ring=True, missing=(), guard_gap=GUARD_GAP, guard_start=None, guard_cuts=(),
          others=(),
          shield=True, shield_west=None, shield_label=True, shield_vias=True, top_on_msb=None, strap=None,
-         dropped=(), extra=None, cut_wire=None):
+         dropped=(), extra=None, cut_wire=None, dummy_west=PITCH):
     roles = dict(placement() if roles is None else roles)
     moves = moves or {}
     cells = dict(roles)
@@ -150,7 +150,7 @@ def draw(roles=None, moves=None, ring=True, missing=(), guard_gap=GUARD_GAP, gua
         drawing.drop(f"label {i} {j}")
 
     # bridge and its dummies
-    for dx, role in ((-PITCH, "dummy"), (0.0, "bridge"), (PITCH, "dummy")):
+    for dx, role in ((-dummy_west, "dummy"), (0.0, "bridge"), (PITCH, "dummy")):
         x, y = BRIDGE_X + dx, BRIDGE_Y
         tag = f"bridge {dx:g}"
         net = "MSB" if role == "bridge" else "VSS"
@@ -374,10 +374,57 @@ def no_mim(drawing):
     drawing.boxes["MIM"] = []
 
 
+def label_at(tag, y):
+    def move(drawing):
+        for item in drawing.texts["Metal5"]:
+            if item["tag"] == tag:
+                item["y"] = y
+    return move
+
+
+def without(layer, tag):
+    def remove(drawing):
+        drawing.boxes[layer] = [item for item in drawing.boxes[layer] if item["tag"] != tag]
+    return remove
+
+
+def pad_label_off_metal(drawing):
+    # 0.5 um east of the 2 um pad
+    for item in drawing.texts["Metal1"]:
+        if item["string"] == "MSBINITN":
+            item["x"] += 1.5
+
+
+def stray_ground_label(drawing):
+    drawing.text("Metal1", "VSS", -PITCH + 20, -PITCH - UNIT / 2 - RIM - SOUTH - 5)
+
+
+def bridge_size_in_ring(drawing):
+    # ring position (8, 3) drawn at the bridge size, its plates grown to match
+    y = 3 * PITCH
+    grown = {"MIM": BRIDGE[1] / 2, "Metal5": BRIDGE[1] / 2 + RIM, "TopMetal1": BRIDGE[1] / 2 - INSET}
+    for layer, half in grown.items():
+        for item in drawing.boxes[layer]:
+            box = item["box"]
+            if item["tag"] == "cell 8 3" and box.width() > 5:
+                item["box"] = db.DBox(box.left, y - half, box.right, y + half)
+
+
+def unlabelled_others(drawing):
+    drawing.texts["TopMetal1"] = [item for item in drawing.texts["TopMetal1"] if item["tag"] != "other"]
+
+
+def via_on_vdda(drawing):
+    # onto the VDDA strip that the case draws 10 um west of the MSB spine
+    x, y = SPINE_MSB_EAST - SPINE - 10.5, 4.5 * PITCH
+    drawing.box("TopVia2", x - CUT2 / 2, y - CUT2 / 2, x + CUT2 / 2, y + CUT2 / 2)
+
+
 def variants():
     roles = placement()
     p6, p9 = shift(roles, "P6", 0.22), shift(roles, "P9", 1.76)
     lsb_rail = "rail_lo 3"
+    p9_label = "label {} {}".format(*first(roles, "P9"))
     cases = {
         "good": {},
         "ring_one_missing": {"missing": [(8, 5)]},
@@ -387,6 +434,8 @@ def variants():
         "ring_top_on_msb": {"top_on_msb": (-1, 4)},
         "ring_label_missing": {"dropped": ["label -1 6"]},
         "centroid_p6_0.110": {"moves": p6},
+        "centroid_p6_0.101": {"moves": shift(roles, "P6", 0.202)},
+        "centroid_p6_0.100": {"moves": shift(roles, "P6", 0.2)},
         "centroid_p6_0.090": {"moves": shift(roles, "P6", 0.18)},
         "centroid_p9_0.110": {"moves": p9},
         "centroid_p9_0.090": {"moves": shift(roles, "P9", 1.44)},
@@ -408,10 +457,13 @@ def variants():
         "lsb_rail_removed": {"dropped": [lsb_rail]},
         "guard_gap_4.99": {"guard_gap": 4.99},
         "guard_gap_5.01": {"guard_gap": 5.01},
+        "guard_gap_5.00": {"guard_gap": 5.0},
         "guard_open_4.99": {"guard_start": 4.99},
         "guard_open_5.01": {"guard_start": 5.01},
+        "guard_open_5.00": {"guard_start": 5.0},
         "other_net_4.99": {"others": [(4.99, 4.5 * PITCH)]},
         "other_net_5.01": {"others": [(5.01, 4.5 * PITCH)]},
+        "other_net_5.00": {"others": [(5.0, 4.5 * PITCH)]},
         "other_nets_4.5_4.8": {"others": [(4.5, 2.5 * PITCH), (4.8, 6.5 * PITCH)]},
         "other_nets_4.8_4.5": {"others": [(4.8, 2.5 * PITCH), (4.5, 6.5 * PITCH)]},
         "guard_cuts_6_8": {"guard_cuts": [(2 * PITCH, 6.0), (6 * PITCH, 8.0)]},
@@ -420,6 +472,18 @@ def variants():
         "label_missing_port": {"dropped": [f"label {first(roles, 'P9')[0]} {first(roles, 'P9')[1]}"]},
         "label_missing_msb": {"dropped": ["msb label"]},
         "bridge_dummy_missing": {"dropped": [f"bridge {PITCH:g}", f"label bridge {PITCH:g}"]},
+        "bridge_dummy_unlabelled": {"dropped": [f"label bridge {PITCH:g}"]},
+        "bridge_dummy_apart": {"dummy_west": 2 * PITCH},
+        "bridge_via_missing": {"extra": without("TopVia1", "bridge 0")},
+        "vmim_missing": {"extra": without("Vmim", "cell 2 5")},
+        "label_on_south_edge": {"extra": label_at(p9_label, -PITCH - UNIT / 2)},
+        "label_below_south_edge": {"extra": label_at(p9_label, -PITCH - UNIT / 2 - 0.001)},
+        "pad_label_off_metal": {"extra": pad_label_off_metal},
+        "pad_missing": {"dropped": ["pad VDDA"]},
+        "stray_ground_label": {"extra": stray_ground_label},
+        "bridge_size_in_ring": {"extra": bridge_size_in_ring},
+        "unlabelled_metal_4.99": {"others": [(4.99, 4.5 * PITCH)], "extra": unlabelled_others},
+        "shield_on_vdda": {"others": [(10.0, 4.5 * PITCH)], "extra": via_on_vdda},
         "odd_mim": {"extra": odd_mim},
         "unknown_label": {"extra": unknown_label},
         "no_mim": {"extra": no_mim},
