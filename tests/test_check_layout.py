@@ -104,13 +104,6 @@ PASSING = {
     "offsets_p6_0.180_p9_0.100": ("rule 1 matrix", "largest offset from the grid 0.180 um"),
 }
 
-# passing cases that the check fails
-MISSES = {
-    "guard_gap_5.00": "listed miss: a VSS guard line exactly 5.000 um from the MSB spine is not taken as a guard, "
-                      "because separation_check only finds edges closer than its limit, so the whole 346.120 um "
-                      "spine reads unguarded",
-}
-
 # run: file name in the case folder (None for none given) and text of the input failure
 UNREADABLE = {
     "missing": ("absent.gds", "absent.gds: no such file"),
@@ -215,8 +208,7 @@ def test_each_fault_fails_its_rules(results, name):
     assert any(snippet in result["lines"][rule][1] for rule in rules), result["output"]
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
-                                  if name in MISSES else name for name in sorted(PASSING)])
+@pytest.mark.parametrize("name", sorted(PASSING))
 def test_cases_inside_each_limit_pass(results, name):
     result = results[name]
     rule, figure = PASSING[name]

@@ -766,7 +766,8 @@ class Check:
             nearest = "over " + f"{NEAREST_RANGE:g}" if closest is None else um(closest.distance())
 
             guard = regions.get(GROUND, db.Region())
-            covered = own.separation_check(guard, distance, False, db.Metrics.Projection).first_edges()
+            # separation_check finds edges closer than its limit, and a guard exactly at the limit is a guard
+            covered = own.separation_check(guard, distance + 1, False, db.Metrics.Projection).first_edges()
             covered += own.space_check(distance, False, db.Metrics.Projection).edges()
             gaps = ((own.edges() - covered) - outline).merged()
             longest = max(gaps.each(), key=lambda edge: edge.length(), default=None)
