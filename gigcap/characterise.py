@@ -1,7 +1,6 @@
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gigcap import corners, firstcut, ngspice, sizing
@@ -10,16 +9,6 @@ from gigcap.parasitics import ParasiticsError, extract
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "design" / "comparator.figures.json"
 BENCHES = ("noise", "autozero", "decision")
-
-
-def characterise(netlists, every, folder, workers, params):
-    jobs = [(name, corner) for corner in every for name in BENCHES]
-    with ThreadPoolExecutor(workers) as pool:
-        done = list(pool.map(lambda job: firstcut.bench(job[0], job[1], netlists, folder, params), jobs))
-    found = {corner.name: {} for corner in every}
-    for (name, corner), values in zip(jobs, done):
-        found[corner.name].update(zip(firstcut.FIGURES[name], ngspice.need(values, *firstcut.FIGURES[name])))
-    return found
 
 
 def main(argv=None):
@@ -33,7 +22,8 @@ def main(argv=None):
     try:
         held = json.loads(Path(args.sizing).read_text())
         netlists = [extract(ROOT / "build" / "extracted", cell) for cell in ("comparator", "cdac")]
-        found = characterise(netlists, corners.load(), Path(args.work), args.workers, sizing.bench_params(held))
+        found = firstcut.run_benches(netlists, corners.load(), Path(args.work), args.workers, BENCHES,
+                                     sizing.bench_params(held))
     except (ParasiticsError, ngspice.SimulationError, corners.CornerError, OSError, KeyError,
             json.JSONDecodeError) as error:
         print(f"characterise: {error}", file=sys.stderr)

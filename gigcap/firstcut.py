@@ -164,7 +164,11 @@ def check(results, targets):
 
 
 def evaluate(sizing, every, folder, workers, benches=("noise", "autozero", "decision"), params=None):
-    netlists = generate(sizing, folder)
+    return run_benches(generate(sizing, folder), every, folder, workers, benches, params)
+
+
+def run_benches(netlists, every, folder, workers, benches=("noise", "autozero", "decision"), params=None):
+    """Figures of the comparator benches at every corner on the given netlists."""
     jobs = [(name, corner) for corner in every for name in benches]
     with ThreadPoolExecutor(workers) as pool:
         done = list(pool.map(lambda job: bench(job[0], job[1], netlists, folder, params), jobs))

@@ -213,6 +213,13 @@ class Spectrum:
         return (self.sndr_db - 1.76) / 6.02
 
 
+def one_sided_power(codes):
+    """Power of each bin from DC to Nyquist of a record on the last axis, the bins between counted twice."""
+    power = np.abs(np.fft.rfft(codes, axis=-1)) ** 2
+    power[..., 1:-1] *= 2.0
+    return power
+
+
 def spectrum(codes, cycles=CYCLES):
     """SNDR and SFDR of a coherent record of 1024 codes with a rectangular window. SNDR sets the signal bin
     against every other bin but DC, and SFDR against the largest of them. A stack of records on the last axis
@@ -224,8 +231,7 @@ def spectrum(codes, cycles=CYCLES):
         raise ModelError("a code in the record is not a number")
     cycles = checked_cycles(cycles)
 
-    power = np.abs(np.fft.rfft(codes, axis=-1)) ** 2
-    power[..., 1:-1] *= 2.0
+    power = one_sided_power(codes)
     signal = power[..., cycles]
     others = np.delete(power[..., 1:], cycles - 1, axis=-1)
     if np.any(signal == 0) or np.any(others.sum(axis=-1) == 0):

@@ -269,18 +269,21 @@ def switch_resistance(corner, folder, length=SWITCH_L_UM):
     return {"pmos_ohm_10um": pmos, "nmos_ohm_10um": nmos, "tg_ohm_10um": gate}
 
 
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
+
+
 def scaled(size, factor):
     """A switch size widened by factor on the width grid, with fingers of at most 10 um."""
     width = up(size["w"] * factor, WIDTH_GRID_UM)
-    return {**size, "w": width, "ng": max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))}
+    return {**size, "w": width, "ng": fingers(width)}
 
 
 def width_for(product_10um, target):
     """Width on the width grid whose R C is at most target (s), from the R C of a 10 um device, with fingers of at
     most 10 um."""
     width = up(10.0 * product_10um / target, WIDTH_GRID_UM)
-    fingers = max(1, math.ceil(width / FINGER_MAX_UM - 1e-9))
-    return {"w": max(width, WIDTH_GRID_UM), "l": SWITCH_L_UM, "ng": fingers}
+    return {"w": max(width, WIDTH_GRID_UM), "l": SWITCH_L_UM, "ng": fingers(width)}
 
 
 # switch sizes at the corner of the largest R C
@@ -340,9 +343,10 @@ def inverter(tables, corner_name, wn, length, vdda, p_to_n=firstcut.P_TO_N):
             "white_v_rthz": referred(white_n, white_p), "flicker_1k_v_rthz": referred(flicker_n, flicker_p)}
 
 
-def node_capacitances(unit, bridge, par_msb, par_lsb):
-    """MSB node (its own units, its parasitic and the bridge in series with the LSB side) and LSB node, in F."""
-    lsb_side = 32 * unit + par_lsb
+def node_capacitances(unit, bridge, par_msb, par_lsb, unit_lsb=None):
+    """MSB node (its own units, its parasitic and the bridge in series with the LSB side) and LSB node, in F. The
+    LSB side's unit may differ from the MSB side's, as in an extracted array."""
+    lsb_side = 32 * (unit if unit_lsb is None else unit_lsb) + par_lsb
     return 31 * unit + par_msb + bridge * lsb_side / (bridge + lsb_side), lsb_side + bridge
 
 

@@ -77,7 +77,7 @@ def test_flip_flop_holds_the_stored_value_at_every_corner(tmp_path):
         assert len(found["sg13g2_dfrbp_1"]) == 8
 
 
-# averaging by hand
+# mean and worst state against hand values
 
 @pytest.mark.parametrize("values", [{"a0": 1e-9, "a1": 4e-9, "b0": 2e-9}, {"b0": 2e-9, "a1": 4e-9, "a0": 1e-9}])
 def test_mean_and_worst_state(values):

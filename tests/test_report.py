@@ -12,13 +12,13 @@ def write_report(folder, checks=None):
     return path
 
 
-def write_run(folder, bench, corner, start, end):
+def write_run(folder, bench, corner, start, end, first="run.sp", last="run.log"):
     run = folder / "spec" / bench / corner
     run.mkdir(parents=True)
-    (run / "run.sp").write_text("* deck\n")
-    (run / "run.log").write_text("log\n")
-    os.utime(run / "run.sp", (start, start))
-    os.utime(run / "run.log", (end, end))
+    (run / first).write_text("* deck\n")
+    (run / last).write_text("log\n")
+    os.utime(run / first, (start, start))
+    os.utime(run / last, (end, end))
 
 
 def test_bench_times_from_deck_and_log(tmp_path):
@@ -28,25 +28,16 @@ def test_bench_times_from_deck_and_log(tmp_path):
     assert times == {("autozero", "ss_wcs_cold"): pytest.approx(10.0, rel=1e-6, abs=0), ("noise", "tt"): pytest.approx(3.5, rel=1e-6, abs=0)}
 
 
-def write_command_run(folder, bench, corner, start, end):
-    run = folder / "spec" / bench / corner
-    run.mkdir(parents=True)
-    (run / "command.log.cmd").write_text("cd /project && python3 -m bench\n")
-    (run / "command.log").write_text("dnl_max_lsb = 0.1\n")
-    os.utime(run / "command.log.cmd", (start, start))
-    os.utime(run / "command.log", (end, end))
-
-
 def test_command_bench_times(tmp_path):
     write_run(tmp_path, "weights", "tt", 1000.0, 1000.5)
-    write_command_run(tmp_path, "transfer", "tt_sample_1", 3000.0, 3003.25)
+    write_run(tmp_path, "transfer", "tt_sample_1", 3000.0, 3003.25, "command.log.cmd", "command.log")
     times = report.bench_times(tmp_path)
     assert times == {("transfer", "tt_sample_1"): pytest.approx(3.25, rel=1e-6, abs=0),
                      ("weights", "tt"): pytest.approx(0.5, rel=1e-6, abs=0)}
 
 
 def test_command_run_without_log_fails(tmp_path):
-    write_command_run(tmp_path, "transfer", "tt", 1000.0, 1001.0)
+    write_run(tmp_path, "transfer", "tt", 1000.0, 1001.0, "command.log.cmd", "command.log")
     (tmp_path / "spec" / "transfer" / "tt" / "command.log").unlink()
     with pytest.raises(report.ReportError, match="without a log"):
         report.bench_times(tmp_path)

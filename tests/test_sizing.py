@@ -137,6 +137,15 @@ def test_node_capacitances_hand_value():
     assert lsb == pytest.approx(lsb_side + bridge, rel=1e-6, abs=0)
 
 
+@pytest.mark.parametrize("unit, unit_lsb", [(600e-15, 620e-15), (620e-15, 600e-15)])
+def test_node_capacitances_with_the_lsb_side_unit(unit, unit_lsb):
+    bridge, par_msb, par_lsb = 650e-15, 1e-12, 0.8e-12
+    lsb_side = 32 * unit_lsb + par_lsb
+    msb, lsb = sizing.node_capacitances(unit, bridge, par_msb, par_lsb, unit_lsb)
+    assert msb == pytest.approx(31 * unit + par_msb + 1 / (1 / bridge + 1 / lsb_side), rel=1e-9, abs=0)
+    assert lsb == pytest.approx(lsb_side + bridge, rel=1e-9, abs=0)
+
+
 # switches
 
 @pytest.mark.parametrize("product, width, fingers", [(1e-8, 10.0, 1), (1.001e-8, 10.5, 2), (2e-10, 0.5, 1)])

@@ -37,8 +37,7 @@ def array_figures(netlist, corner, folder, header=None):
 
 def msb_node_f(figures):
     unit, unit_lsb, bridge, par_msb, par_lsb = (figures[name] * 1e-15 for name in CAPACITANCES)
-    lsb_side = 32 * unit_lsb + par_lsb
-    return 31 * unit + par_msb + bridge * lsb_side / (bridge + lsb_side)
+    return sizing.node_capacitances(unit, bridge, par_msb, par_lsb, unit_lsb)[0]
 
 
 # comparator of the corner
@@ -107,8 +106,6 @@ def main(argv=None):
         return 1
     try:
         corner = corners.named(args.corner)
-        if corner is None:
-            raise TransferError(f"no corner {args.corner}")
         found, array, inputs, _, _ = run(args.netlist, corner, Path(args.work) / "weights", args.header,
                                          args.comparator)
     except (TransferError, model.ModelError, ngspice.SimulationError, corners.CornerError, OSError) as error:

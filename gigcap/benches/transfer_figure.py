@@ -15,8 +15,7 @@ ROOT = transfer.ROOT
 
 
 def draw(static, codes, found, corner, path):
-    power = np.abs(np.fft.rfft(codes)) ** 2
-    power[1:-1] *= 2.0
+    power = model.one_sided_power(codes)
     dbfs = 10 * np.log10(np.maximum(power, 1e-30) / power[model.CYCLES])
     bins = np.arange(len(power)) * model.SAMPLE_RATE / model.RECORD
 
