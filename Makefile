@@ -11,7 +11,7 @@ SIZED ?= $(SIZING)
 PARASITICS ?= design/cdac.parasitics.json
 COMPARATOR_FIGURES ?= design/comparator.figures.json
 WORKERS ?= 2
-CELLS := comparator cdac
+CELLS := comparator cdac switches levelshift
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -54,6 +54,8 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: gigcap/layout/%.py gigcap/layout/devices.py build/netlists/%.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -zz -r gigcap/layout/$*.py -rd netlist=build/netlists/$*.spice -rd out=$@
+
+build/gds/comparator.gds build/gds/switches.gds build/gds/levelshift.gds: gigcap/layout/rows.py
 
 # floor plan of the array and the transfer at tt for doc/design.rst, the latter on the extraction of make parasitics
 figures: build/gds/cdac.gds

@@ -113,7 +113,7 @@ The INV2 switch is 3 um wide. With a 0.5 um switch the INV2 loop overshoots afte
 Layout
 ~~~~~~
 
-The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is drawn with the SG13_dev PCells and takes every device size from the generated netlist, so it follows the schematic, and a change planted in the generator reaches the extracted netlist too. It is 57.9 um by 24.9 um, as ``make layouts`` prints. NMOS devices sit in p+ rings tied to VSS and PMOS devices in n+ rings tied to VDDA, except mp3, whose ring and well are tied to VDDD and kept 4 um from the VDDA wells. Signals run on Metal3 in a channel between the PMOS and NMOS rows, and no track runs beside in2 where their spans overlap. cc sits between INV1 and INV2, with out1 on its Metal5 bottom plate and in2 on TopMetal1 over its top plate. IN is at the left edge towards the array, OUT, AZN, EN and ENN at the right edge, VDDA and VDDD on Metal2 straps along the top and VSS along the bottom.
+The layout (gigcap/layout/comparator.py, run with ``klayout -zz``) is a list of stages that the row engine gigcap/layout/rows.py draws with the SG13_dev PCells (see Row layouts below). It takes every device size and connection from the generated netlist, so it follows the schematic, and a change planted in the generator reaches the extracted netlist too. It is 57.9 um by 24.9 um, as ``make layouts`` prints. NMOS devices sit in p+ rings tied to VSS and PMOS devices in n+ rings tied to VDDA, except mp3, whose ring and well are tied to VDDD and kept 4 um from the VDDA wells. Signals run on Metal3 in a channel between the PMOS and NMOS rows, and no track runs beside in2 where their spans overlap. cc sits between INV1 and INV2, with out1 on its Metal5 bottom plate and in2 on TopMetal1 over its top plate. IN is at the left edge towards the array, OUT, AZN, EN and ENN at the right edge, VDDA and VDDD on Metal2 straps along the top and VSS along the bottom.
 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -578,6 +578,54 @@ Sample 26 is the worst in four rows, and its DNL of -0.298 LSB leaves 0.40 LSB t
    DNL, INL and the spectrum of the transfer bench at tt on the extracted array, drawn by ``make figures`` (gigcap/benches/transfer_figure.py). The small steps every 32 codes come from the LSB side weighing 0.2 % more than one MSB unit.
 
 Three hand checks are tests (tests/test_transfer_bench.py). Ideal weights without noise give 61.96 dB within 0.3 dB. The ngspice weights of an array of ideal capacitors with the bridge 3 % above its equation (tests/cases/cdac_bridge_3pct.sp, the design review's DR5 case) follow equations (1) to (4) within 0.1 %, and the DNL at the mid-scale carry that the loop finds from them lies within 20 % of the equations' own value near -0.9 LSB. Once the array is built, the bench's weights at tt agree with those of the weights bench within 0.1 %. The planted fault bridge_one_unit_off draws the bridge one unit larger in ``make size``, which leaves missing codes (dnl_min of -1 LSB at tt and at every sample in a run of the patched project), and sign-off applies it to a copy and expects spec:dnl_min to fail.
+
+Row layouts
+-----------
+
+The comparator and the bottom-plate switches are drawn by one engine, gigcap/layout/rows.py, from a description of the cell: its stages from left to right, each a list of PMOS and a list of NMOS, its capacitors, and the edge by which each port leaves. Each stage places its PMOS in one ntap ring, whose tie and n-well take the bulk net of those PMOS (VDDA or VDDD), and its NMOS in a ptap ring at VSS. The PMOS row lies above the NMOS row, with a channel of Metal3 tracks between them that are assigned first fit. PMOS terminals reach their tracks on Metal2 and NMOS terminals on Metal4. A supply that is not the tie of the ring it meets, such as VSS on the gates of a PMOS, is brought in on a track from a ring tied to it.
+
+The engine reads every size and connection from the netlist. It refuses a netlist that lacks a device of the description, holds a device that the description does not place, or has a device of the wrong kind, a bulk that does not match its ring, an m= or a length under 0.44 um (below which the gate and strip columns lose their metal space).
+
+Stages of one well stand 2 um apart, because the nBuLay of ntap1 reaches 0.24 um past the ring and needs 1.5 um within a net (NBL.b). Stages of different wells stand 4 um apart (NBL.c). The wells of two supplies must not interleave, because both straps run on Metal2 along the top row.
+
+A capacitor between two signal nets stands in a MIM column between two stages, as cc does in the comparator. A capacitor with its bottom plate on a supply is drawn over the rows of a stage, where it costs no width. Its Metal5 bottom plate reaches the Metal2 strap of that supply through via stacks, and its top plate reaches the track of its net through a Metal5 island right of the plate and a TopMetal1 band. Where the band leaves the MIM it keeps 0.6 um from the MIM's corners (MIM.e), and a MIM too short for that, or a top plate narrower than 1.64 um (TM1.a), is covered whole. Pins at the top and bottom edges run on Metal4 from their track to the edge, in columns at least 0.6 um from every NMOS riser, and a stage widens where it has no such column free.
+
+Bottom-plate switches
+~~~~~~~~~~~~~~~~~~~~~
+
+In ``switches`` the shared track logic (the mtrack, mgate, msense and menable devices) is the first stage, at the left. Each bit is one stage with its six PMOS and six NMOS, from P9 to P0 and then the termination PT. The ramp capacitors lie over the rows with their bottom plates on VSS, cgate and cgate_bar over the track logic and each cdown over its own bit. Only cgate_bar, 21.5 um square, reaches above the rows. The cell is 329.1 um by 23.0 um, as ``make layouts`` prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Edge
+     - Layer
+     - Place
+   * - P9 to P0, PT
+     - top
+     - Metal4
+     - over the stage of the bit
+   * - VIN
+     - bottom
+     - Metal4
+     - over the stage of bit 9
+   * - TRACK
+     - bottom
+     - Metal4
+     - over the track logic
+   * - PLATE9 to PLATE0
+     - bottom
+     - Metal4
+     - over the stage of the bit
+   * - VDDA
+     - top
+     - Metal2
+     - strap along the ntap rings
+   * - VSS
+     - bottom
+     - Metal2
+     - strap along the ptap rings
 
 Split array equations
 ---------------------

@@ -11,7 +11,7 @@ from scipy.stats import norm
 
 import optuna
 
-from gigcap import corners, equations, firstcut, gmid, inverters, leakage, ngspice, track
+from gigcap import corners, drivers, equations, firstcut, gmid, inverters, leakage, ngspice, track
 from gigcap.noise import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -699,6 +699,13 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
     sizing["switches"]["lsb_reset"] = reset
     sizing["switches"]["plate_turn_on_ns"] = turn_on
 
+    # plate drivers, the ramps that hold the plates to that turn-on, and the level shifters
+    ramps, ramp_estimates = drivers.size(every, work / "drivers", turn_on, densities, workers)
+    sizing["switches"]["drivers"] = drivers.driver_sizes(gates, resistance, unit)
+    sizing["switches"]["ramps"] = ramps
+    sizing["switches"]["logic"] = drivers.logic()
+    sizing["levelshift"] = drivers.shifter()
+
     def ratio(width, per_10um, capacitance):
         return per_10um * 10.0 / width * capacitance / rise
 
@@ -746,6 +753,7 @@ def size(every, fit_folder, work, workers, parasitics=PARASITICS):
                   "estimate_above_vdda_v": {name: track.estimate(resistance[name], hold["w"], gates)
                                             for name in resistance},
                   "schematic": track_results, "tried": track_tried},
+        "ramps": {"margin": drivers.RAMP_MARGIN, "estimate": ramp_estimates},
         "drain_f_per_um": drains, "comparator_model": comparator, "average_current": figures["current"],
         "conversion_cycles": cycles, "wakeup_cycles": cycles + WAKEUP_EXTRA_CYCLES,
         "wakeup_us": (cycles + WAKEUP_EXTRA_CYCLES) / clock * 1e6,
@@ -773,7 +781,7 @@ def main(argv=None):
         every = corners.load()
         sizing = size(every, args.fit, Path(args.work), args.workers)
     except (SizingFailed, ngspice.SimulationError, corners.CornerError, gmid.GmidError, inverters.ModelError,
-            firstcut.SizingFailed, track.TrackError) as error:
+            firstcut.SizingFailed, track.TrackError, drivers.DriverError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

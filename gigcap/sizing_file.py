@@ -16,6 +16,16 @@ COMPARATOR_DEVICES = {
 }
 COMPARATOR_CAPACITORS = ("cc",)
 CDAC_SWITCHES = {"msb_hold": "pmos", "lsb_reset": "nmos"}
+BITS = ("b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "termination")
+RAMPS = {"gate_rise": "pmos", "gate_fall": "nmos", "pull_down": "pmos", "settle": "pmos"}
+SWITCH_LOGIC = {
+    "track_n": "nmos", "track_p": "pmos", "gate_n": "nmos", "gate_bar_p": "pmos", "sense_n": "nmos",
+    "sense_p": "pmos", "enable_n": "nmos", "enable_p": "pmos", "enable_out_n": "nmos", "enable_out_p": "pmos",
+    "settle_n": "nmos", "settled_n": "nmos", "settled_p": "pmos", "release_n": "nmos", "release_p": "pmos",
+    "up_gate_n": "nmos", "up_gate_p": "pmos", "down_gate_n": "nmos", "down_gate_p": "pmos",
+}
+SHIFTER_DEVICES = {"inv_n": "nmos", "inv_p": "pmos", "in_n": "nmos", "latch_p": "pmos", "latch_n": "nmos",
+                   "out_n": "nmos", "out_p": "pmos"}
 
 
 class SizingError(Exception):
@@ -80,6 +90,32 @@ def load(path, parts=("comparator",)):
         switches = section(sizing, "switches", "")
         for name, kind in CDAC_SWITCHES.items():
             mos(section(switches, name, "switches."), f"switches.{name}", kind)
+    if "switches" in parts:
+        switches = section(sizing, "switches", "")
+        gates = section(switches, "input_gates", "switches.")
+        drivers = section(switches, "drivers", "switches.")
+        for bit in BITS:
+            gate = section(gates, bit, "switches.input_gates.")
+            mos({**gate, "kind": "nmos"}, f"switches.input_gates.{bit}", "nmos")
+            driver = section(drivers, bit, "switches.drivers.")
+            mos(section(driver, "pull_up", f"switches.drivers.{bit}."), f"switches.drivers.{bit}.pull_up", "pmos")
+            mos(section(driver, "pull_down", f"switches.drivers.{bit}."), f"switches.drivers.{bit}.pull_down",
+                "nmos")
+        ramps = section(switches, "ramps", "switches.")
+        for name, kind in RAMPS.items():
+            ramp = section(ramps, name, "switches.ramps.")
+            mos(section(ramp, "device", f"switches.ramps.{name}."), f"switches.ramps.{name}.device", kind)
+            cmim(section(ramp, "cap", f"switches.ramps.{name}."), f"switches.ramps.{name}.cap")
+        logic = section(switches, "logic", "switches.")
+        for name, kind in SWITCH_LOGIC.items():
+            mos(section(logic, name, "switches.logic."), f"switches.logic.{name}", kind)
+    if "levelshift" in parts:
+        shifter = section(sizing, "levelshift", "")
+        devices = section(shifter, "devices", "levelshift.")
+        for name, kind in SHIFTER_DEVICES.items():
+            mos(section(devices, name, "levelshift.devices."), f"levelshift.devices.{name}", kind)
+        cmim(section(section(shifter, "capacitors", "levelshift."), "preset", "levelshift.capacitors."),
+             "levelshift.capacitors.preset")
     if "comparator" not in parts:
         return sizing
 

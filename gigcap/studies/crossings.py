@@ -11,7 +11,7 @@ from gigcap.corners import Corner
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "sar10.toml"
-BENCHES = ("noise", "autozero", "decision", "weights")
+BENCHES = ("noise", "autozero", "decision", "weights", "plates", "skew", "shifter", "supplyorder")
 
 # the crossings that the specification's ranges allow, outside its five corners
 CROSSINGS = (
@@ -27,7 +27,7 @@ class StudyError(RuntimeError):
 
 
 def rows(config=CONFIG):
-    """(name, bench, figure, min, max) of every row, locked or own, whose bench is a comparator or array bench."""
+    """(name, bench, figure, min, max) of every row, locked or own, whose bench is a cell bench of BENCHES."""
     config = Path(config)
     found = []
     try:
@@ -66,11 +66,12 @@ def run(netlists, folder, workers):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="comparator and array benches at the corner crossings")
-    # the benches load the comparator with the array, so both extracted cells are needed
+    parser = argparse.ArgumentParser(description="cell benches at the corner crossings")
+    # the benches load one cell with the others, so every extracted cell is needed
     extracted = ROOT / "build" / "signoff" / "sar10" / "netlists"
     parser.add_argument("--netlists", nargs="+",
-                        default=[str(extracted / "comparator.spice"), str(extracted / "cdac.spice")])
+                        default=[str(extracted / f"{cell}.spice") for cell in ("comparator", "cdac", "switches",
+                                                                               "levelshift")])
     parser.add_argument("--work", default=str(ROOT / "build" / "studies" / "crossings"))
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
