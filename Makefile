@@ -66,7 +66,7 @@ signoff: netlists layouts
 	signoff run signoff/sar10.toml
 
 crossings: setup
-	$(PY) -m gigcap.studies.crossings
+	$(PY) -m gigcap.studies.crossings --workers $(WORKERS)
 
 check-layout: build/gds/cdac.gds
 	$(KLAYOUT) -zz -r gigcap/checks/layout.py -rd gds=build/gds/cdac.gds

@@ -10,10 +10,13 @@ Bottom plates of the extracted array driven by the switches, at track start, in 
 * rshunt gives every node 1e12 ohm to ground, without which the operating point of the extracted switches found
 * no solution at the cold corners; over a conversion it moves the floating MSB node by less than 1 uV.
 
-.param tclk=1.6u naz=1 dcon=0 vin=3.298 vm=1.45 thigh={0.45*tclk} lsb={vdd/1024}
+.param tclk=1.6u naz=1 dcon=0 vin=3.298 vm=1.45 thigh={0.45*tclk}
+.param full={vin > vdd/2 ? 1 : 0}
 .param t_reset={thigh} t_track={tclk} t_release={tclk+thigh} t_open={(1+naz)*tclk+thigh} t_first={(2+naz)*tclk}
 .param t_accept={t_first+thigh} t_end={t_first+tclk} t_fall={t_end+thigh} t_stop={t_fall+tclk}
 .param t_reject={t_first+tclk} t_second={t_reject+tclk}
+* the node switches close at the end of the full-scale run only; in the zero-input run both nodes float throughout
+.param t_close={t_end + (1-full)*4*tclk}
 .csparam t_track={t_track} t_release={t_release} t_fall={t_fall} t_stop={t_stop} t_first={t_first}
 .csparam t_reject={t_reject} t_second={t_second} tenth={vdd/10240} vtop={vdd-vdd/10240} v10={0.1*vdd} v90={0.9*vdd}
 .csparam step_v={vdd/1024} vin={vin} half={vdd/2}
@@ -29,13 +32,12 @@ vvin vin 0 {vin}
 
 * node switches: lsb reset released at the falling edge of cycle 0, msb hold at that of cycle 1, both closed at the
 * rising edge that latches bit 0
-vlsbinit lsbinit 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+2n} 0 {t_end} 0 {t_end+2n} {vdd})
-vmsbinitn msbinitn 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd} {t_end} {vdd} {t_end+2n} 0)
+vlsbinit lsbinit 0 pwl(0 {vdd} {t_reset} {vdd} {t_reset+2n} 0 {t_close} 0 {t_close+2n} {vdd})
+vmsbinitn msbinitn 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd} {t_close} {vdd} {t_close+2n} 0)
 vtrack track 0 pwl(0 {dcon*vdd} {t_track} 0 {t_track+2n} {vdd} {t_first} {vdd} {t_first+2n} 0)
 
 * bit 9 set at the last falling edge of the auto-zero; in the first run the others join it one edge after track
 * falls and all fall at the end, in the second bit 9 is rejected at the next rising edge
-.param full={vin > vdd/2 ? 1 : 0}
 vplate9 plate9 0 pwl(0 0 {t_open} 0 {t_open+2n} {vdd} {t_reject + full*(t_fall-t_reject)} {vdd}
 + {t_reject + full*(t_fall-t_reject)+2n} 0)
 vrest rest 0 pwl(0 0 {t_accept} 0 {t_accept+2n} {full*vdd} {t_fall} {full*vdd} {t_fall+2n} 0)
@@ -110,4 +112,5 @@ let rise_settled_ns = rise_settled_s*1e9
 let fall_settled_ns = fall_settled_s*1e9
 print rise_ns fall_ns rise_settled_ns fall_settled_ns
 meas tran trial_msb_max_v max v(msb) from=$&t_first to=$&t_second
+meas tran trial_msb_min_v min v(msb) from=$&t_first to=$&t_second
 .endc

@@ -10,8 +10,9 @@ First bit-trial edge through the level shifters, the switches, the array and the
 .param t_next={t_first+thigh}
 .csparam t_first={t_first} t_next={t_next} t_settled={t_next-10n} half={vdd/2} plate_half={vin/2}
 * reltol of 1e-3 and the 20 ns largest step cut the run from 250 s to about 90 s a corner and moved the node's
-* minimum by less than 1 uV
-.options reltol=1e-3 method=gear
+* minimum by less than 1 uV. Without rshunt (1e12 ohm from every node to ground) one run at fs_bcs_cold stopped on
+* a time step too small in the level shifters' extracted wiring.
+.options reltol=1e-3 method=gear rshunt=1e12
 
 xshift comp_en az msb_hold lsb_reset track_in plate9_in plate8_in plate7_in plate6_in plate5_in plate4_in
 + plate3_in plate2_in plate1_in plate0_in en enn azn msbinitn lsbinit track plate9 plate8 plate7 plate6 plate5
