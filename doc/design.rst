@@ -579,53 +579,371 @@ Sample 26 is the worst in four rows, and its DNL of -0.298 LSB leaves 0.40 LSB t
 
 Three hand checks are tests (tests/test_transfer_bench.py). Ideal weights without noise give 61.96 dB within 0.3 dB. The ngspice weights of an array of ideal capacitors with the bridge 3 % above its equation (tests/cases/cdac_bridge_3pct.sp, the design review's DR5 case) follow equations (1) to (4) within 0.1 %, and the DNL at the mid-scale carry that the loop finds from them lies within 20 % of the equations' own value near -0.9 LSB. Once the array is built, the bench's weights at tt agree with those of the weights bench within 0.1 %. The planted fault bridge_one_unit_off draws the bridge one unit larger in ``make size``, which leaves missing codes (dnl_min of -1 LSB at tt and at every sample in a run of the patched project), and sign-off applies it to a copy and expects spec:dnl_min to fail.
 
+Bottom-plate switches
+---------------------
+
+``switches`` connects each of the eleven bottom plates of the array (P9 to P0 and the termination PT) either to VIN through a transmission gate or to a driver between VDDA and VSS. Every control comes from the one shifted track line and the ten shifted plate levels, all at VDDA, and every device is an sg13_hv device.
+
+The gates of the transmission gates turn on slowly and off fast. The nmos gate line is charged by a long pmos (0.3/10 um) into a cap_cmim and discharged by a short nmos, and the pmos gate line is discharged by a long nmos (0.3/20 um) from its own cap_cmim and charged by a short pmos. At track start the plates therefore follow a ramp of about 0.3 to 0.6 us, which keeps the MSB node within VDDA + 0.2 V while the hold switch holds it (design review DR24). ``make size`` chooses each capacitor so that the full swing C VDDA / I_sat of the ramp is at least the 300 ns turn-on that its track runs found, at the corner where the long device conducts most.
+
+Each driver has a pull-up pmos, turned on through a nand of the plate level and the enable, and a pull-down nmos whose gate rises through a slow nor of the level and the inverse enable (a long pmos into a cap_cmim). A plate therefore rises in tens of ns, so that the comparator keeps the low phase of CLK for its decision, and falls over about 0.1 us, so that the LSB node stays above VSS - 0.2 V when every plate falls at the end with the LSB reset closed. The pull-ups are sized from the pmos on-resistance at the corner of the largest R C so that a plate settles within 50 ns to 0.1 LSB of a full-scale step. The pull-downs are as wide as the nmos of the input gates.
+
+A driver is enabled only with track low, the nmos gate line near VSS and the pmos gate line near VDDA, so it never overlaps its transmission gate. Bit 9 leaves VIN first. The other plates leave VIN only when a settle ramp (a long pmos into a cap_cmim, about 0.2 us) has followed the enable of bit 9's driver, with their own gate lines and enable. With every plate released at once, the pull-downs, still ramping, let the other plates float, and at VIN = 0 bit 9's rise carried them and the MSB node up to 4.18 V at tt on the schematic (design review DR29). At a full-scale input, the other plates then fall slowly while bit 9's strong pull-up holds its plate, which bounds the MSB node at its settled trial level (design review DR28). The termination has the same gate and driver with its level tied to VSS, so it samples VIN and then stays at VSS.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN
+     - input
+     - analog input
+   * - TRACK
+     - input, VDDA
+     - every plate on VIN while high
+   * - PLATE9 to PLATE0
+     - input, VDDA
+     - plate level while TRACK is low, VDDA when high
+   * - P9 to P0, PT
+     - output
+     - bottom plates of the array
+   * - VDDA, VSS
+     - supply
+     -
+
+Sizes
+~~~~~
+
+From design/sar10.sizing.json (``make size``), widths in um at the length of 0.45 um unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Units
+     - Input gate (nmos and pmos)
+     - Pull-up
+     - Pull-down
+   * - 9 and 4
+     - 16
+     - 3.0
+     - 12.5 (2 fingers)
+     - 3.0
+   * - 8 and 3
+     - 8
+     - 1.5
+     - 6.5
+     - 1.5
+   * - 7 and 2
+     - 4
+     - 1.0
+     - 3.5
+     - 1.0
+   * - 6 and 1
+     - 2
+     - 0.5
+     - 2.0
+     - 0.5
+   * - 5, 0 and termination
+     - 1
+     - 0.5
+     - 1.0
+     - 0.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Device (um)
+     - cap_cmim (um square)
+     - Full swing at tt, by hand (ns)
+   * - nmos gate lines, rise
+     - pmos 0.3/10
+     - 16.0
+     - 424
+   * - pmos gate lines, fall
+     - nmos 0.3/20
+     - 21.5
+     - 456
+   * - pull-down gate, rise
+     - pmos 0.3/10
+     - 16.0
+     - 424
+   * - settle before the other plates leave VIN
+     - pmos 0.3/10
+     - 13.0
+     - 280
+
+The hand figures are the capacitor's value times VDDA over the long device's saturation current, as ``make size`` writes them in predictions.ramps for every corner. tests/test_ramp_hand.py compares the 10 % to 90 % rise of the nmos gate ramp at tt in ngspice (426 ns) with 0.8 times the hand figure (339 ns); the device leaves saturation near VDDA, which slows the upper part, and the 10 % to 50 % rise agrees within 1 %.
+
+Layout
+~~~~~~
+
+The cell is drawn by the row engine (below). Bit 9's gate lines and enable, the settle ramp and the release are the first stage, the other plates' gate lines and enable the second, and then each bit is one stage from P9 to P0 and PT. The ramp capacitors lie over the rows with their bottom plates on VSS. The plate outputs leave the top edge on Metal4 in the order of the array's buses, and the inputs the bottom edge. The cell is 402.1 um by 23.2 um.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plates bench (benches/plates.sp) drives the extracted switches with ideal controls at VDDA into the extracted array, at VIN = 3.298 V for track start and the end of a conversion and at VIN = 0 for the bit 9 trial and its rejection with both nodes floating. The skew bench (benches/skew.sp) runs the first bit-trial edge at VIN = 3.298 V through the extracted level shifters, switches, array and comparator, from ideal logic at VDDD. Figures of the plates bench are from ``signoff sim signoff/sar10.toml plates`` and those of the skew bench from ``signoff sim signoff/sar10.toml skew supplyorder``, both on the cells of commit 96574db with the benches of commit 644d937 (the sign-off run's skew run at fs_bcs_cold had stopped on a time step too small without the rshunt option that skew.sp now carries).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_wcs_cold
+     - ff_bcs_hot
+     - sf_wcs_hot
+     - fs_bcs_cold
+     - Target
+   * - MSB node peak at track start (V)
+     - 3.403
+     - 3.431
+     - 3.390
+     - 3.389
+     - 3.424
+     - at most 3.5
+   * - plates from VIN when the hold opens (LSB)
+     - 0.007
+     - 0.006
+     - 0.006
+     - 0.073
+     - 0.001
+     - at most 0.1
+   * - LSB node at the end (V)
+     - -0.111
+     - -0.107
+     - -0.110
+     - -0.116
+     - -0.104
+     - at least -0.2
+   * - P9 rise, 10 % to 90 % (ns)
+     - 10.3
+     - 12.5
+     - 8.8
+     - 11.4
+     - 9.1
+     -
+   * - P9 fall, 90 % to 10 % (ns)
+     - 79
+     - 74
+     - 81
+     - 103
+     - 57
+     -
+   * - P9 within 0.1 LSB of VDDA after track falls (ns)
+     - 51
+     - 55
+     - 48
+     - 62
+     - 41
+     - at most 100
+   * - P9 within 0.1 LSB of VSS after its level falls (ns)
+     - 266
+     - 257
+     - 261
+     - 347
+     - 192
+     - at most 720
+   * - MSB node maximum in the bit 9 trial at VIN = 0 (V)
+     - 3.105
+     - 3.042
+     - 3.153
+     - 3.231
+     - 3.029
+     -
+   * - bit 9 input gate, largest on-resistance over VIN (ohm)
+     - 2872
+     - 3192
+     - 2574
+     - 2972
+     - 2712
+     -
+   * - bit 9 input gate at VIN = 0 (ohm)
+     - 587
+     - 508
+     - 647
+     - 705
+     - 473
+     -
+   * - track line to the last plate crossing half its swing (ns)
+     - 328
+     - 316
+     - 325
+     - 428
+     - 238
+     -
+   * - MSB node settled in the bit 9 trial (V)
+     - -0.110
+     - -0.112
+     - -0.103
+     - -0.071
+     - -0.141
+     -
+   * - MSB node minimum over the edge (V)
+     - -0.110
+     - -0.112
+     - -0.103
+     - -0.071
+     - -0.141
+     - at least -0.3
+   * - P9 minimum over the edge (V)
+     - 3.210
+     - 3.180
+     - 3.227
+     - 3.224
+     - 3.190
+     -
+
+The MSB node's minimum over the first trial edge lies within 35 uV of its settled level at every corner, so the edge adds nothing measurable to the settled trial level. The largest on-resistance of the input gate is at mid-range, where neither device of the gate is strongly on. At VIN = 0 the MSB node overshoots its trial level (about 3.03 V) by up to 0.2 V while bit 9 rises in about 10 ns, because the other plates, still on VIN through their input gates, are lifted for a moment through those gates.
+
+Crossings
+~~~~~~~~~
+
+``make crossings WORKERS=6`` on the cells that the sign-off run on the work tree of commit 96574db extracted, with the benches of commit 644d937, ran every bench of both cells once at the four crossings (about 10 minutes in all). Every row held. At ss with bcs at -40 C and VDDD 1.08 V (slow logic into fast loads) the MSB node peaked at 3.429 V at track start, the plates stood 0.003 LSB from VIN when the hold opened, the LSB node fell to -0.106 V at the end, the MSB node reached -0.097 V over the first trial edge and no lower than its settled level, the slowest shifter took 12.6 ns on a rising and 25.5 ns on a falling input, and the shifters drew 0.2 pA. The lowest MSB node over the first trial edge at any crossing was -0.138 V (fs_bcs_hot), the slowest plate fall 390 ns (ff_wcs_hot_low) and the largest shifter current 0.54 nA (ff_wcs_hot_low, inputs high).
+
+Level shifters
+--------------
+
+``levelshift`` takes each control line of the SAR logic from VDDD to VDDA. Each line has an inverter at VDDD, two input nmos that pull one side of a full cross-coupled latch at VDDA to VSS, and an output inverter on each side that is used. The latch draws no static current in either state, and with both inputs at 0 V it holds its state, so without VDDD every output keeps its last value. The latch pmos are long (0.3/4 um) so that the input nmos, with VDDD as low as 1.08 V on their gates, can overturn them. The VDDA side is long throughout, because the minimum lengths leaked 1.6 nA in all at ff_bcs_hot against the bound of 1 nA.
+
+comp_en, msb_hold and lsb_reset must rest in the safe state (comparator off, both nodes held) whenever VDDA is up and VDDD is not. Their latches carry two 2 x 2 um cap_cmim, one from the node that is high in the safe state to VDDA and one from the other node to VSS, so that the latch comes up in that state with VDDA. After a conversion, or after PD, the logic leaves these lines in the safe state, and a latch holds it when VDDD goes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Input (VDDD)
+     - Outputs (VDDA)
+     - Safe state without VDDD
+   * - comp_en
+     - COMP_EN_IN
+     - EN, ENN
+     - EN low, ENN high
+   * - az
+     - AZ_IN
+     - AZN
+     - any
+   * - msb_hold
+     - MSB_HOLD_IN
+     - MSBINITN
+     - MSBINITN low (hold closed)
+   * - lsb_reset
+     - LSB_RESET_IN
+     - LSBINIT
+     - LSBINIT high (reset closed)
+   * - track
+     - TRACK_IN
+     - TRACK
+     - last state
+   * - plate[9] to plate[0]
+     - PLATE9_IN to PLATE0_IN
+     - PLATE9 to PLATE0
+     - last state
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+   * - inverter at VDDD
+     - nmos 1.5/0.45, pmos 3.0/0.45
+   * - input nmos
+     - 2.0/1.0
+   * - latch pmos
+     - 0.3/4.0
+   * - latch nmos
+     - 0.3/2.0
+   * - output inverter
+     - nmos 0.3/1.0, pmos 0.5/1.0
+   * - preset cap_cmim
+     - 2 x 2
+
+The cell is drawn by the row engine: one VDDA stage for each line, in the order of the table, with its preset capacitors over it, and the fifteen inverters at VDDD in one stage at the right end, since the two wells may not interleave. Inputs leave the bottom edge and outputs the top edge. The inverters drive up to about 0.1 pF of wiring to the farthest line (comp_en), which sets the delay of a falling input. The cell is 312.5 um by 28.4 um.
+
+tests/test_shifter_hand.py estimates the delay of the track line on a rising input at tt from the devices' currents (the second half of the input edge, the latch node pulled down by the input nmos against the latch pmos, and the output inverter, with node capacitances from the gate areas and a gate capacitance of 4.44 fF/um2 measured with ngspice) and compares it with the schematic run of benches/shifter.sp within 30 %.
+
+Figures after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shifter bench (benches/shifter.sp) toggles every input at once and measures each line from half of VDDD at the input to half of VDDA at its output, and the static current at the operating points with every input low and every input high. The supply-order bench (benches/supplyorder.sp) ramps VDDA over 20 us with VDDD and the inputs at 0 V, then brings VDDD up with the state that PD leaves after an abort in a trial (track high, plates 1010011010), and ramps VDDD down again over 10 us. Figures of the shifter bench are from the sign-off run on the work tree of commit 96574db, and those of the supply-order bench from ``signoff sim signoff/sar10.toml skew supplyorder`` on the same cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_wcs_cold
+     - ff_bcs_hot
+     - sf_wcs_hot
+     - fs_bcs_cold
+     - Target
+   * - slowest line, rising input (ns)
+     - 11.1
+     - 13.0
+     - 11.0
+     - 13.5
+     - 8.6
+     - at most 20
+   * - slowest line, falling input (ns)
+     - 16.6
+     - 25.9
+     - 14.7
+     - 18.5
+     - 14.8
+     - at most 100
+   * - static current, inputs low (nA)
+     - 0.003
+     - 0.0002
+     - 0.367
+     - 0.066
+     - 0.0002
+     - at most 1
+   * - static current, inputs high (nA)
+     - 0.003
+     - 0.0002
+     - 0.557
+     - 0.278
+     - 0.0002
+     - at most 1
+   * - safe lines out of state after VDDA alone
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - safe lines out of state after VDDD is removed
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - track and plate lines that lost their state
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The slowest falling input is comp_en, whose inverter at VDDD drives the longest wire. A falling line only starts a plate fall or a release, which have the high time of CLK, while a rising plate level must fit, with the plate's own settling, in the 100 ns that the decision leaves. Every output printed at both checks of the supply-order bench was within 40 nV of its rail.
+
 Row layouts
 -----------
 
-The comparator and the bottom-plate switches are drawn by one engine, gigcap/layout/rows.py, from a description of the cell: its stages from left to right, each a list of PMOS and a list of NMOS, its capacitors, and the edge by which each port leaves. Each stage places its PMOS in one ntap ring, whose tie and n-well take the bulk net of those PMOS (VDDA or VDDD), and its NMOS in a ptap ring at VSS. The PMOS row lies above the NMOS row, with a channel of Metal3 tracks between them that are assigned first fit. PMOS terminals reach their tracks on Metal2 and NMOS terminals on Metal4. A supply that is not the tie of the ring it meets, such as VSS on the gates of a PMOS, is brought in on a track from a ring tied to it.
+The comparator, the bottom-plate switches and the level shifters are drawn by one engine, gigcap/layout/rows.py, from a description of the cell: its stages from left to right, each a list of PMOS and a list of NMOS, its capacitors, and the edge by which each port leaves. Each stage places its PMOS in one ntap ring, whose tie and n-well take the bulk net of those PMOS (VDDA or VDDD), and its NMOS in a ptap ring at VSS. The PMOS row lies above the NMOS row, with a channel of Metal3 tracks between them that are assigned first fit. PMOS terminals reach their tracks on Metal2 and NMOS terminals on Metal4. A supply that is not the tie of the ring it meets, such as VSS on the gates of a PMOS, is brought in on a track from a ring tied to it.
 
 The engine reads every size and connection from the netlist. It refuses a netlist that lacks a device of the description, holds a device that the description does not place, or has a device of the wrong kind, a bulk that does not match its ring, an m= or a length under 0.44 um (below which the gate and strip columns lose their metal space).
 
 Stages of one well stand 2 um apart, because the nBuLay of ntap1 reaches 0.24 um past the ring and needs 1.5 um within a net (NBL.b). Stages of different wells stand 4 um apart (NBL.c). The wells of two supplies must not interleave, because both straps run on Metal2 along the top row.
 
 A capacitor between two signal nets stands in a MIM column between two stages, as cc does in the comparator. A capacitor with its bottom plate on a supply is drawn over the rows of a stage, where it costs no width. Its Metal5 bottom plate reaches the Metal2 strap of that supply through via stacks, and its top plate reaches the track of its net through a Metal5 island right of the plate and a TopMetal1 band. Where the band leaves the MIM it keeps 0.6 um from the MIM's corners (MIM.e), and a MIM too short for that, or a top plate narrower than 1.64 um (TM1.a), is covered whole. Pins at the top and bottom edges run on Metal4 from their track to the edge, in columns at least 0.6 um from every NMOS riser, and a stage widens where it has no such column free.
-
-Bottom-plate switches
-~~~~~~~~~~~~~~~~~~~~~
-
-In ``switches`` the shared track logic (the mtrack, mgate, msense and menable devices) is the first stage, at the left. Each bit is one stage with its six PMOS and six NMOS, from P9 to P0 and then the termination PT. The ramp capacitors lie over the rows with their bottom plates on VSS, cgate and cgate_bar over the track logic and each cdown over its own bit. Only cgate_bar, 21.5 um square, reaches above the rows. The cell is 329.1 um by 23.0 um, as ``make layouts`` prints.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Edge
-     - Layer
-     - Place
-   * - P9 to P0, PT
-     - top
-     - Metal4
-     - over the stage of the bit
-   * - VIN
-     - bottom
-     - Metal4
-     - over the stage of bit 9
-   * - TRACK
-     - bottom
-     - Metal4
-     - over the track logic
-   * - PLATE9 to PLATE0
-     - bottom
-     - Metal4
-     - over the stage of the bit
-   * - VDDA
-     - top
-     - Metal2
-     - strap along the ntap rings
-   * - VSS
-     - bottom
-     - Metal2
-     - strap along the ptap rings
 
 Split array equations
 ---------------------

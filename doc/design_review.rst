@@ -19,12 +19,12 @@ First review
      - At VIN = 0 the bit 9 trial leaves the MSB node near 3.2 V. If the bit 8 plate rises a few ns before the bit 9 plate falls, the node peaks near 4.1 V, the PMOS switches conduct from the node and 1 to 14 LSB of charge is lost.
      - high
      - A rejected bit falls at a rising edge, and the next trial bit rises at the following falling edge.
-     - Not built yet: range bench at VIN = 0.05 V (node_max row) and the 0 to 1 and 31 to 32 transitions of the carries bench at ss_wcs_cold and sf_wcs_hot.
+     - The switches give the edge order: a rejected bit 9 falls within 0.1 LSB of VSS 192 to 347 ns after its level, inside the 720 ns of the shortest high time (plates bench, trial_fall row, ``signoff sim signoff/sar10.toml plates`` with the benches of commit 644d937). Not built yet: the range bench at VIN = 0.05 V (node_max row) and the 0 to 1 and 31 to 32 transitions of the carries bench at ss_wcs_cold and sf_wcs_hot.
    * - DR2
      - Plates falling on the edge that closes the MSB clamp drive the node to about -1.4 V at VIN = VDDA. A slow clamp at track start lets the node reach 4.3 V.
      - high
      - Node switches close at a rising edge and plates return to VSS at the following falling edge. The clamp R C at ss_wcs_cold is at most a tenth of the plate rise time.
-     - make size sizes the MSB hold switch (14.5 um) and the LSB reset switch (4.5 um) so that their R C is at most a tenth of a 100 ns plate rise at the corner where it is largest (0.097 at ss_wcs_cold and 0.090 at sf_wcs_hot), and the input gates so that the plates rise within it. Not built yet: the switches that set the real rise time, the node_max and node_min rows of the range bench at every corner, and a crossing run at ss with bcs at -40 C.
+     - The plates bench on the extracted switches and array holds the MSB node at 3.39 to 3.43 V at track start (track_peak row) and, with every plate falling one edge after both node switches closed, the LSB node at or above -0.116 V (end_dip row) and the MSB node at or above 3.03 V, at every corner (the sign-off run on the work tree of commit 96574db). make size sizes the node switches (DR24). Not built yet: the node_max and node_min rows of the range bench. The crossing run of the switches and level shifters is in doc/design.rst.
    * - DR3
      - A full supply transient and bisected carries cost about 250 core-minutes of CI against a budget of 80.
      - high
@@ -99,7 +99,7 @@ The design-review document says that its second round read the plan against the 
      - VIN = VDDA - 0.05 V gives code 1008, so 16 LSB units fall at the end; at code 1023 all 31 fall and the LSB node dips about twice as far, near -0.48 V.
      - medium
      - The range bench runs at VIN = 0 and at a VIN that gives code 1023, checks the code, and runs one conversion aborted by PD.
-     - Not built yet: the range bench (node_min and node_max rows).
+     - The plates bench drops every plate, all 31 LSB units among them, from the code-1023 state at VIN = 3.298 V with the LSB reset closed, and the LSB node stays at or above -0.116 V at every corner (end_dip row, the sign-off run on the work tree of commit 96574db). Not built yet: the range bench (node_min and node_max rows) with its code check and the abort by PD.
    * - DR15
      - The MSB node carries about 32 Cu + C_par,MSB (near 11 pF), not 19 pF, so the auto-zero is sized for almost twice its load; with N_az = 2 the margin is 19 pF against 22 pF failing at fs_bcs_cold.
      - medium
@@ -159,12 +159,12 @@ The design-review document says that its third round read the requirements, the 
      - track and plate[9] cross through separate level shifters, and an abort by PD in the track phase dropped every plate while the hold switch closed, which pulls the MSB node to -0.3 to -1.1 V at VIN 3.298 V.
      - high
      - plate[9] is set at the last falling edge of the auto-zero, every driver is enabled from the one shifted track line with break-before-make, and PD neither resets nor clocks track.
-     - Not built yet: the SAR logic and its testbench, the switches, and the range bench with an abort in the auto-zero.
+     - Every gate line and driver enable in the switches derives from the one shifted track line, and a driver is enabled only with track low, its nmos gate line near VSS and its pmos gate line near VDDA. The skew bench runs the first trial edge through the extracted level shifters, switches, array and comparator at VIN = 3.298 V with plate[9] set half a cycle earlier, and the MSB node stays at -0.071 to -0.141 V (edge_min row, ``signoff sim`` on commit 96574db's cells, doc/design.rst). Not built yet: the SAR logic and its testbench, and the range bench with an abort in the auto-zero.
    * - DR24
      - The plates' charging current at track start flows through the array into the hold switch, so the MSB node rose 0.54 to 0.57 V above VDDA at every corner with the committed switch and gates, against node_max of VDDA + 0.3 V.
      - high
      - The simulated MSB-node peak stays at or below VDDA + 0.2 V at every corner, with R_hold / (R_hold + R_gates) as the first estimate, and the plates settle within 0.1 LSB before the hold opens.
-     - make size (gigcap/track.py) simulates the schematic array with its input gates at every corner at VIN = 3.298 V and takes a 300 ns gate turn-on, which keeps the MSB node at or below 3.480 V (a 10 ns turn-on gave 3.94 to 4.09 V), and widens the LSB reset to 8.5 um so that the LSB node stays at or above -0.172 V when every plate falls at the end (commit 3bc24e7, doc/sizing.rst). tests/test_track.py holds the bounds just past their limits and the simulated rise against the divider estimate. Not built yet: the switches and level shifters that must give that turn-on, and the range bench.
+     - make size (gigcap/track.py) takes a 300 ns gate turn-on, which keeps the schematic MSB node at or below 3.480 V, and widens the LSB reset to 8.5 um (commit 3bc24e7, doc/sizing.rst); tests/test_track.py holds the bounds. The switches give that turn-on with ramped gate lines, and the plates bench on the extracted switches and array at VIN = 3.298 V holds the MSB node at 3.39 to 3.43 V (track_peak row, at most VDDA + 0.2 V), the plates within 0.073 LSB of VIN when the hold opens (track_settled row), and the LSB node at or above -0.116 V at the end (end_dip row) at every corner (the sign-off run on the work tree of commit 96574db). Not built yet: the range bench.
    * - DR25
      - A logic of about 400 cells leaks 1.9 to 2.1 uA at ff_bcs_hot, which nearly fills the 3 uA current row, and decap filler adds more.
      - high
@@ -184,4 +184,23 @@ The design-review document says that its third round read the requirements, the 
      - With drivers of equal time constant the floating MSB node pulled bit 9's plate down to about 0.9 V and the node to -1.30 V when the other plates left VIN.
      - high
      - Bit 9's driver about ten times stronger than the others' time constant requires, or the falling plates slowed.
-     - Not built yet: the switches and their skew bench, and the range bench at the code-1023 input.
+     - The other plates leave VIN only after bit 9's plate has settled, and then fall over about 0.1 us while bit 9's pull-up (12.5 um) holds its plate. The skew bench shows the MSB node's minimum over the first trial edge within 35 uV of its settled level at every corner (edge_dip row), and bit 9's plate at or above 3.18 V (``signoff sim`` on commit 96574db's cells, doc/design.rst). Not built yet: the range bench at the code-1023 input.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - Found by a run of the plates bench on the schematic while the switches were built: with every driver enabled at once at the first trial edge, the ramped pull-downs let the other plates float while bit 9's pull-up raised its plate in a few ns, so at VIN = 0 they followed the floating MSB node and the node reached 4.18 V at tt, which forward-biases the hold switch's drain and loses sampled charge.
+     - high
+     - Bit 9 leaves VIN first with its own gate lines and enable, and the other plates stay on VIN until a settle ramp of about 0.2 us after bit 9's driver is enabled.
+     - The plates bench's second run tries bit 9 from VSS at VIN = 0 and prints the MSB node's maximum over the trial, 3.03 to 3.23 V on the extracted cells (``signoff sim signoff/sar10.toml plates`` with the benches of commit 644d937, doc/design.rst). No row holds it yet; the range bench's node_max row at VIN = 0 is to hold it, and it is not built yet.
+

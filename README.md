@@ -1,6 +1,6 @@
 # Gigcap
 
-Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator and the capacitor array are built so far, with a transfer bench of the converter on the extracted array, the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
+Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator, the capacitor array, the bottom-plate switches and the level shifters are built so far, with a transfer bench of the converter on the extracted array, the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up:
 |---|---|
 | `make setup` | builds .venv (the package and pytest) and .venv-hdl21 (Hdl21 and ihp-hdl21) |
 | `make fit` | the cap_cmim mismatch fit, the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos and the leakage of the sg13g2 cells of the logic at the five corners, under build/fit |
-| `make size` | the unit capacitor, the bridge from the extracted array (design/cdac.parasitics.json), the node switches, input gates and their turn-on from transients of the array at track start and at the end of a conversion, the comparator checked on the predicted array by its schematic benches, and the predictions for the proof, written to design/sar10.sizing.json (CI writes it to build/sizing with `SIZED=` and signoff compares the two) |
+| `make size` | the unit capacitor, the bridge from the extracted array (design/cdac.parasitics.json), the node switches, input gates and their turn-on from transients of the array at track start and at the end of a conversion, the plate drivers, the ramps that hold them to that turn-on and the level shifters, the comparator checked on the predicted array by its schematic benches, and the predictions for the proof, written to design/sar10.sizing.json (CI writes it to build/sizing with `SIZED=` and signoff compares the two) |
 | `make firstcut` | the first-cut transient search of the comparator inverters, outside CI, written under build/firstcut |
 | `make netlists` | Hdl21 netlists under build/netlists |
 | `make layouts` | KLayout layouts under build/gds |
@@ -22,7 +22,7 @@ On a fresh machine two commands do all the set-up:
 | `make characterise` | the noise, autozero and decision benches on the extracted comparator and array at the five corners, written to design/comparator.figures.json for the comparator of the transfer bench (CI writes it to build/parasitics and signoff compares the two) |
 | `make figures` | the floor plan of the array, doc/figures/cdac_floorplan.png, rendered from its GDS, and the DNL, INL and FFT of the transfer bench at tt, doc/figures/transfer_tt.png, on the extraction of `make parasitics` |
 | `make signoff` | `signoff run signoff/sar10.toml` |
-| `make crossings` | the comparator benches at the corner crossings, on the comparator and array that the last sign-off run extracted |
+| `make crossings` | the benches of the comparator, the array, the switches and the level shifters at the corner crossings, on the cells that the last sign-off run extracted |
 | `make check-equations` | the MSB node voltage of equations (1) to (4) against an ngspice transient of the split array at tt, within 0.5 mV |
 | `make studies` | the two budget curves (SNDR against unit mismatch and against comparator noise) under build/studies, with their plots copied to doc/figures |
 | `make test` | pytest; a test marked as an expected failure is a listed miss, and pytest prints it with its reason |
