@@ -799,7 +799,7 @@ The plates bench (benches/plates.sp) drives the extracted switches with ideal co
      - 3.190
      -
 
-The MSB node's minimum over the first trial edge lies within 35 uV of its settled level at every corner, so the edge adds nothing measurable to the settled trial level. The largest on-resistance of the input gate is at mid-range, where neither device of the gate is strongly on. At VIN = 0 the MSB node overshoots its trial level (about 3.03 V) by up to 0.2 V while bit 9 rises in about 10 ns, because the other plates, still on VIN through their input gates, are lifted for a moment through those gates.
+The MSB node's minimum over the first trial edge lies within 35 uV of its settled level at every corner, so the edge adds nothing measurable to the settled trial level. The planted fault fast_gate_ramp (tests/faults/fast_gate_ramp.patch) draws the capacitors of the gate lines at the cap_cmim minimum. In the faults check of the CI run on commit 9894aef the MSB node of its copy peaked at 3.53 to 3.65 V at track start, and the track_peak row failed. The largest on-resistance of the input gate is at mid-range, where neither device of the gate is strongly on. At VIN = 0 the MSB node overshoots its trial level (about 3.03 V) by up to 0.2 V while bit 9 rises in about 10 ns, because the other plates, still on VIN through their input gates, are lifted for a moment through those gates.
 
 Crossings
 ~~~~~~~~~

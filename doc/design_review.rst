@@ -164,7 +164,7 @@ The design-review document says that its third round read the requirements, the 
      - The plates' charging current at track start flows through the array into the hold switch, so the MSB node rose 0.54 to 0.57 V above VDDA at every corner with the committed switch and gates, against node_max of VDDA + 0.3 V.
      - high
      - The simulated MSB-node peak stays at or below VDDA + 0.2 V at every corner, with R_hold / (R_hold + R_gates) as the first estimate, and the plates settle within 0.1 LSB before the hold opens.
-     - make size (gigcap/track.py) takes a 300 ns gate turn-on, which keeps the schematic MSB node at or below 3.480 V, and widens the LSB reset to 8.5 um (commit 3bc24e7, doc/sizing.rst); tests/test_track.py holds the bounds. The switches give that turn-on with ramped gate lines, and the plates bench on the extracted switches and array at VIN = 3.298 V holds the MSB node at 3.39 to 3.43 V (track_peak row, at most VDDA + 0.2 V), the plates within 0.073 LSB of VIN when the hold opens (track_settled row), and the LSB node at or above -0.116 V at the end (end_dip row) at every corner (the sign-off run on the work tree of commit 96574db). Not built yet: the range bench.
+     - make size (gigcap/track.py) takes a 300 ns gate turn-on, which keeps the schematic MSB node at or below 3.480 V, and widens the LSB reset to 8.5 um (commit 3bc24e7, doc/sizing.rst); tests/test_track.py holds the bounds. The switches give that turn-on with ramped gate lines, and the plates bench on the extracted switches and array at VIN = 3.298 V holds the MSB node at 3.39 to 3.43 V (track_peak row, at most VDDA + 0.2 V), the plates within 0.073 LSB of VIN when the hold opens (track_settled row), and the LSB node at or above -0.116 V at the end (end_dip row) at every corner (the sign-off run on the work tree of commit 96574db). The planted fault fast_gate_ramp draws the gate lines' capacitors at the cap_cmim minimum, and in the faults check of the CI run on commit 9894aef its copy gave MSB node peaks of 3.53 to 3.65 V, so track_peak failed as it must. Not built yet: the range bench.
    * - DR25
      - A logic of about 400 cells leaks 1.9 to 2.1 uA at ff_bcs_hot, which nearly fills the 3 uA current row, and decap filler adds more.
      - high
