@@ -14,8 +14,10 @@ WORKERS ?= 2
 CELLS := comparator cdac switches levelshift
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+SARLOGIC := build/sarlogic
+SARLOGIC_RESULTS := $(SARLOGIC)/results/ihp-sg13g2/sarlogic/base
 
-.PHONY: all setup fit size firstcut netlists layouts figures signoff crossings check-equations check-layout parasitics characterise studies test clean
+.PHONY: all setup fit size firstcut netlists layouts figures signoff crossings check-equations check-layout parasitics characterise studies sarlogic sarlogic-bench check-states test clean
 
 all: setup netlists layouts signoff
 
@@ -65,6 +67,20 @@ figures: build/gds/cdac.gds
 signoff: netlists layouts
 	signoff run signoff/sar10.toml
 
+# The flow's make does not see a change of config.mk or of the Tcl files beside it, so the block is
+# built afresh every time.
+sarlogic:
+	rm -rf $(SARLOGIC)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/sarlogic/config.mk WORK_HOME=$(CURDIR)/$(SARLOGIC) NUM_CORES=$(WORKERS)
+	cp $(SARLOGIC_RESULTS)/1_2_yosys.v $(SARLOGIC)/synth.v
+	cp $(SARLOGIC_RESULTS)/6_final.odb $(SARLOGIC)/final.odb
+	cp $(SARLOGIC_RESULTS)/6_final.gds $(SARLOGIC)/final.gds
+
+# every state of the sequencer and control flip-flops in the synthesised netlist, stepped to idle
+check-states: setup
+	$(PY) -m gigcap.checks.states --netlist $(SARLOGIC)/synth.v --registers '^\\state\[' '^comp_en$$' '^eoc$$' \
+		'^lsb_free$$' '^msb_free$$' '^az$$'
+
 crossings: setup
 	$(PY) -m gigcap.studies.crossings --workers $(WORKERS)
 
@@ -84,6 +100,27 @@ studies: setup
 	$(PY) -m gigcap.studies.budget --out build/studies
 	@mkdir -p doc/figures
 	cp build/studies/sndr_mismatch.png build/studies/sndr_noise.png doc/figures/
+
+# the kit's model of the clock gate is read as a library, so only that cell is taken from it
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SARLOGIC_BENCH := build/sarlogic/bench
+BENCH_RUNS := import json; design = json.load(open("design.json")); period = design["clocks"][0]["period_ns"]; \
+	print("\n".join(f"{args} +period_ns={period}" for args in design["bench"]["plusargs"]))
+
+$(SARLOGIC_BENCH)/Vsarlogic_tb: rtl/sarlogic.sv tb/sarlogic_tb.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wno-fatal --timescale 1ns/1ps -j 2 --Mdir $(@D) --top-module sarlogic_tb \
+		rtl/sarlogic.sv tb/sarlogic_tb.sv -v $(STDCELL_VERILOG)/sg13g2_stdcell.v -v $(STDCELL_VERILOG)/sg13g2_udp.v \
+		> $(@D)/build.txt 2>&1 || (tail -20 $(@D)/build.txt; exit 1)
+
+sarlogic-bench: $(SARLOGIC_BENCH)/Vsarlogic_tb
+	@$(PYTHON) -c '$(BENCH_RUNS)' | while read -r args; do \
+		log=$(SARLOGIC_BENCH)/$$(echo "$$args" | tr -d '+' | tr ' =' '__').log; \
+		$< $$args +verilator+quiet > $$log 2>&1; \
+		last=$$(grep -v '^- ' $$log | tail -1); \
+		echo "$$args: $$last"; \
+		[ "$$last" = "BENCH PASS" ] || exit 1; \
+	done
 
 test: setup
 	$(PY) -m pytest -q

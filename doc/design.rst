@@ -934,6 +934,149 @@ The shifter bench (benches/shifter.sp) toggles every input at once and measures 
 
 The slowest falling input is comp_en, whose inverter at VDDD drives the longest wire. A falling line only starts a plate fall or a release, which have the high time of CLK, while a rising plate level must fit, with the plate's own settling, in the 100 ns that the decision leaves. Every output printed at both checks of the supply-order bench was within 40 nV of its rail.
 
+SAR logic
+---------
+
+``sarlogic`` sequences every switch of the converter. It is written in SystemVerilog (rtl/sarlogic.sv), synthesised to sg13g2_stdcell and placed and routed by the flow under $FLOW_HOME on the ihp-sg13g2 platform (flow/sarlogic/, ``make sarlogic``), and signed off as a block by signoff/sarlogic.toml, which includes the locked signoff/sarlogic.limits.toml. Its outputs are at VDDD and reach the analog cells through ``levelshift``.
+
+The sequencer is a five-bit binary code, {active, count}. Every cycle from the reset cycle to the bit 0 trial has active set, so comp_en is the active bit itself, and the count runs from 4 - N_AZ so that bit 0 is always count 15. N_AZ is a parameter of the RTL, 4 as in design/sar10.sizing.json, and tests/test_sarlogic_rtl.py holds the two equal. After bit 0 comes one end code and then idle. The clock reaches the sequencer through an instantiated sg13g2_lgcp_1, which is open in every code but idle and in idle when a START edge is seen, because the flow's platform will not infer that cell.
+
+Every control comes from flip-flops on the edge that the conversion table names. The rising-edge flip-flops hold the sequencer, comp_en, eoc, track, the accepted bits and d[0]; the falling-edge flip-flops hold the release of both node switches, az and the raised trial bits. msb_hold and lsb_reset are each the gate of comp_en (rising edge) and a release flip-flop (falling edge), and a plate level is the gate of its raised bit (falling edge) and its accepted bit (rising edge). Only one input of each such gate changes on any edge, so the gate cannot glitch.
+
+PD clears the sequencer, eoc and the release flip-flops asynchronously through two release flip-flops, which PD clears at once and which free the logic two rising edges after PD falls. Every cleared state is safe (comp_en low, both node switches held, az low, eoc low), so PD acts without the clock, and no combinational path runs from pd to an output. track, the plate registers and D have no reset and are neither cleared nor clocked while PD is high, so an abort never moves a plate and D is held. The reset cycle of the next conversion returns the plates to VSS while both nodes are held. START passes two synchroniser flip-flops and an edge detector that is held cleared until the logic is free, so a START already high at the release of PD starts exactly one conversion, and a START edge during a conversion is ignored.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - CLK
+   * - start
+     - input
+     - START, asynchronous, through two synchroniser flip-flops
+   * - pd
+     - input
+     - PD, asynchronous, active high
+   * - comp
+     - input
+     - INV3 output, high when the trial bit is kept
+   * - d[9:0]
+     - output
+     - result; d[9:1] follow the accepted bits during a conversion, d[0] changes at its end
+   * - eoc
+     - output
+     - EOC
+   * - comp_en
+     - output
+     - comparator powered
+   * - az
+     - output
+     - INV1 and INV2 shorts closed
+   * - msb_hold
+     - output
+     - MSB node held at VDDA
+   * - lsb_reset
+     - output
+     - LSB node held at VSS
+   * - track
+     - output
+     - every bottom plate on VIN
+   * - plate[9:0]
+     - output
+     - bottom plate level of each bit while track is low
+
+States and edges
+~~~~~~~~~~~~~~~~
+
+With N_AZ = 4 a conversion takes 17 cycles. Each row gives the code during the cycle and the edges at which outputs move; "rise" is the rising edge that ends the cycle and "fall" the falling edge inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Code
+     - Outputs
+   * - idle
+     - 0_0000
+     - comp_en low, both nodes held, clock gated off; a START edge gives the reset code at rise
+   * - 0 (reset)
+     - 1_0000
+     - comp_en rose at the rise that entered it; lsb_reset releases at fall; the plates return to VSS at fall after an abort; track rises at rise
+   * - 1 (track)
+     - 1_0001
+     - msb_hold releases and az rises at fall
+   * - 2 to 5 (auto-zero)
+     - 1_0010 to 1_0101
+     - in the last, az falls and plate[9] rises at fall; track falls at rise
+   * - 6 to 15 (bit 9 to bit 0)
+     - 1_0110 to 1_1111
+     - comp is taken at rise, a rejected bit falls at rise and the next trial bit rises at the following fall
+   * - end
+     - 0_0001
+     - comp_en falls and both node switches close at the rise that entered it, eoc rises there, d[0] is taken there; every plate falls at fall
+
+Figures
+~~~~~~~
+
+The flow and the block's own sign-off were run on the work tree of commit b353193 with the files of this section (``make sarlogic WORKERS=4`` in 89 s, then ``signoff run -j 4 signoff/sarlogic.toml --record`` in 84 s), which ended in SIGNOFF PASS with 28 checks passed and wrote runs/signoff.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - flip-flops
+     - 36 (sg13g2_dfrbpq_1) and one sg13g2_lgcp_1
+   * - synthesised cells
+     - 192 (177 logic cells, buffers and ties aside, against 150 planned and 225 allowed)
+   * - placed cells, no fill
+     - 291, with 25 tie cells and 75 buffers that the flow adds
+   * - cell area
+     - 4144 um2, in a core of 6024 um2 and a die of 120 x 120 um
+   * - coverage of the testbench
+     - 100 % of 47 lines and of 23 branches
+   * - mutants caught
+     - 28 of 30 over all modules, 20 of 20 in control logic
+   * - power at typ on the codes run
+     - 3.42 uW, of which 53 nW leakage
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Leakage, Liberty (nA at the corner's VDDD)
+   * - slow_1p08V_125C
+     - 19.58
+     - 0.27
+     - about 219
+   * - typ_1p20V_25C
+     - 19.75
+     - 0.19
+     - about 44
+   * - fast_1p32V_m40C
+     - 19.83
+     - 0.14
+     - about 86
+
+The setup slack is the 20 ns bound from pd to the release flip-flops; the paths of the clock have about 498 ns in hand. The leakage was read with OpenROAD's report_power on the final database of a run of the same flow on the same RTL, one Liberty at a time. Outputs that move on a falling edge are timed from that edge, through two false paths limited to those ports, because a budget counted from the rising edge leaves them no time. The two surviving mutants change no output: one keeps the clock gate open in idle and the other clears plate registers that are already zero.
+
+The block is larger than planned. It has 36 flip-flops, not about 25, because the plates and both node switches move on both edges, and its leakage at typ of about 44 nA is above the 17 nA of the plan. make size still counts the planned logic (25 flip-flops, 100 nand2 and 25 inverters) in its current prediction.
+
+Testbench and state sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tb/sarlogic_tb.sv runs under Verilator (``make sarlogic-bench``, four runs in about 0.2 s after a 20 s build) and ends with BENCH PASS. It converts codes from a comparator model on a fixed seed, 0, 255, 256, 511, 512 and 1023 among them, and checks every edge of every control against the conversion table and that track and a plate level, or a node switch and a plate, never change on the same edge (after an abort, track and a stale plate may fall together in the next reset cycle while both nodes are held). It raises PD in every cycle of a conversion with CLK running and with CLK stopped at once, and holds START high through the release of PD. The planted fault pd_needs_clock makes PD clear the controls only at a clock edge, and the bench fails on it.
+
+``make check-states`` (gigcap/checks/states.py) loads every state of the sequencer and control flip-flops (state[3:0], comp_en, eoc, lsb_free, msb_free and az, 512 states) into an Icarus Verilog run of the synthesised netlist with the kit's cell models, with PD and START low, and counts the rising edges until the clock gate stays shut for a whole high phase. On the netlist above every state reached idle within 17 cycles, one conversion, with comp_en low, which is the reset code's own path: reset, track, four auto-zero cycles, ten trials and the end. 272 states reached idle with eoc high; the check counts them but cannot judge them, because eoc high in idle is right where D holds a finished conversion.
+
 Row layouts
 -----------
 

@@ -123,6 +123,8 @@ def testbench(top, ports, flops, picked, gate, limit):
             lines.append(f"    {name} = 0;")
     lines += ["    pd = 1; #10 pd = 0; #10"]
     lines += load({flop[0]: "1'b0" for flop in flops})
+    # a few free cycles let a release of pd through its flip-flops before any state is loaded
+    lines.append(f"    repeat (4) begin clk = 1; #{half} clk = 0; #{half}; end")
     lines.append(f"    for (state = 0; state < {1 << len(picked)}; state = state + 1) begin")
     lines += load({flop[0]: f"state[{bit}]" for bit, flop in enumerate(picked)})
     gclk = f"{reference(gate)}.GCLK"

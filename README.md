@@ -1,6 +1,6 @@
 # Gigcap
 
-Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator, the capacitor array, the bottom-plate switches and the level shifters are built so far, with a transfer bench of the converter on the extracted array, the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
+Gigcap sizes, generates, lays out and signs off micropower charge-redistribution SAR converters on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos, cap_cmim). It is meant for implant sensors that convert a few times a second and sleep in between. Its first design, `sar10`, is a 10-bit split-array converter with a bridge capacitor and an auto-zeroed comparator of three inverters. The comparator, the capacitor array, the bottom-plate switches, the level shifters and the SAR logic block are built so far, with a transfer bench of the converter on the extracted array, the charge equations of the split array, a behavioural model of the converter and its two budget curves; the other blocks follow.
 
 ## Commands
 
@@ -22,14 +22,17 @@ On a fresh machine two commands do all the set-up:
 | `make characterise` | the noise, autozero and decision benches on the extracted comparator and array at the five corners, written to design/comparator.figures.json for the comparator of the transfer bench (CI writes it to build/parasitics and signoff compares the two) |
 | `make figures` | the floor plan of the array, doc/figures/cdac_floorplan.png, rendered from its GDS, and the DNL, INL and FFT of the transfer bench at tt, doc/figures/transfer_tt.png, on the extraction of `make parasitics` |
 | `make signoff` | `signoff run signoff/sar10.toml` |
+| `make sarlogic` | the SAR logic from rtl/sarlogic.sv through the flow under `$FLOW_HOME` (flow/sarlogic/config.mk), built afresh under build/sarlogic, with the netlist, database and GDS that signoff/sarlogic.toml reads copied to build/sarlogic/synth.v, final.odb and final.gds |
 | `make crossings` | the benches of the comparator, the array, the switches and the level shifters at the corner crossings, on the cells that the last sign-off run extracted |
 | `make check-equations` | the MSB node voltage of equations (1) to (4) against an ngspice transient of the split array at tt, within 0.5 mV |
 | `make studies` | the two budget curves (SNDR against unit mismatch and against comparator noise) under build/studies, with their plots copied to doc/figures |
+| `make check-states` | every state of the SAR logic's sequencer and control flip-flops loaded in an Icarus Verilog run of the synthesised netlist with the kit's cell models and stepped with PD and START low; it fails where a state does not reach idle within one conversion or reaches it with comp_en high |
+| `make sarlogic-bench` | the Verilator testbench of the SAR logic, tb/sarlogic_tb.sv, on rtl/sarlogic.sv with the runs that design.json lists, built under build/sarlogic/bench |
 | `make test` | pytest; a test marked as an expected failure is a listed miss, and pytest prints it with its reason |
 
 ## Required tools
 
-The machine must provide Python 3.11 (`python3.11`), ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The machine must provide Python 3.11 (`python3.11`), ngspice, KLayout, Magic, Netgen, Verilator, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Yosys, OpenROAD and the flow under `$FLOW_HOME` with its ihp-sg13g2 platform, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.db. Each goes into pyproject.toml with the step that first imports it. The equations (sympy 1.14.0), the behavioural model (numpy 2.4.6), the fits (scipy 1.17.1) and the search of `make size` (optuna 5.1.0) are in, and .venv also holds matplotlib 3.11.2, which the requirements do not name, for the plots of the studies. spicelib and gdstk follow with the steps that use them. .venv-hdl21 holds hdl21 7.0.0 and ihp-hdl21 7.0.0. The layout scripts use the klayout module inside the system's `klayout -zz`, not one from PyPI.
 
@@ -45,7 +48,12 @@ The requirements name numpy, scipy, sympy, spicelib, optuna, gdstk and klayout.d
 | gigcap/benches/ | command benches that signoff runs (transfer) |
 | design/ | committed sizing files, each naming the command that wrote it |
 | benches/ | ngspice decks |
-| signoff/ | sar10.toml, the copy of the locked limits, and the pending list |
+| design.json | the SAR logic's design for signoff: top, RTL, clock, reset and bench runs |
+| rtl/ | SystemVerilog of the SAR logic |
+| tb/ | its Verilator testbench |
+| flow/sarlogic/ | the flow's configuration of the SAR logic: config.mk, the SDC and the Tcl that the flow sources |
+| runs/ | signoff.csv, the figures of the recorded sign-off run of the SAR logic |
+| signoff/ | sar10.toml, sarlogic.toml, the copies of the locked limits, and the pending list |
 | doc/ | design.rst, sizing.rst, studies.rst and design_review.rst; doc/figures holds the plots that `make studies` generates |
 | tests/ | pytest tests, tests/cases (own inputs), tests/fixtures (inputs from elsewhere), tests/faults (planted bugs) |
 | .ci/run | CI |
