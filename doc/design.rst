@@ -1024,7 +1024,7 @@ With N_AZ = 4 a conversion takes 17 cycles. Each row gives the code during the c
 Figures
 ~~~~~~~
 
-The flow and the block's own sign-off were run on the work tree of commit b353193 with the files of this section (``make sarlogic WORKERS=4`` in 89 s, then ``signoff run -j 4 signoff/sarlogic.toml --record`` in 84 s), which ended in SIGNOFF PASS with 28 checks passed and wrote runs/signoff.csv.
+The flow and the block's own sign-off were run on the tree of commit 80fc9a3 with the files of this section (``make sarlogic WORKERS=4`` in 89 s, then ``signoff run -j 4 signoff/sarlogic.toml --record`` in 84 s), which ended in SIGNOFF PASS with 28 checks passed and wrote runs/signoff.csv.
 
 .. list-table::
    :header-rows: 1

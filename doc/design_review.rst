@@ -84,7 +84,7 @@ The design-review document says that its second round read the plan against the 
      - Flip-flops come up with the idle bit and a trial bit both set, the clock is gated as in idle and the comparator stays on at about 20 uA.
      - high
      - PD resets every flip-flop asynchronously and must be high at power-up; the sequencer also reaches idle from any state within one conversion length.
-     - The RTL clears the sequencer and controls from PD through two release flip-flops. ``make check-states`` loads each of the 512 states of state[3:0], comp_en, eoc, lsb_free, msb_free and az into an Icarus Verilog run of the synthesised netlist, and every state reached idle within 17 cycles with comp_en low (netlist of the block's sign-off run on the work tree of commit b353193 (doc/design.rst, SAR logic)). Not built yet: the transistor-level logic bench from an illegal state (cycles_to_idle, comparator_on_in_pd).
+     - The RTL clears the sequencer and controls from PD through two release flip-flops. ``make check-states`` loads each of the 512 states of state[3:0], comp_en, eoc, lsb_free, msb_free and az into an Icarus Verilog run of the synthesised netlist, and every state reached idle within 17 cycles with comp_en low (netlist of the block's sign-off run on the tree of commit 80fc9a3 (doc/design.rst, SAR logic)). Not built yet: the transistor-level logic bench from an illegal state (cycles_to_idle, comparator_on_in_pd).
    * - DR12
      - PD rises in a bit trial and CLK stops before the next edge, so the comparator draws about 20 uA through the sleep, or EOC stays high and the old code is read as new after the wake-up.
      - high
@@ -94,7 +94,7 @@ The design-review document says that its second round read the plan against the 
      - The edge detector saw the START edge while PD was high and ignored it, so no conversion starts and EOC never comes.
      - medium
      - The START edge detector is held cleared while PD is high, so a level high at the release starts exactly one conversion.
-     - The Verilator testbench holds START high through the release of PD and counts exactly one conversion (start_pd run, ``make sarlogic-bench`` and the bench check of the block's sign-off run on the work tree of commit b353193 (doc/design.rst, SAR logic)). Not built yet: the wakeup bench and the transistor-level logic bench (conversions_started).
+     - The Verilator testbench holds START high through the release of PD and counts exactly one conversion (start_pd run, ``make sarlogic-bench`` and the bench check of the block's sign-off run on the tree of commit 80fc9a3 (doc/design.rst, SAR logic)). Not built yet: the wakeup bench and the transistor-level logic bench (conversions_started).
    * - DR14
      - VIN = VDDA - 0.05 V gives code 1008, so 16 LSB units fall at the end; at code 1023 all 31 fall and the LSB node dips about twice as far, near -0.48 V.
      - medium
@@ -124,7 +124,7 @@ The design-review document says that its second round read the plan against the 
      - A design in which PD acts only through its synchroniser passes every bench, yet with PD in the bit 4 trial and CLK stopped at once the comparator draws about 20 uA through the sleep, and with PD after EOC the old code stays flagged.
      - high
      - PD acts on the comparator, the node switches and EOC without the clock.
-     - PD clears comp_en, both node switches, az and eoc asynchronously, no combinational path runs from pd to an output, and the testbench checks with CLK stopped at once that eoc falls and comp_en goes off without a clock edge; the planted fault pd_needs_clock, which clears them only at a clock edge, fails that bench (the block's sign-off run on the work tree of commit b353193 (doc/design.rst, SAR logic), faults check). Not built yet: the second wakeup run (ipd_stopped_na, eoc_clear_ns) and the transistor-level logic bench with PD raised mid-conversion and CLK stopped.
+     - PD clears comp_en, both node switches, az and eoc asynchronously, no combinational path runs from pd to an output, and the testbench checks with CLK stopped at once that eoc falls and comp_en goes off without a clock edge; the planted fault pd_needs_clock, which clears them only at a clock edge, fails that bench (the block's sign-off run on the tree of commit 80fc9a3 (doc/design.rst, SAR logic), faults check). Not built yet: the second wakeup run (ipd_stopped_na, eoc_clear_ns) and the transistor-level logic bench with PD raised mid-conversion and CLK stopped.
    * - DR20
      - Once the held part is counted, half L of INV1 moves the total noise at tt by -11 % to +18 %, inside the proof's 20 % tolerance, so the noise proof cannot see the patch.
      - high
@@ -159,7 +159,7 @@ The design-review document says that its third round read the requirements, the 
      - track and plate[9] cross through separate level shifters, and an abort by PD in the track phase dropped every plate while the hold switch closed, which pulls the MSB node to -0.3 to -1.1 V at VIN 3.298 V.
      - high
      - plate[9] is set at the last falling edge of the auto-zero, every driver is enabled from the one shifted track line with break-before-make, and PD neither resets nor clocks track.
-     - Every gate line and driver enable in the switches derives from the one shifted track line, and a driver is enabled only with track low, its nmos gate line near VSS and its pmos gate line near VDDA. The skew bench runs the first trial edge through the extracted level shifters, switches, array and comparator at VIN = 3.298 V with plate[9] set half a cycle earlier, and the MSB node stays at -0.071 to -0.141 V (edge_min row, ``signoff sim`` on commit 96574db's cells, doc/design.rst). The SAR logic sets plate[9] at the last falling edge of the auto-zero, and its testbench checks that track and a plate level never change on the same edge in a conversion (the block's sign-off run on the work tree of commit b353193 (doc/design.rst, SAR logic)). Not built yet: the range bench with an abort in the auto-zero.
+     - Every gate line and driver enable in the switches derives from the one shifted track line, and a driver is enabled only with track low, its nmos gate line near VSS and its pmos gate line near VDDA. The skew bench runs the first trial edge through the extracted level shifters, switches, array and comparator at VIN = 3.298 V with plate[9] set half a cycle earlier, and the MSB node stays at -0.071 to -0.141 V (edge_min row, ``signoff sim`` on commit 96574db's cells, doc/design.rst). The SAR logic sets plate[9] at the last falling edge of the auto-zero, and its testbench checks that track and a plate level never change on the same edge in a conversion (the block's sign-off run on the tree of commit 80fc9a3 (doc/design.rst, SAR logic)). Not built yet: the range bench with an abort in the auto-zero.
    * - DR24
      - The plates' charging current at track start flows through the array into the hold switch, so the MSB node rose 0.54 to 0.57 V above VDDA at every corner with the committed switch and gates, against node_max of VDDA + 0.3 V.
      - high
@@ -169,7 +169,7 @@ The design-review document says that its third round read the requirements, the 
      - A logic of about 400 cells leaks 1.9 to 2.1 uA at ff_bcs_hot, which nearly fills the 3 uA current row, and decap filler adds more.
      - high
      - A logic of about 25 flip-flops and 150 cells with filler only, and the logic's leakage in the current prediction at every corner.
-     - make fit (gigcap/leakage.py) takes the leakage of sg13g2_dfrbp_1, nand2_1 and inv_1 at every corner, within 10 % of the kit's typical Liberty in a test, and make size adds a planned 25 flip-flops and 125 gates to the current at every corner (1.75 uA at ff_bcs_hot on commit 3bc24e7). The built block has 36 flip-flops and 291 placed cells with filler only, and its Liberty leakage is about 44 nA at typ, 219 nA at slow and 86 nA at fast (the block's sign-off run on the work tree of commit b353193 (doc/design.rst, SAR logic)), above the planned logic, which make size still counts. Not built yet: make size on the built block, the supply and power-down benches and the current proof.
+     - make fit (gigcap/leakage.py) takes the leakage of sg13g2_dfrbp_1, nand2_1 and inv_1 at every corner, within 10 % of the kit's typical Liberty in a test, and make size adds a planned 25 flip-flops and 125 gates to the current at every corner (1.75 uA at ff_bcs_hot on commit 3bc24e7). The built block has 36 flip-flops and 291 placed cells with filler only, and its Liberty leakage is about 44 nA at typ, 219 nA at slow and 86 nA at fast (the block's sign-off run on the tree of commit 80fc9a3 (doc/design.rst, SAR logic)), above the planned logic, which make size still counts. Not built yet: make size on the built block, the supply and power-down benches and the current proof.
    * - DR26
      - About 24 transistor-level conversions a corner cost about 370 core-minutes against 80 for the whole signoff run.
      - high
