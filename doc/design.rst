@@ -660,7 +660,7 @@ From design/sar10.sizing.json (``make size``), widths in um at the length of 0.4
    * - Ramp
      - Device (um)
      - cap_cmim (um square)
-     - Full swing at tt, by hand (ns)
+     - Full swing at tt, C VDDA / I_sat (ns)
    * - nmos gate lines, rise
      - pmos 0.3/10
      - 16.0

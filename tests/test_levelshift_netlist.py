@@ -1,14 +1,11 @@
 import json
 import math
-import subprocess
 from collections import Counter
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
-SIZING = ROOT / "design" / "sar10.sizing.json"
+import test_netlist as netlist
+from test_netlist import SIZING, edited, microns, parse
 
 PLATES = [f"PLATE{index}" for index in range(9, -1, -1)]
 PORTS = (["COMP_EN_IN", "AZ_IN", "MSB_HOLD_IN", "LSB_RESET_IN", "TRACK_IN"] + [f"{plate}_IN" for plate in PLATES]
@@ -55,31 +52,7 @@ ABSENT = ["moutb_n_track", "moutb_p_track", "mout_n_az", "mout_p_az", "mout_n_ms
 
 
 def generate(sizing_path, out_path):
-    if not HDL21_PYTHON.exists():
-        pytest.fail(f"{HDL21_PYTHON} is missing, run make setup")
-    return subprocess.run([str(HDL21_PYTHON), "-m", "gigcap.generators.levelshift", "--sizing", str(sizing_path),
-                           "--out", str(out_path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
-
-
-def parse(text):
-    subckts, instances = [], {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].lower() == ".ends":
-            continue
-        if words[0].lower() == ".subckt":
-            subckts.append(words[1:])
-            continue
-        assert words[0].lower().startswith("x"), f"unexpected card: {line}"
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        nodes = [word for word in words[1:] if "=" not in word]
-        instances[words[0][1:]] = (nodes[-1], nodes[:-1], params)
-    return subckts, instances
-
-
-def microns(text):
-    assert text.endswith("u"), f"{text} has no u suffix"
-    return float(text[:-1])
+    return netlist.generate(sizing_path, out_path, "levelshift")
 
 
 def scaled():
@@ -155,14 +128,6 @@ def test_no_multiplier(generated):
     subckts, instances = parse(text)
     assert len(subckts) == 1
     assert not any("m" in params for _, _, params in instances.values())
-
-
-def edited(tmp_path, change):
-    sizing = json.loads(SIZING.read_text())
-    change(sizing)
-    path = tmp_path / "edited.json"
-    path.write_text(json.dumps(sizing))
-    return path
 
 
 @pytest.mark.parametrize("change, expected", [

@@ -34,11 +34,11 @@ EXPECTED = {
 }
 
 
-def generate(sizing_path, out_path):
+def generate(sizing_path, out_path, cell="comparator"):
     if not HDL21_PYTHON.exists():
         pytest.fail(f"{HDL21_PYTHON} is missing, run make setup")
     return subprocess.run(
-        [str(HDL21_PYTHON), "-m", "gigcap.generators.comparator", "--sizing", str(sizing_path), "--out", str(out_path)],
+        [str(HDL21_PYTHON), "-m", f"gigcap.generators.{cell}", "--sizing", str(sizing_path), "--out", str(out_path)],
         cwd=ROOT, capture_output=True, text=True, timeout=120,
     )
 

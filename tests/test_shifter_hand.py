@@ -94,5 +94,5 @@ def test_track_rise_against_hand_estimate(typical):
     simulated = ngspice.need(bench, "up_track")[0]
 
     # tt: 0.50 ns of input edge, 11.5 fF at 39.6 - 7.4 uA for 0.59 ns and 3.5 fF at 46.2 uA for 0.13 ns give
-    # 1.22 ns by hand, against 1.18 ns from benches/shifter.sp
+    # 1.22 ns from the estimate, against 1.18 ns from benches/shifter.sp
     assert 0.7 <= simulated / hand <= 1.3, f"bench {simulated * 1e9:.2f} ns, hand {hand * 1e9:.2f} ns"
