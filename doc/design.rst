@@ -588,7 +588,7 @@ The gates of the transmission gates turn on slowly and off fast. The nmos gate l
 
 Each driver has a pull-up pmos, turned on through a nand of the plate level and the enable, and a pull-down nmos whose gate rises through a slow nor of the level and the inverse enable (a long pmos into a cap_cmim). A plate therefore rises in tens of ns, so that the comparator keeps the low phase of CLK for its decision, and falls over about 0.1 us, so that the LSB node stays above VSS - 0.2 V when every plate falls at the end with the LSB reset closed. The pull-ups are sized from the pmos on-resistance at the corner of the largest R C so that a plate settles within 50 ns to 0.1 LSB of a full-scale step. The pull-downs are as wide as the nmos of the input gates.
 
-A driver is enabled only with track low, the nmos gate line near VSS and the pmos gate line near VDDA, so it never overlaps its transmission gate. Bit 9 leaves VIN first. The other plates leave VIN only when a settle ramp (a long pmos into a cap_cmim, about 0.2 us) has followed the enable of bit 9's driver, with their own gate lines and enable. With every plate released at once, the pull-downs, still ramping, let the other plates float, and at VIN = 0 bit 9's rise carried them and the MSB node up to 4.18 V at tt on the schematic (design review DR29). At a full-scale input, the other plates then fall slowly while bit 9's strong pull-up holds its plate, which bounds the MSB node at its settled trial level (design review DR28). The termination has the same gate and driver with its level tied to VSS, so it samples VIN and then stays at VSS.
+A driver is enabled only with track low, the nmos gate line near VSS and the pmos gate line near VDDA, so it never overlaps its transmission gate. Bit 9 leaves VIN first. The other plates leave VIN only when a settle ramp (a long pmos into a cap_cmim, about 0.2 us) has followed the enable of bit 9's driver, with their own gate lines and enable. With every plate released at once, the pull-downs, still ramping, let the other plates float, and at VIN = 0 bit 9's rise carried them and the MSB node up to 4.18 V at tt on the schematic (design review DR29). VIN must therefore be held by a low-impedance source, or by a capacitor at the pin, through the first trial edge. Behind a source resistance the plates still on VIN follow bit 9 up, which lifts the MSB node above VDDA at a low input and loses sampled charge through the hold switch. The figures of this section are for an ideal source at VIN. At a full-scale input, the other plates then fall slowly while bit 9's strong pull-up holds its plate, which bounds the MSB node at its settled trial level (design review DR28). The termination has the same gate and driver with its level tied to VSS, so it samples VIN and then stays at VSS.
 
 Ports
 ~~~~~
@@ -601,7 +601,7 @@ Ports
      - Function
    * - VIN
      - input
-     - analog input
+     - analog input, from a low-impedance source (see above)
    * - TRACK
      - input, VDDA
      - every plate on VIN while high
@@ -811,7 +811,7 @@ Level shifters
 
 ``levelshift`` takes each control line of the SAR logic from VDDD to VDDA. Each line has an inverter at VDDD, two input nmos that pull one side of a full cross-coupled latch at VDDA to VSS, and an output inverter on each side that is used. The latch draws no static current in either state, and with both inputs at 0 V it holds its state, so without VDDD every output keeps its last value. The latch pmos are long (0.3/4 um) so that the input nmos, with VDDD as low as 1.08 V on their gates, can overturn them. The VDDA side is long throughout, because the minimum lengths leaked 1.6 nA in all at ff_bcs_hot against the bound of 1 nA.
 
-comp_en, msb_hold and lsb_reset must rest in the safe state (comparator off, both nodes held) whenever VDDA is up and VDDD is not. Their latches carry two 2 x 2 um cap_cmim, one from the node that is high in the safe state to VDDA and one from the other node to VSS, so that the latch comes up in that state with VDDA. After a conversion, or after PD, the logic leaves these lines in the safe state, and a latch holds it when VDDD goes.
+comp_en, msb_hold and lsb_reset must rest in the safe state (comparator off, both nodes held) whenever VDDA is up and VDDD is not. Their latches carry two 2 x 2 um cap_cmim, one from the node that is high in the safe state to VDDA and one from the other node to VSS, so that the latch comes up in that state with VDDA. After a conversion, or after PD, the logic leaves these lines in the safe state, and a latch holds it when VDDD goes. az has no preset, so with VDDA up and VDDD down it can come up with AZN low. The held MSB node is then shorted through mpz1 to out1, which mnc1 clamps to VSS, and VDDA supplies current through the hold switch until VDDD is up and PD is high. VDDD must therefore come up with VDDA.
 
 .. list-table::
    :header-rows: 1
@@ -827,7 +827,7 @@ comp_en, msb_hold and lsb_reset must rest in the safe state (comparator off, bot
    * - az
      - AZ_IN
      - AZN
-     - any
+     - any; with AZN low the held MSB node is shorted to the clamped out1
    * - msb_hold
      - MSB_HOLD_IN
      - MSBINITN

@@ -202,5 +202,10 @@ Found while building
      - Found by a run of the plates bench on the schematic while the switches were built: with every driver enabled at once at the first trial edge, the ramped pull-downs let the other plates float while bit 9's pull-up raised its plate in a few ns, so at VIN = 0 they followed the floating MSB node and the node reached 4.18 V at tt, which forward-biases the hold switch's drain and loses sampled charge.
      - high
      - Bit 9 leaves VIN first with its own gate lines and enable, and the other plates stay on VIN until a settle ramp of about 0.2 us after bit 9's driver is enabled.
-     - The plates bench's second run tries bit 9 from VSS at VIN = 0 and prints the MSB node's maximum over the trial, 3.03 to 3.23 V on the extracted cells (``signoff sim signoff/sar10.toml plates`` with the benches of commit 644d937, doc/design.rst). No row holds it yet; the range bench's node_max row at VIN = 0 is to hold it, and it is not built yet.
+     - The plates bench's second run tries bit 9 from VSS at VIN = 0, with an ideal source at VIN, and prints the MSB node's maximum over the trial, 3.03 to 3.23 V on the extracted cells (``signoff sim signoff/sar10.toml plates`` with the benches of commit 644d937, doc/design.rst). No row holds it yet; the range bench's node_max row at VIN = 0 is to hold it, and it is not built yet.
+   * - DR30
+     - With VDDA up alone, the az latch, which has no preset, can rest with AZN low and short the held MSB node to out1.
+     - medium
+     - VDDD must come up with VDDA.
+     - No bench checks it. The supply-order bench checks only the safe lines.
 
