@@ -573,11 +573,162 @@ Over the 40 mismatch samples at tt the figures spread as below.
 
 Sample 26 is the worst in four rows, and its DNL of -0.298 LSB leaves 0.40 LSB to the limit. The DNL of code 511 from the sample weights alone, without bands, has a standard deviation of 0.103 LSB over the 40 samples (95 % interval 0.084 to 0.132 LSB, read from the command logs of the same run), which holds the 0.090 LSB that ``make size`` predicts for the spread of the mid-scale step from the fitted A_C (doc/sizing.rst).
 
+``make mc`` runs the same bench at tt over 500 mismatch samples with signoff's fixed seeds, by ``signoff sim signoff/sar10.toml transfer --corner tt --samples 500 -j 2 --out build/mc/sim``, and gigcap/studies/mc.py summarises build/mc/sim/spec/values.csv and the weights in each sample's command log into build/mc/summary.json. The sim writes to build/mc, so build/signoff/sar10 of the last sign-off run is left alone. The run below was made on the work tree of commit 8b69887, in which no tracked file had changed when it started, and took 16 min with two jobs on the shared machine (about 3.8 s a sample), inside the budget of 60 min on 8 cores. ``make mc WORKERS=8`` uses the whole machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 500 samples
+     - Worst
+     - Sample
+     - Limit
+   * - dnl_max_mc (LSB)
+     - 0.365
+     - 95
+     - -0.7 to 0.7
+   * - dnl_min_mc (LSB)
+     - -0.298
+     - 26
+     - -0.7 to 0.7
+   * - inl_max_mc (LSB)
+     - 0.233
+     - 95
+     - -1 to 1
+   * - inl_min_mc (LSB)
+     - -0.203
+     - 95
+     - -1 to 1
+   * - sndr_mc (dB)
+     - 61.47
+     - 95
+     - at least 54
+
+Every one of the 500 samples meets every mismatch row, and the least DNL margin is 0.335 LSB, at sample 95. Its DNL lies at the mid-scale carry. The weights alone make code 511 0.264 LSB wide, and the two decision bands widen it by about 0.10 LSB more. The DNL of code 511 from the sample weights alone has a mean of -0.087 LSB and a standard deviation of 0.0913 LSB over the 500 samples (95 % interval 0.0859 to 0.0973 LSB), which holds the 0.0897 LSB that the sizing predicts from the fitted A_C (0.0938 LSB at the upper end of the fit's interval). The sizing gives a chance of 5.7e-7 that any of 500 samples leaves the DNL limit, 2.8e-6 at the upper end of the fit's interval and 4.2e-3 with the kept 0.15 LSB used up. No failure in 500 samples agrees with these figures, but 500 samples bound the chance of failure of one sample only to below about 0.6 % (95 % confidence), far above the prediction.
+
 .. figure:: figures/transfer_tt.png
 
    DNL, INL and the spectrum of the transfer bench at tt on the extracted array, drawn by ``make figures`` (gigcap/benches/transfer_figure.py). The small steps every 32 codes come from the LSB side weighing 0.2 % more than one MSB unit.
 
 Three hand checks are tests (tests/test_transfer_bench.py). Ideal weights without noise give 61.96 dB within 0.3 dB. The ngspice weights of an array of ideal capacitors with the bridge 3 % above its equation (tests/cases/cdac_bridge_3pct.sp, the design review's DR5 case) follow equations (1) to (4) within 0.1 %, and the DNL at the mid-scale carry that the loop finds from them lies within 20 % of the equations' own value near -0.9 LSB. Once the array is built, the bench's weights at tt agree with those of the weights bench within 0.1 %. The planted fault bridge_one_unit_off draws the bridge one unit larger in ``make size``, which leaves missing codes (dnl_min of -1 LSB at tt and at every sample in a run of the patched project), and sign-off applies it to a copy and expects spec:dnl_min to fail.
+
+Proof
+-----
+
+``make proof`` (gigcap/proof.py) compares the figures that the equations and the sizing predict before layout with ngspice at tt. The cells are taken from build/gds through ``signoff extract`` into build/extracted, as ``make characterise`` does, so a patched copy of the project is judged on its own layout. A figure misses when the prediction and the ngspice figure differ by more than the tolerance times the ngspice figure. A miss, a part that cannot run (a missing or unreadable input, a failed extraction or simulation) and a part that is not built fail the run. ``PARTS`` selects the parts, and the default ``all`` includes the two that are not built, so CI asks for ``PARTS="weights dnl noise"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Prediction
+     - ngspice
+     - Tolerance
+   * - weights
+     - equations (1) to (4) with the fitted unit at tt (predictions.nodes of design/sar10.sizing.json) and the bridge and C_par of design/cdac.parasitics.json
+     - the weights bench at tt on the extracted array
+     - 1 % of each weight
+   * - dnl
+     - DNL of code 511 from the equations' transition levels, with the array of tests/cases/bridge_3pct.toml (bridge 3 % above its equation)
+     - a transient of tests/cases/cdac_bridge_3pct.sp, the same array of ideal capacitors
+     - 20 %
+   * - noise
+     - the gm/ID model of INV1 at tt (predictions.comparator_model): its white density and its 1 kHz flicker density, taken as 1/f, added at 2 MHz and at 1 kHz
+     - sv_2meg_nv and sv_1k_nv of the noise bench at tt on the extracted comparator and array
+     - 20 %
+   * - current
+     - not built, it needs the converter's supply bench
+     -
+     - 30 %
+   * - wakeup
+     - not built, it needs the converter's wake-up bench
+     -
+     - exact in cycles, 30 % on the auto-zero residue
+
+The transient of the dnl part releases the LSB node at VSS, samples 1.65 V on every plate with the MSB node shorted to VDDA/2, and then applies codes 1, 511, 512 and 1023 in turn with both nodes floating. The MSB node moves with the trial level at one slope, so the DNL of code 511 is 1022 (V512 - V511) / (V1023 - V1) - 1, and VIN, the slope and the charge of the LSB node's release cancel.
+
+The noise model owes nothing to a run of the comparator. ``make size`` takes the trip point, gm and the input-referred densities of INV1 from the gm/ID tables of lone sg13_hv devices (``make fit``), weights the two devices' densities by their gm, and refers the result to the bottom plates through the equations' attenuation (doc/sizing.rst). A test repeats the gm/ID sweep at INV1's length and gets the committed densities back within 0.2 %. The model holds INV1 alone at the tables' VDS of 1.65 V, while the bench also holds INV2, the switches and the extracted wiring, and the model's density at 2 MHz reads about 10 % below the bench. The total noise is not compared, because its part held on the array does not depend on INV1 and would hide a change of INV1 inside the tolerance (design review DR20).
+
+The figures below come from ``make proof PARTS="weights dnl noise"`` on the work tree of commit 8b69887 with uncommitted changes, on the cells that ``make netlists layouts`` built from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Prediction
+     - ngspice
+     - Ratio
+     - Tolerance
+   * - bit 9 weight (LSB)
+     - 511.953
+     - 511.957
+     - 1.0000
+     - 1 %
+   * - bit 8 weight
+     - 255.977
+     - 255.984
+     - 1.0000
+     - 1 %
+   * - bit 7 weight
+     - 127.988
+     - 127.992
+     - 1.0000
+     - 1 %
+   * - bit 6 weight
+     - 63.9942
+     - 63.9942
+     - 1.0000
+     - 1 %
+   * - bit 5 weight
+     - 31.9971
+     - 31.9972
+     - 1.0000
+     - 1 %
+   * - bit 4 weight
+     - 16.0453
+     - 16.0342
+     - 1.0007
+     - 1 %
+   * - bit 3 weight
+     - 8.02263
+     - 8.02254
+     - 1.0000
+     - 1 %
+   * - bit 2 weight
+     - 4.01131
+     - 4.01109
+     - 1.0001
+     - 1 %
+   * - bit 1 weight
+     - 2.00566
+     - 2.00369
+     - 1.0010
+     - 1 %
+   * - bit 0 weight
+     - 1.00283
+     - 1.00203
+     - 1.0008
+     - 1 %
+   * - DNL of code 511, bridge 3 % off (LSB)
+     - -0.9002
+     - -0.9004
+     - 0.9997
+     - 20 %
+   * - density at 2 MHz (nV/sqrt(Hz))
+     - 15.49
+     - 17.14
+     - 0.904
+     - 20 %
+   * - density at 1 kHz (nV/sqrt(Hz))
+     - 223.0
+     - 230.8
+     - 0.966
+     - 20 %
+
+The weights of the LSB side differ most, by up to 0.1 %.
+
+The planted fault comparator_half_l_proof applies the patch of comparator_half_l, which draws mn1 and mp1 at half their length (2 um), and expects ``make proof PARTS=noise`` to print ``proof: noise density at 1 kHz misses ngspice by more than 20 %``. In a scratch tree of commit 8b69887 with gigcap/proof.py and the Makefile of the work tree and with the patch, ``make netlists layouts`` and then ``make proof PARTS=noise`` gave 14.12 nV/sqrt(Hz) at 2 MHz (ratio 1.097, within the tolerance) and 333.1 nV/sqrt(Hz) at 1 kHz (ratio 0.670, a miss), and printed that line. The bench's densities moved by -18 % and +44 %. With the patch taken out again, the same copy gave the noise figures of the table above and passed. The gm/ID model of ``make size`` (gigcap.sizing.inverter), run outside CI on fresh gm/ID sweeps at tt, gives 10.33 and 316.6 nV/sqrt(Hz) at half L, -30 % and +42 % from its figures at 4 um, as design review DR20 estimates. The white row does not catch the fault, because the model already reads about 10 % low there on the unpatched comparator.
+
+The tests of gigcap/proof.py (tests/test_proof.py) hold each tolerance with a prediction just inside and just outside it, above and below, for a positive and a negative figure, and make missing and garbled inputs fail. Hand calculations check the weights of bits 9 and 4 from the divider Cs / (32 Cu + C_par,LSB + Cs), the DNL of code 511 of the bridge case (-0.901 LSB) against both the equations and the transient, and the sum of the white and 1/f densities.
 
 Bottom-plate switches
 ---------------------
@@ -1068,7 +1219,7 @@ The flow and the block's own sign-off were run on the tree of commit 80fc9a3 wit
 
 The setup slack is the 20 ns bound from pd to the release flip-flops; the paths of the clock have about 498 ns in hand. The leakage was read with OpenROAD's report_power on the final database of a run of the same flow on the same RTL, one Liberty at a time. Outputs that move on a falling edge are timed from that edge, through two false paths limited to those ports, because a budget counted from the rising edge leaves them no time. The two surviving mutants change no output: one keeps the clock gate open in idle and the other clears plate registers that are already zero.
 
-The block is larger than planned. It has 36 flip-flops, not about 25, because the plates and both node switches move on both edges, and its leakage at typ of about 44 nA is above the 17 nA of the plan. make size still counts the planned logic (25 flip-flops, 100 nand2 and 25 inverters) in its current prediction.
+The block is larger than planned. It has 36 flip-flops, not about 25, because the plates and both node switches move on both edges, and its leakage at typ of about 44 nA is above the 17 nA of the plan (see Leakage below).
 
 Testbench and state sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1076,6 +1227,387 @@ Testbench and state sweep
 tb/sarlogic_tb.sv runs under Verilator (``make sarlogic-bench``, four runs in about 0.2 s after a 20 s build) and ends with BENCH PASS. It converts codes from a comparator model on a fixed seed, 0, 255, 256, 511, 512 and 1023 among them, and checks every edge of every control against the conversion table and that track and a plate level, or a node switch and a plate, never change on the same edge (after an abort, track and a stale plate may fall together in the next reset cycle while both nodes are held). It raises PD in every cycle of a conversion with CLK running and with CLK stopped at once, and holds START high through the release of PD. The planted fault pd_needs_clock makes PD clear the controls only at a clock edge, and the bench fails on it.
 
 ``make check-states`` (gigcap/checks/states.py) loads every state of the sequencer and control flip-flops (state[3:0], comp_en, eoc, lsb_free, msb_free and az, 512 states) into an Icarus Verilog run of the synthesised netlist with the kit's cell models, with PD and START low, and counts the rising edges until the clock gate stays shut for a whole high phase. On the netlist above every state reached idle within 17 cycles, one conversion, with comp_en low, which is the reset code's own path: reset, track, four auto-zero cycles, ten trials and the end. 272 states reached idle with eoc high; the check counts them but cannot judge them, because eoc high in idle is right where D holds a finished conversion.
+
+SPICE view
+~~~~~~~~~~
+
+build/netlists/sarlogic.spice is the routed block at transistor level. gigcap/generators/sarlogic.py writes it in ``make netlists`` from the flow's final netlist (build/sarlogic/results/ihp-sg13g2/sarlogic/base/6_final.v), so ``make sarlogic`` must run first. It is one subcircuit, sarlogic, with one instance for each cell of that netlist, connected to the kit's sg13g2_stdcell subcircuit of the same name in the pin order of the kit's stdcell SPICE, which the generator reads under $PDK_ROOT as it runs. Every supply pin of a cell goes to the block's VDD or VSS. Instance and net names keep only letters, digits and single underscores (``\keep[1]$_SDFFE_PP0P_`` becomes xkeep_1_SDFFE_PP0P), while the ports keep the labels of the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position
+     - Ports of .subckt sarlogic
+   * - 1 to 4
+     - clk start pd comp
+   * - 5 to 14
+     - d[9] d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0]
+   * - 15 to 20
+     - eoc comp_en az msb_hold lsb_reset track
+   * - 21 to 30
+     - plate[9] plate[8] plate[7] plate[6] plate[5] plate[4] plate[3] plate[2] plate[1] plate[0]
+   * - 31, 32
+     - VDD VSS
+
+VDD is the block's supply pin as the flow names it, and the top ties it to VDDD. The view holds the 291 placed cells of the block. The 92 sg13g2_fill_1 and 472 sg13g2_fill_2 cells are placed but are not in the flow's netlist, and their subcircuits in the kit hold no devices, so they are left out and LVS sees only their rails. The platform placed no tap cells (its tap-cell step left the floorplan as it was), and the kit's DRC deck finds no error in the block. The generator fails on a missing netlist, a cell type or pin that the kit's stdcell SPICE lacks, ports other than those of rtl/sarlogic.sv, an assign statement, a connection it cannot read, and two names that become one; an open pin gets a net of its own (tests/test_sarlogic_netlist.py).
+
+The generator also writes the count of each cell type to build/netlists/sarlogic.cells.json.
+
+Cell of sar10
+~~~~~~~~~~~~~
+
+sarlogic is a cell of signoff/sar10.toml, with build/sarlogic/final.gds as its layout and the SPICE view as its schematic, extracted with C only. A scratch configuration with the limits of sar10 and this cell alone, run with ``signoff run --only drc,lvs,pex`` on the work tree of commit 8b69887, passed all three checks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation in the kit's deck; density rules are left to a finished tile, and signoff runs no antenna rules
+   * - LVS
+     - 2486 devices and 32 ports match, with device sizes; only kit cells are inside, none of them a black box
+   * - PEX
+     - 1939 fF of wiring
+   * - area
+     - 14400 um2 (the 120 x 120 um die)
+
+Logic bench
+~~~~~~~~~~~
+
+benches/logic.sp runs the SAR logic at transistor level from set states. Six copies share one clock of 50 ns, which is 20 times faster than the converter's 1 us, so that the run stays short. The figures are logical, so only the cells' own delays must fit the period. Five rising edges are simulated. Each copy starts from a state set with .ic on the slave node (net5) of each of its 36 flip-flops, with CLK low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Starting state and inputs
+     - Expected
+   * - xzeros
+     - every flip-flop low, PD and START low
+     - idle at once, eoc low
+   * - xones
+     - every flip-flop high (bit 0 with the controls of a trial on), PD and START low
+     - idle after two edges, eoc high because D holds a finished conversion
+   * - xillegal
+     - the unused code 0_1010 (active bit clear, count of the bit 5 trial) with eoc, lsb_free, msb_free, az, track and raised[5] set, PD and START low
+     - idle after one edge, eoc low
+   * - xstop
+     - the bit 4 trial; after one edge CLK stops low and PD rises at once
+     - comparator off, both nodes held and eoc low, without a clock edge
+   * - xrelease
+     - every flip-flop low, PD and START high; PD falls after two edges and START stays high
+     - one conversion starts, at the fifth edge
+   * - xheld
+     - the bit 0 trial with START high since the conversion began, which it stays
+     - the conversion ends and no other starts
+
+The binary-coded sequencer has no separate idle bit, so the idle-and-trial state of design review DR21 is taken as an unused code whose count is that of a trial, with the controls of a trial set. The state is sampled a quarter period after each rising edge. cycles_to_idle is the number of edges after which the sequencer's code stays at idle to the end of the run, comparator_on_at_idle and eoc_at_idle are read at the end, and comparator_on_in_pd counts comp_en high half a period after PD and at the end. conversions_started counts the rising edges of comp_en of xrelease and xheld together and must be exactly one. A START held through a whole conversion is thus split in two: xrelease must start its conversion, and xheld, which starts from the state that the conversion leaves, must start no other. The middle of that conversion is not simulated here, and the Verilator testbench and ``make check-states`` cover it.
+
+Runs of this deck on the work tree of commit 8b69887 have not yet given its figures. With ``signoff sim`` on a scratch configuration at tt, the six copies on the extracted block had not finished after 11 min, when the run was stopped, and on the schematic view (``--schematic``) they reached signoff's time-out of 30 min. One copy alone, cut out of the same deck and run in ngspice on the schematic view at tt, took 63 to 100 s, of which about 30 s were the operating point (in gmin stepping) and 26 to 40 s the five edges; the copy from every flip-flop high gave cycles_to_idle = 2, as counted by hand. On the extracted block the operating point of one copy was still in gmin stepping after 10 min. The bench is therefore not yet in signoff/sar10.toml.
+
+Leakage
+~~~~~~~
+
+``make size`` still counts the planned logic of 25 flip-flops, 100 nand2 and 25 inverters, from the leakage that ``make fit`` measures for sg13g2_dfrbp_1, sg13g2_nand2_1 and sg13g2_inv_1 at every corner. The routed block has 291 cells, 36 of them sg13g2_dfrbpq_1. One ngspice operating point of the whole SAR logic view in idle (the release flip-flops set and every other flip-flop clear), run once outside CI on the work tree of commit 8b69887, gave 43.1 nA at tt and 2323 nA at ff_bcs_hot, against 20.7 nA and 1141 nA for the planned logic in design/sar10.sizing.json.
+
+A trial of ``make size`` that counted the routed block's cells, each type scaled from the measured cells by the kit's typical Liberty, stopped with "no point of 160 trials holds every modelled row". At ff_bcs_hot the logic alone takes 2.32 uA and the array 0.12 uA, more than the 2.4 uA (0.8 of the 3 uA current row) that the search allows the whole converter, whatever the comparator. The committed point would draw about 2.94 uA there, under the row but without the margin that the sizing keeps. The sizing therefore still holds the planned logic, and signoff/pending lists the gap until the logic leaks less or its rail is switched off between conversions.
+
+Converter top
+-------------
+
+``sar10`` joins the five cells. The SAR logic drives the level shifters at VDDD, the shifted lines drive the comparator, the node switches of the array and the bottom-plate switches at VDDA, and the comparator's OUT returns to the logic at VDDD. The MSB node runs from the array to the comparator's IN and to nothing else, and the LSB node stays inside the array. The termination plate PT joins the switches to the array.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - input
+     - 0 to VDDA
+     - analog input, from a low-impedance source through the first trial edge
+   * - CLK
+     - input
+     - VDDD
+     - conversion clock, 625 kHz in the committed sizing, low time 45 % to 55 % of the period
+   * - START
+     - input
+     - VDDD
+     - a rising edge starts a conversion; a level already high when PD is released starts exactly one
+   * - PD
+     - input
+     - VDDD
+     - power-down, active high, high while the supplies come up
+   * - D9 to D0
+     - output
+     - VDDD
+     - result, held until the next conversion
+   * - EOC
+     - output
+     - VDDD
+     - high when D holds a finished conversion
+   * - VDDA
+     - supply
+     - 3.3 V
+     - analog supply and reference
+   * - VDDD
+     - supply
+     - 1.2 V
+     - logic supply, 1.08 V to 1.32 V
+   * - VSS
+     - ground
+     - 0 V
+     - common ground
+
+Netlist
+~~~~~~~
+
+gigcap/generators/sar10.py writes build/netlists/sar10.spice in .venv-hdl21 (``make netlists``). It reads the port order of each cell from the subcircuit line of its netlist in build/netlists, declares each cell as an Hdl21 ExternalModule and wires it from one table of cell port to top net, so a cell whose ports differ from the table stops the build. The top's pin list is PORTS in the same file. With ``--logic sarlogic_gates --name sar10_gates`` the same generator writes build/netlists/sar10_gates.spice, the top with the XSPICE form of the logic for the benches below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Driven by
+     - Reaches
+   * - comp_en, az, msb_hold, lsb_reset
+     - sarlogic
+     - levelshift COMP_EN_IN, AZ_IN, MSB_HOLD_IN, LSB_RESET_IN
+   * - track_logic, plate9_logic to plate0_logic
+     - sarlogic track, plate[9:0]
+     - levelshift TRACK_IN, PLATE9_IN to PLATE0_IN
+   * - en, enn, azn
+     - levelshift EN, ENN, AZN
+     - comparator EN, ENN, AZN
+   * - msbinitn, lsbinit
+     - levelshift MSBINITN, LSBINIT
+     - cdac MSBINITN, LSBINIT
+   * - track, plate9 to plate0
+     - levelshift TRACK, PLATE9 to PLATE0
+     - switches TRACK, PLATE9 to PLATE0
+   * - p9 to p0, pt
+     - switches P9 to P0, PT
+     - cdac P9 to P0, PT
+   * - msb
+     - cdac MSB
+     - comparator IN
+   * - comp
+     - comparator OUT
+     - sarlogic comp
+   * - lsb
+     - cdac LSB
+     - nothing else; kept for probing
+
+sarlogic's supply port is VDD, which the top ties to VDDD. tests/test_sar10_netlist.py generates the top from stub netlists and from the built ones and checks the port line, each cell once, every port of every cell wired as in the table above, every inner net on two pins or more (lsb aside), no two nets that differ only in case, and no parameter on any instance. It also checks that a cell with an extra or a missing port, or a missing netlist, fails and leaves no stale output.
+
+Layout
+~~~~~~
+
+The layout of ``sar10`` (gigcap/layout/sar10.py, run with ``klayout -zz`` by ``make layouts``) places the five cells as they are built: comparator, cdac, switches and levelshift from build/gds, and the routed SAR logic from build/sarlogic/final.gds, which ``make sarlogic`` must have written. Every connection comes from build/netlists/sar10.spice, with each cell's port order read from its own netlist, and every pin from the port labels of the cell. The script fails if the netlist lacks one of the five cells or holds one twice, if a port has no pin in its cell, or if the MSB node reaches anything but the cdac and the comparator's IN.
+
+The array stands at the top. The switches lie below it, with their right edges in line, then the level shifters and then the SAR logic, so no digital line crosses the array. The comparator is placed mirrored beside the MSB hold switch at the lower left of the array, so that its IN faces the array. The MSB node is tapped on the hold switch's Metal4 drain riser, 3 um above the switch ring, and reaches IN on a Metal3 line of about 10 um across a 4 um gap that no other wire enters. The LSB node stays inside the cdac. Each bottom-plate bus of the array is reached by a Metal4 riser in a column clear of the array's own wires, with a Via4 on its bus, and the gates of both node switches by a via stack on their Metal2 gate bars and a Metal4 riser down to the channel below the array.
+
+Every other signal is routed by gigcap/layout/route.py on a grid of Metal3 along x and Metal4 along y, in the channels around the cells, which are kept out with a margin of 1 um. The grid has a line through every pin and further lines at a pitch of 0.8 um, at least 0.48 um apart, and wires are 0.2 um wide. Where two lines are closer than 0.55 um, a node next to a wire end is kept for that wire's net, which holds the 0.21 um metal space at via ends. Nets are routed in order of their extent, longest first, and each net joins its nearest remaining pin to the tree it has so far. The SAR logic's Metal2 pins are taken out of the block on Metal2 and onto the grid through a via stack. The level shifters and the logic are moved sideways by the least amount that keeps their pin lines 0.53 um from those of the cells above.
+
+Three TopMetal1 trunks, 2 um wide, run up the left channel for VDDD, VSS and VDDA, over the signal wiring, which keeps 1 um from their via stacks. The Metal2 straps of the comparator, switches and level shifters are extended to their trunk and stacked up to it, the array's VDDA is taken from the n-tap ring of the hold switch and its VSS from the TopMetal2 shield by a TopMetal2 strap, and the SAR logic's lower TopMetal2 rings are extended to the VDDD and VSS trunks. The ports are labelled in the top cell on datatype 25 of their metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Place
+   * - VIN
+     - Metal3
+     - left edge, between the switches and the level shifters
+   * - CLK, START, PD, EOC
+     - Metal4
+     - bottom edge, under their pins of the SAR logic
+   * - D9 to D0
+     - Metal4
+     - bottom edge, 2.4 um apart
+   * - VDDA, VDDD, VSS
+     - TopMetal1
+     - trunks at the left edge
+
+The layout is 417.45 um by 604.19 um (0.252 mm2), as ``make layouts`` prints, with the array at (79.98, 224.54) and the SAR logic at (59.1, 11). That is far above the 150000 um2 of the stretch row area. The boxes of the five cells alone add up to 161189 um2, of which the array takes 127593 um2, so the row cannot be met by placement while the array keeps its 32.2 um pitch.
+
+The layout was checked on the work tree of commit 8b69887 with a scratch configuration that adds sarlogic (layout build/sarlogic/final.gds) and sar10 (parasitics "c", lef views/sar10.lef) to the library of signoff/sar10.toml, by ``signoff run --only drc,lvs,pex,lef,rebuilt``. Every check passed for all six cells. The kit's DRC deck found no error in sar10, and LVS matched 2953 devices and 18 ports against build/netlists/sar10.spice, with sarlogic at transistor level from build/netlists/sarlogic.spice (2486 devices and 32 ports in its own LVS). Extraction with C only gave 8965 fF of wiring. A run of the same layout with parasitics "rc" gave 20469 resistors in 75 s, where the cdac alone gives 6629, mostly its VSS mesh (see Capacitor array), so sar10 takes C only, as cdac does. Density rules were not run. The kit's antenna deck, run once outside signoff on build/gds/sar10.gds (``run_drc.py --antenna_only`` of the kit's klayout folder), reports 4 errors of Ant.e_TopMetal2: the gates that the termination tile of the switches ties to VSS reach the array's TopMetal2 shield through VSS, a cumulative ratio of about 142000 against 20000 with a protection diode. VSS is tied to the substrate by every p-tap ring, and whether that clears the rule was not judged.
+
+VIN runs on Metal3 in the channel between the switches and the level shifters, beside the shifted track and plate lines, so it must be driven from a low-impedance source, as the switches already require. The comparator's OUT, a VDDD line, runs down the left channel to the logic, about 54 um from the MSB tap on the far side of the comparator.
+
+Abstract
+~~~~~~~~
+
+views/sar10.lef is the LEF abstract of the layout, written by gigcap/views/lef.py from build/gds/sar10.gds (``make views``, into build/views/sar10.lef). Each port is a pin on the metal of its label: the stubs at the edges for the signals and the trunks for the supplies, with D9 to D0 and EOC as outputs because they are driven by the SAR logic (from the ports of build/sarlogic/synth.v). Every other piece of metal lies under an obstruction: each placed cell whole on every metal that it uses, and the top's own wiring closed over gaps under 6 um, kept 0.5 um from the pins. The lef and rebuilt checks of that scratch run passed (size 417.445 by 604.19 um, 18 pins, no metal uncovered, and views/sar10.lef equal to build/views/sar10.lef).
+
+Logic for the benches
+~~~~~~~~~~~~~~~~~~~~~
+
+The carries, range and supply benches simulate the routed SAR logic as XSPICE digital gates, because at transistor level a conversion takes about four times as long. gigcap/generators/sarlogic_gates.py reads the routed netlist build/sarlogic/results/ihp-sg13g2/sarlogic/base/6_final.v and writes build/netlists/sarlogic_gates.spice (``make netlists``), the subcircuit sarlogic_gates with the ports of sarlogic in the same order. Each kit cell becomes one or more of ngspice's digital primitives (d_and, d_dff and the like) (sg13g2_dfrbpq_1 a d_dff with an inverted reset, sg13g2_lgcp_1 a d_dlatch open while CLK is low and an and, sg13g2_mux2_1 two and-or paths and the consensus term). A cell type without such a form stops the generator, as do an open input, a net with two drivers, a net that is read and never driven, and ports other than sarlogic's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - gate delay
+     - 30 ps; 300 ps for sg13g2_dlygate4sd3_1
+   * - flip-flop, clock and reset to output
+     - 400 ps, longer than any path through the clock tree, so that no hold race appears
+   * - inputs (clk, start, pd, comp)
+     - switch at (VDD + VSS) / 2
+   * - outputs
+     - 2 kohm to VDD or VSS, following a 200 ps ramp of the gate's output
+
+The gates draw no current of their own, so only the charge that the outputs give the level shifters comes from VDDD. The logic's leakage and its internal switching are therefore missing from the supply bench, and its timing is that of the delays above, not of the cells.
+
+tests/test_sarlogic_gates.py converts the routed netlist and runs it in ngspice at 625 kHz against a comparator model that keeps a trial bit while the code at its input is above the plate code. It checks the codes 0, 255, 256, 511, 512 and 1023, that every edge of comp_en, az, msb_hold, lsb_reset, track, plate[9:0] and eoc falls on the clock edge that the conversion table names (within 5 ns after it), that START passes two synchroniser stages, that PD raised in the bit 4 trial with CLK stopped clears comp_en, az and eoc and closes both node switches within 5 ns while track and the plates stay, and that a START held high through the release of PD starts exactly one conversion (code 300). All pass on the routed netlist of the 15:20 UTC ``make sarlogic`` run on the work tree of commit 8b69887. The test needs that netlist and is skipped without it, unless GIGCAP_LAYOUT=1, when its absence fails. A toy netlist in tests/cases checks the primitives of four cell types by hand and that the broken netlists above fail.
+
+Benches
+~~~~~~~
+
+The top-level benches instantiate sar10_gates or sar10 with the analog cells that signoff supplies, at the corner's VDDA and VDDD. Their decks are in benches/. Each bench starts with PD high, releases it after two cycles and starts every conversion with a START edge a quarter period before the rising edge that lies three edges ahead of the reset cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Logic
+     - Runs
+     - Figures
+   * - range
+     - XSPICE
+     - VIN 3.298 V: a whole conversion, aborts by PD in the bit 0 trial 2 ns before the rising edge that latches bit 0, 2 ns before the falling edge that raises it and in the middle of its low phase, and the reset cycle after; then an abort in that mid-phase with CLK stopped at once, an abort in the auto-zero, and a whole conversion at VIN = 0 (185 cycles in two runs)
+     - node_max_v, node_min_v over both nodes and both runs; code_full (1023) and code_zero (0), read with EOC high, -1 without it
+   * - carries
+     - XSPICE
+     - conversions at 512 and 32 LSB whose bit 9 and bit 5 residues give those transitions, the 256 transition interpolated; then conversions 0.3 LSB below and above each of the three transitions (8 conversions, CLK low for 45 %)
+     - dnl_max_lsb, dnl_min_lsb over codes 31, 32, 255, 256, 511 and 512; wrong_codes; t512_lsb, t256_lsb, t32_lsb
+   * - supply
+     - XSPICE
+     - one conversion at mid-scale with the three cycles of START before it, eight idle cycles with CLK running, then an operating point in idle
+     - iavg_ua over 1.25 ms, its VDDA and VDDD parts, q_conv_pc, idle_cycles_na, idle_op_na
+   * - powerdown
+     - transistor level
+     - operating point with PD high, CLK and START low, VIN at mid-scale
+     - ipd_na, its VDDA and VDDD parts
+   * - wakeup
+     - transistor level
+     - a conversion at 700.5 LSB, PD in the following low phase, CLK stopped three cycles later, VIN moved to 300.5 LSB, START raised 4 us before the release and held; then PD in the bit 4 trial with CLK stopped at once
+     - t_valid_us, false_eoc, eoc_clear_ns, conversion_cycles, ipd_stopped_na
+
+The carries bench reads each transition from the residue of the trial that decides it: the MSB node 3 ns before the deciding rising edge, less its value 10 ns before the plates leave VIN, divided by the attenuation and the LSB. The attenuation comes from the two residues of the same trial in the pair, whose inputs are 0.6 LSB apart. One conversion of the pair gives the transition of the carry and, from its bit 0 trial, the transition below (code k - 1) or above (code k + 1), so the pair gives the width of codes k - 1 and k with the common offset taken out. Every code is checked against k - 1 and k, and a wrong one is counted in wrong_codes, because a slow decision can leave the residue right and the code wrong (design review DR10). gigcap/benches/carries.py is the post script. tests/test_carries_bench.py feeds it the waveforms of a SAR loop on known weights: ideal weights give no DNL, bit 9 at 512 plus or minus 0.25 LSB gives exactly that DNL on code 511 in either sense, a light bit 5 moves code 31 alone, 0.71 LSB lands past the limit either way, and a wrong code, EOC low, inputs out of order and missing or garbled files are caught. gigcap/benches/wakeup.py reads the wakeup bench's first run in the same way and is tested on synthetic waveforms.
+
+Runs at tt on the work tree of commit 8b69887 with uncommitted work, by ``signoff sim`` with a scratch configuration that holds these benches and the cells of signoff/sar10.toml, one ngspice job each, two at a time on the shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Netlist
+     - Time
+     - Figures
+   * - range
+     - schematic
+     - 13 min 53 s
+     - code_full 1023, code_zero 0; node_max_v 3.411 V and node_min_v -0.183 V in the second run (the first run's extremes were lost to a deck error that is fixed since, not run again)
+   * - range
+     - extraction
+     - over 30 min
+     - none, stopped by signoff's time-out of 30 min
+   * - carries
+     - schematic
+     - 15 min 30 s
+     - t512 511.38, t256 255.69, t32 31.955 LSB; dnl_min -1.186 LSB (codes 31, 255 and 511), dnl_max 0.034 LSB, wrong_codes 3
+   * - carries
+     - extraction
+     - over 30 min
+     - none, stopped by signoff's time-out of 30 min
+   * - supply
+     - schematic
+     - 2 min 59 s
+     - iavg_ua 0.431 (VDDA 0.430, VDDD 0.0012), q_conv_pc 533.2, idle_cycles_na 4.99, idle_op_na 2.82
+   * - supply
+     - extraction
+     - 21 min 20 s
+     - iavg_ua 0.446 (VDDA 0.443, VDDD 0.0034), q_conv_pc 535.6, idle_cycles_na 17.9, idle_op_na 4.79
+   * - powerdown
+     - schematic
+     - 35 s
+     - ipd_na 48.6 (VDDA 2.70, VDDD 45.9)
+   * - powerdown
+     - extraction
+     - 4 min 41 s, with the extraction of the kit's cells
+     - ipd_na 49.0 (VDDA 4.58, VDDD 44.4)
+   * - wakeup
+     - schematic
+     - over 30 min
+     - none, stopped by signoff's time-out of 30 min
+
+The carries on the schematic miss codes at every 32-code carry because the schematic array has no C_par,LSB, while the bridge is drawn for the extracted 506 fF: without it the LSB side weighs about 2.5 % more than one MSB unit, which the residues show as a shift that grows with each LSB-side trial (0.29 LSB after bit 4 to 1.14 LSB after bit 0). Only the extraction can judge the carries, and it did not finish. None of range, carries, supply and wakeup fits the budget of 3 min a bench at tt, let alone at the slowest corner, so only powerdown is in signoff/sar10.toml. The range run on the schematic stays within VSS - 0.3 V and VDDA + 0.3 V in its second run.
+
+The supply figure leaves out the logic's own current, since the XSPICE gates draw none. The powerdown bench puts the logic's leakage at about 45 nA at tt (44 nA in Liberty), so iavg_ua is low by at least that, and by about 1 uA at ff_bcs_hot, where the sizing predicts 1.14 uA for the logic. The sizing predicts 0.476 uA for the comparator and 0.133 uA for the array at tt (predictions.average_current), 0.609 uA together, so the schematic run lies 29 % below it. The comparator alone at the 21.9 uA of the sizing's model for 27.2 us would draw 596 pC a conversion, more than the 533 pC that the run gives for the whole converter. The idle cycles' mean (5.0 nA on the schematic, 17.9 nA on the extraction) against the operating point in idle (2.8 nA and 4.8 nA) shows that eight cycles do not settle the supply current after a conversion. The bench counts the idle cycles' mean for the whole period, which adds about 13 nA to iavg_ua on the extraction, on the safe side.
+
+The power-down current of 49 nA at tt is mostly the logic's leakage from VDDD, as the plan expects until the logic's rail is switched off in PD, so the stretch row stays unmet.
+
+Views
+-----
+
+Besides its netlist and layout, the converter has an xschem symbol (views/sar10.sym) and a behavioural model in SystemVerilog (views/sar10.v). ``make views`` writes both into build/views, the symbol from the pin table in gigcap/views/pins.py and the model from the same table and the sizing file. views/ holds the committed copies, and signoff's rebuilt check compares them with the built ones. The top netlist generator gigcap/generators/sar10.py keeps its own port list, so tests/test_views.py checks that the subcircuit line of build/netlists/sar10.spice names the ports of the pin table in the same order.
+
+Symbol
+~~~~~~
+
+The inputs are placed on the left, D9 to D0 and EOC on the right, VDDA and VDDD above and VSS below. D is drawn as ten single pins, as in the subcircuit. The symbol is of type primitive, so a netlist holds the single line ``x1 VIN CLK START PD D9 ... D0 EOC VDDA VDDD VSS sar10`` and build/netlists/sar10.spice must be included beside it.
+
+``make views`` loads the symbol in xschem 3.4.7 in batch mode. A schematic with one instance and a lab_pin of each pin's name placed on that pin is netlisted with ``xschem -x -q -r -n -s -o build/views/check --command 'puts "PINMAP [xschem instance_nodemap x1]"' build/views/check/symbol_check.sch``. The step fails unless the pins that xschem reads, the net on each pin and the instance line of the netlist all follow the pin table. Tests run the same check on the generated symbol, on one with two pin names swapped and on one with a pin moved off its place, and the last two fail as they should.
+
+Behavioural model
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Behaviour
+   * - VIN
+     - input real
+     - held at the falling edge of track, in volts
+   * - CLK, START, PD
+     - input logic
+     - as at the converter's pins
+   * - D9 to D0, EOC
+     - output logic
+     - from the SAR logic, X while VDDD is outside 1.08 V to 1.32 V or VDDA is not above VSS
+   * - VDDA, VDDD, VSS
+     - input real
+     - supplies in volts
+
+The model instantiates rtl/sarlogic.sv with N_AZ from the sizing (4), so the sequence, the START edge detection, PD and EOC are those of the RTL itself. An ideal comparator keeps the trial bit while 1024 (VIN - VSS) at the end of tracking is at least the plate code times (VDDA - VSS), which gives the code floor(1024 (VIN - VSS) / (VDDA - VSS)) limited to 0 to 1023. A message is printed once if CLK runs faster than the sized 625 kHz while PD is low. The model is compiled with ``iverilog -g2012 views/sar10.v rtl/sarlogic.sv`` and the kit's sg13g2_stdcell.v and sg13g2_udp.v given with -l, for the clock gate sg13g2_lgcp_1. Verilog-AMS is not available, so VIN and the supplies are SystemVerilog real ports, which Icarus Verilog 13.0 and Verilator 5.046 both accept. Verilator builds the model with the same files given with -v (``--binary --timing``), and its two states show X as 0.
+
+tb/sar10_tb.sv drives the model at the sized clock. ``make views`` and tests/test_views.py run it in Icarus Verilog, and it ends with BENCH PASS after 1041 conversions in about 0.3 s. It checks the following:
+
+- the code at eleven hand-picked inputs (0, -0.05, 0.0032, 0.0033, 1.0, 1.6499, 1.65, 2.0, 3.296, 3.3 and 3.5 V, codes 0, 0, 0, 1, 310, 511, 512, 620, 1022, 1023 and 1023), at the middle of every step from code 0 to 1023, and at two inputs with VDDA at 3.0 V
+- the cycles that the sequencer spends out of idle in one conversion, 17, which the test compares with predictions.conversion_cycles of the sizing
+- PD raised with CLK stopped after a conversion, which clears EOC within 1 ns and leaves D as it was
+- PD raised with CLK stopped in the bit 4 trial, which turns comp_en off and closes both node switches at once, after which no EOC comes without a new START edge and the next conversion gives the right code
+- START held high through the release of PD, which starts exactly one conversion (code 930 at 3.0 V)
+- X on EOC while VDDD is at 1.0 V (skipped under Verilator)
+
+The same bench passes under Verilator 5.046. The tests also show that the bench fails when the comparator of the model is one LSB off, and when the PD release flip-flops of the RTL lose their asynchronous reset, and that N_AZ = 2 gives 15 cycles.
+
+Datasheet
+~~~~~~~~~
+
+``make datasheet`` (gigcap/datasheet.py) writes doc/datasheet.rst from build/signoff/sar10/report.json, the spec/table.md and spec/values.csv that signoff leaves beside it, the rows of signoff/sar10.toml and its limits, and the sizing file. Each row's state is taken from the report: met, unmet, or not measured with signoff's reason where the row has no figure, and a row that is not in the report is not measured. Min and max are taken over the corners or samples in values.csv, and typ is the figure at tt or the mean over the samples. The step fails on a report, table or values file that it cannot read, on a row that the report calls met without a figure, and on a row whose state differs between the report and table.md. The last section names the command, the commit and the report's time. No whole sign-off report of sar10 exists on the work tree yet, so doc/datasheet.rst is not written yet. The generator is tested on the case in tests/cases/datasheet, a report, table and values file in the form that signoff 1.6c left after a scratch run of the transfer bench at three corners.
 
 Row layouts
 -----------

@@ -81,15 +81,7 @@ def read_text(path, what):
 
 def subcircuits(path, names):
     """Ports and node names of each named subcircuit of a SPICE netlist."""
-    lines = read_text(path, "netlist").splitlines()
-
-    # continuation lines
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
+    joined = ngspice.joined_lines(read_text(path, "netlist"))
 
     found = {}
     current = None

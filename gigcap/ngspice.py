@@ -28,6 +28,17 @@ def models(corner):
             f".lib {folder}/cornerDIO.lib dio_{diode}"]
 
 
+def joined_lines(text):
+    """Lines of a SPICE text with continuation lines joined to the line before."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
 def deck_body(path):
     lines = Path(path).read_text().splitlines()
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")

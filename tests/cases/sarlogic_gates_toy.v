@@ -1,0 +1,48 @@
+module sarlogic (clk, start, pd, comp, d, eoc, comp_en, az, msb_hold, lsb_reset, track, plate);
+ input clk;
+ input start;
+ input pd;
+ input comp;
+ output [9:0] d;
+ output eoc;
+ output comp_en;
+ output az;
+ output msb_hold;
+ output lsb_reset;
+ output track;
+ output [9:0] plate;
+
+ wire held;
+ wire pd_n;
+ wire high;
+
+ sg13g2_tiehi tie (.L_HI(high));
+ sg13g2_inv_1 invert (.A(pd), .Y(pd_n));
+ sg13g2_dfrbpq_1 flop (.CLK(clk), .D(comp), .Q(held), .RESET_B(pd_n));
+ sg13g2_nand2b_1 gate_eoc (.A_N(start), .B(held), .Y(eoc));
+ sg13g2_mux2_1 choose (.A0(start), .A1(comp), .S(clk), .X(comp_en));
+ sg13g2_buf_1 b_az (.A(held), .X(az));
+ sg13g2_buf_1 b_msb (.A(high), .X(msb_hold));
+ sg13g2_buf_1 b_lsb (.A(high), .X(lsb_reset));
+ sg13g2_buf_1 b_track (.A(held), .X(track));
+ sg13g2_buf_1 b_d9 (.A(held), .X(d[9]));
+ sg13g2_buf_1 b_d8 (.A(held), .X(d[8]));
+ sg13g2_buf_1 b_d7 (.A(held), .X(d[7]));
+ sg13g2_buf_1 b_d6 (.A(held), .X(d[6]));
+ sg13g2_buf_1 b_d5 (.A(held), .X(d[5]));
+ sg13g2_buf_1 b_d4 (.A(held), .X(d[4]));
+ sg13g2_buf_1 b_d3 (.A(held), .X(d[3]));
+ sg13g2_buf_1 b_d2 (.A(held), .X(d[2]));
+ sg13g2_buf_1 b_d1 (.A(held), .X(d[1]));
+ sg13g2_buf_1 b_d0 (.A(held), .X(d[0]));
+ sg13g2_buf_1 b_p9 (.A(held), .X(plate[9]));
+ sg13g2_buf_1 b_p8 (.A(held), .X(plate[8]));
+ sg13g2_buf_1 b_p7 (.A(held), .X(plate[7]));
+ sg13g2_buf_1 b_p6 (.A(held), .X(plate[6]));
+ sg13g2_buf_1 b_p5 (.A(held), .X(plate[5]));
+ sg13g2_buf_1 b_p4 (.A(held), .X(plate[4]));
+ sg13g2_buf_1 b_p3 (.A(held), .X(plate[3]));
+ sg13g2_buf_1 b_p2 (.A(held), .X(plate[2]));
+ sg13g2_buf_1 b_p1 (.A(held), .X(plate[1]));
+ sg13g2_buf_1 b_p0 (.A(held), .X(plate[0]));
+endmodule
