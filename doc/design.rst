@@ -1555,7 +1555,7 @@ The carries on the schematic miss codes at every 32-code carry because the schem
 
 The supply figure leaves out the logic's own current, since the XSPICE gates draw none. The powerdown bench puts the logic's leakage at about 45 nA at tt (44 nA in Liberty), so iavg_ua is low by at least that, and by about 1 uA at ff_bcs_hot, where the sizing predicts 1.14 uA for the logic. The sizing predicts 0.476 uA for the comparator and 0.133 uA for the array at tt (predictions.average_current), 0.609 uA together, so the schematic run lies 29 % below it. The comparator alone at the 21.9 uA of the sizing's model for 27.2 us would draw 596 pC a conversion, more than the 533 pC that the run gives for the whole converter. The idle cycles' mean (5.0 nA on the schematic, 17.9 nA on the extraction) against the operating point in idle (2.8 nA and 4.8 nA) shows that eight cycles do not settle the supply current after a conversion. The bench counts the idle cycles' mean for the whole period, which adds about 13 nA to iavg_ua on the extraction, on the safe side.
 
-The power-down current of 49 nA at tt is mostly the logic's leakage from VDDD, as the plan expects until the logic's rail is switched off in PD, so the stretch row stays unmet.
+The power-down current of 49 nA at tt is mostly the logic's leakage from VDDD, as the plan expects until the logic's rail is switched off in PD, so the stretch row stays unmet. The powerdown bench was in signoff/sar10.toml for the CI run on commit c8a16be, where the operating point of the whole converter at transistor level took 7 to 8 min at ff_bcs_hot and sf_wcs_hot and ran again in the clean copy of the faults check, which put the sign-off past its budget for a row that gates nothing. The bench is therefore run with ``signoff sim`` only.
 
 Views
 -----
