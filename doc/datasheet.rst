@@ -164,7 +164,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - 
      - LSB
      - 
-     - not measured, the carries bench is not built
+     - not measured, the carries bench is not in the sign-off run
    * - DNL at the major carries, transistor level
      - -0.7 to 0.7
      - 
@@ -172,7 +172,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - 
      - LSB
      - 
-     - not measured, the carries bench is not built
+     - not measured, the carries bench is not in the sign-off run
    * - comparator input noise, rms
      - at most 300
      - 22.16
@@ -188,7 +188,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - 
      - uA
      - 
-     - not measured, the supply bench is not built
+     - not measured, the supply bench is not in the sign-off run
    * - first valid code after power-down is released
      - at most 50
      - 
@@ -196,7 +196,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - 
      - us
      - 
-     - not measured, the wakeup bench is not built
+     - not measured, the wakeup bench is not in the sign-off run
    * - EOC with a wrong code after power-down is released
      - at most 0
      - 
@@ -204,7 +204,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - 
      - count
      - 
-     - not measured, the wakeup bench is not built
+     - not measured, the wakeup bench is not in the sign-off run
    * - highest MSB or LSB node voltage in a conversion
      - at most 3.6
      - 
@@ -212,7 +212,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - 
      - V
      - 
-     - not measured, the range bench is not built
+     - not measured, the range bench is not in the sign-off run
    * - lowest MSB or LSB node voltage in a conversion
      - at least -0.3
      - 
@@ -220,7 +220,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - 
      - V
      - 
-     - not measured, the range bench is not built
+     - not measured, the range bench is not in the sign-off run
    * - DNL, largest over all codes, mismatch
      - -0.7 to 0.7
      - 0.003707
@@ -367,9 +367,9 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - met
    * - LSB node when the drivers pull every plate to VSS at the end with the LSB reset closed, at least VSS - 0.2 V
      - at least -0.2
-     - -0.1159
+     - -0.1158
      - -0.1107
-     - -0.1042
+     - -0.1043
      - V
      - 5 corners
      - met
@@ -377,7 +377,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - at most 100
      - 41.4
      - 50.97
-     - 61.71
+     - 61.78
      - ns
      - 5 corners
      - met
@@ -401,7 +401,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - at most 0.1
      - 4e-07
      - 1.3e-06
-     - 3.315e-05
+     - 3.314e-05
      - V
      - 5 corners
      - met
@@ -486,7 +486,7 @@ These rows are goals beyond the specification and gate nothing.
      - 
      - nA
      - 
-     - not measured, 2 of 5 runs gave no value: at ff_bcs_hot temp=27, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/sar10/spec/powerdown/ff_bcs_hot_temp_27/run.log
+     - not measured, the powerdown bench is not in the sign-off run
    * - gain error
      - -0.13 to 0.13
      - -0.0009899
@@ -507,4 +507,4 @@ These rows are goals beyond the specification and gate nothing.
 Sign-off run
 ------------
 
-The figures are those of ``signoff run signoff/sar10.toml`` on commit c8a16be with uncommitted changes, whose report (build/signoff/sar10/report.json) was written at 2026-12-25 18:12 UTC by signoff 1.6c with the verdict FAIL.
+The figures are those of ``signoff run signoff/sar10.toml`` on commit d7525e7 with uncommitted changes, whose report (build/signoff/sar10/report.json) was written at 2026-12-25 19:03 UTC by signoff 1.6c with the verdict OPEN.

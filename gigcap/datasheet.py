@@ -186,7 +186,7 @@ def reason(text):
     """signoff's reason for a row without a figure, in the datasheet's words."""
     found = re.fullmatch(r"there is no \[\[bench\]\] named (\S+) yet", text)
     if found:
-        return f"the {found[1]} bench is not built"
+        return f"the {found[1]} bench is not in the sign-off run"
     return text
 
 

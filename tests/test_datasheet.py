@@ -87,7 +87,7 @@ def test_figure_past_its_limit_shows_unmet(tmp_path):
 def test_missing_rows_and_benches_are_not_measured_in_the_document(tmp_path):
     _, out = write(CASE, tmp_path)
     text = out.read_text()
-    assert "     - not measured, the carries bench is not built" in text
+    assert "     - not measured, the carries bench is not in the sign-off run" in text
     assert "     - not measured, the row is not in the report" in text
     assert "     - not measured, sar10 has no layout yet" in text
 
