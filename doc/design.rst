@@ -1331,7 +1331,7 @@ Ports
    * - VIN
      - input
      - 0 to VDDA
-     - analog input, from a low-impedance source through the first trial edge
+     - analog input, from a low-impedance source or a capacitor at the pin through the first trial edge
    * - CLK
      - input
      - VDDD
@@ -1359,7 +1359,7 @@ Ports
    * - VDDD
      - supply
      - 1.2 V
-     - logic supply, 1.08 V to 1.32 V
+     - logic supply, 1.08 V to 1.32 V, must come up with VDDA
    * - VSS
      - ground
      - 0 V

@@ -223,3 +223,8 @@ Found while building
      - high
      - None yet. The benches are written and kept out of signoff/sar10.toml.
      - signoff/pending lists the carries, range, current, wake-up and logic rows with the times of the runs (doc/design.rst, converter top and SAR logic).
+   * - DR34
+     - The datasheet's pin table did not say what VIN's source and VDDD's supply order need (DR29, DR30).
+     - low
+     - Its VIN and VDDD rows now say them.
+     - gigcap/views/pins.py, written out by make datasheet.

@@ -24,7 +24,8 @@ class Pin:
 
 # the converter's pins, in the order of the sar10 subcircuit
 PINS = (
-    Pin("VIN", "input", "0 to VDDA", "analog input"),
+    Pin("VIN", "input", "0 to VDDA",
+        "analog input, from a low-impedance source or a capacitor at the pin through the first trial edge"),
     Pin("CLK", "input", "VDDD", "conversion clock, low time 45 % to 55 % of the period"),
     Pin("START", "input", "VDDD",
         "a rising edge starts a conversion, and a level that is already high when PD is released starts exactly one"),
@@ -32,7 +33,7 @@ PINS = (
     Pin("D", "output", "VDDD", "result, held until the next conversion", BITS),
     Pin("EOC", "output", "VDDD", "asserted when D is valid"),
     Pin("VDDA", "supply", "3.3 V", "analog supply and reference"),
-    Pin("VDDD", "supply", "1.2 V (1.08 V to 1.32 V)", "logic supply"),
+    Pin("VDDD", "supply", "1.2 V (1.08 V to 1.32 V)", "logic supply, must come up with VDDA"),
     Pin("VSS", "ground", "0 V", "common ground"),
 )
 
