@@ -23,7 +23,7 @@ Pins
    * - VIN
      - input
      - 0 to VDDA
-     - analog input
+     - analog input, from a low-impedance source or a capacitor at the pin through the first trial edge
    * - CLK
      - input
      - VDDD
@@ -51,7 +51,7 @@ Pins
    * - VDDD
      - supply
      - 1.2 V (1.08 V to 1.32 V)
-     - logic supply
+     - logic supply, must come up with VDDA
    * - VSS
      - ground
      - 0 V
@@ -367,7 +367,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - met
    * - LSB node when the drivers pull every plate to VSS at the end with the LSB reset closed, at least VSS - 0.2 V
      - at least -0.2
-     - -0.1158
+     - -0.1159
      - -0.1107
      - -0.1043
      - V
@@ -377,7 +377,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - at most 100
      - 41.4
      - 50.97
-     - 61.78
+     - 61.71
      - ns
      - 5 corners
      - met
@@ -401,7 +401,7 @@ Every row must hold at each corner below on the extracted netlists, and a row wi
      - at most 0.1
      - 4e-07
      - 1.3e-06
-     - 3.314e-05
+     - 3.315e-05
      - V
      - 5 corners
      - met
@@ -507,4 +507,4 @@ These rows are goals beyond the specification and gate nothing.
 Sign-off run
 ------------
 
-The figures are those of ``signoff run signoff/sar10.toml`` on commit d7525e7 with uncommitted changes, whose report (build/signoff/sar10/report.json) was written at 2026-12-25 19:03 UTC by signoff 1.6c with the verdict OPEN.
+The figures are those of ``signoff run signoff/sar10.toml`` on commit 9ae1610 in a fresh clone by .ci/run, whose report (build/signoff/sar10/report.json) was written at 2026-12-25 22:29 UTC by signoff 1.6c with the verdict OPEN.
